@@ -1,0 +1,41 @@
+Envelope detector and Schmitt trigger gap timing
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/envelope_detector.spice
+.include ../spice/schmitt.spice
+
+.param vdd=1.2
+.param amp=0.4 range=0
+.param iu={5n/(1+3*range)} tedge={50n*(1+3*range)} tgap={0.5u*(1+3*range)} tstart={2.5u*(1+range)}
+
+* supply
+Vdd vdd 0 {vdd}
+
+* carrier keyed to 10 % for one data-0 gap
+Venvelope envelope 0 pwl(0 0 {tedge} 1 {tstart-tedge/2} 1 {tstart+tedge/2} 0.1 {tstart+tgap-tedge/2} 0.1 {tstart+tgap+tedge/2} 1)
+Bcarrier source 0 v={amp*v(envelope)*sin(2*pi*900e6*time)}
+Rsource source rf 50
+
+* bleed bias, one ideal mirror unit on each branch
+Ibleed vdd vbl {iu}
+XL1 vbl vbl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Icascode vdd vcas {iu}
+XL2 vcas vcas 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* detector, trigger and the inverter GAP drives
+Xdetector rf env vbl vcas vdd 0 envelope_detector
+Xtrigger env gap vdd 0 schmitt
+Xstrobe gap 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_1
+
+.save v(env) v(gap)
+.tran 55p {tstart+tgap+0.4u*(1+3*range)} 0 55p
+
+* envelope level, averaged over the ripple
+.meas tran env_high_mv avg par('v(env)*1000') from={tstart-tedge/2-100n} to={tstart-tedge/2}
+
+* gap edges against the carrier edge midpoints
+.meas tran gap_rise_time when v(gap)={vdd/2} rise=1 td={tstart-tedge/2}
+.meas tran gap_fall_time when v(gap)={vdd/2} fall=1 td={tstart+tgap-tedge/2}
+.meas tran gap_delay_ns param='(gap_rise_time-tstart)*1e9'
+.meas tran gap_end_delay_ns param='(gap_fall_time-tstart-tgap)*1e9'
+.end

@@ -1,0 +1,42 @@
+* Demodulator top level
+.subckt demod RF IREF RANGE BIT STROBE DCLK VDD VSS
+
+* bias
+xbias IREF RANGE VBP VBN VBL VCAS VDD VSS mirror_bank
+
+* envelope and gap detection
+xdetector RF ENV VBL VCAS VDD VSS envelope_detector
+xschmitt ENV GAP VDD VSS schmitt
+
+* strobe, comparator enable and integrator reset
+xstrobe GAP VSS VSS VDD VDD STROBE sky130_fd_sc_hd__inv_1
+xenable STROBE VSS VSS VDD VDD EN sky130_fd_sc_hd__inv_1
+xreset EN VSS VSS VDD VDD DIS sky130_fd_sc_hd__inv_1
+
+* gap width decision
+xintegrator DIS VBP VINT VDD VSS integrator
+xcomparator VINT EN VBN DEC VDD VSS comparator
+
+* bit capture
+xflop STROBE DEC VSS VSS VDD VDD BIT sky130_fd_sc_hd__dfxtp_1
+
+* decoder clock
+xdelay1 STROBE VSS VSS VDD VDD DCLK1 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay2 DCLK1 VSS VSS VDD VDD DCLK sky130_fd_sc_hd__dlygate4sd3_1
+
+* wire load estimates
+* These stand for the routing between blocks until the core is drawn: about 0.1 fF/um of metal over a
+* 60 um core, with the bias lines longest. They are parasitic estimates, not design capacitors.
+Cw_env ENV VSS 2f
+Cw_gap GAP VSS 1f
+Cw_strobe STROBE VSS 3f
+Cw_en EN VSS 3f
+Cw_dis DIS VSS 2f
+Cw_vint VINT VSS 2f
+Cw_dec DEC VSS 2f
+Cw_bit BIT VSS 2f
+Cw_vbp VBP VSS 4f
+Cw_vbn VBN VSS 4f
+Cw_vbl VBL VSS 4f
+Cw_vcas VCAS VSS 4f
+.ends demod

@@ -1,0 +1,87 @@
+"""Sizing script against the committed and broken tables"""
+
+import importlib.util
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "sizing" / "tables"
+SCRIPT = ROOT / "sizing" / "size.py"
+spec = importlib.util.spec_from_file_location("size", SCRIPT)
+size = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(size)
+
+
+def run(tables):
+    return subprocess.run([sys.executable, str(SCRIPT), "--tables", str(tables)], capture_output=True, text=True)
+
+
+def test_committed_tables_size_every_block():
+    done = run(TABLES)
+    assert done.returncode == 0, done.stderr
+    for block in ("PMOS master", "comparator input pair", "integrator MIM", "bleed", "Schmitt"):
+        assert block in done.stdout
+
+
+def test_missing_table_fails(tmp_path):
+    shutil.copytree(TABLES, tmp_path / "tables")
+    (tmp_path / "tables" / "gmid_nfet_01v8.csv").unlink()
+    done = run(tmp_path / "tables")
+    assert done.returncode == 1
+    assert "missing table" in done.stderr
+
+
+def test_renamed_column_fails(tmp_path):
+    shutil.copytree(TABLES, tmp_path / "tables")
+    path = tmp_path / "tables" / "gmid_pfet_01v8.csv"
+    path.write_text(path.read_text().replace("gm_id_per_v", "gm_over_id", 1))
+    done = run(tmp_path / "tables")
+    assert done.returncode == 1
+    assert "gmid_pfet_01v8.csv" in done.stderr
+
+
+def test_text_in_a_number_fails(tmp_path):
+    shutil.copytree(TABLES, tmp_path / "tables")
+    path = tmp_path / "tables" / "cell_delay_tt.csv"
+    lines = path.read_text().split("\n")
+    row = next(index for index, line in enumerate(lines) if line.startswith("sky130_fd_sc_hd__dfxtp_1"))
+    parts = lines[row].split(",")
+    parts[4] = "slow"
+    lines[row] = ",".join(parts)
+    path.write_text("\n".join(lines))
+    done = run(tmp_path / "tables")
+    assert done.returncode == 1
+    assert "cell_delay_tt.csv" in done.stderr
+
+
+def synthetic_table(path):
+    # ID/W = 1 nA/um at 0.5 V, rising e-fold every 50 mV
+    vgs = np.linspace(0.2, 0.8, 61)
+    id_w = 1e-9 * np.exp((vgs - 0.5) / 0.05)
+    gm_id = 20 + vgs
+    header = ",".join(size.GMID_COLUMNS)
+    rows = [f"8,{v:.4f},{g:.4f},{i:.6e},100,1,0.2,0.6" for v, g, i in zip(vgs, gm_id, id_w)]
+    path.write_text("# synthetic\n" + header + "\n" + "\n".join(rows) + "\n")
+
+
+def test_lookup_gives_the_known_gate_voltage(tmp_path):
+    synthetic_table(tmp_path / "gmid_pfet_01v8.csv")
+    device = size.Device(tmp_path, "pfet_01v8")
+    assert device.point(8, "id_w", 1e-9)["vgs"] == pytest.approx(0.5, abs=1e-4)
+    assert device.point(8, "id_w", 2e-9)["vgs"] == pytest.approx(0.5 + 0.05 * math.log(2), abs=1e-4)
+    assert device.point(8, "vgs", 0.6)["id_w"] == pytest.approx(1e-9 * math.e ** 2, rel=1e-3)
+
+
+def test_lookup_outside_the_table_fails(tmp_path):
+    synthetic_table(tmp_path / "gmid_pfet_01v8.csv")
+    device = size.Device(tmp_path, "pfet_01v8")
+    with pytest.raises(size.TableError):
+        device.point(8, "id_w", 1e-3)
+    with pytest.raises(size.TableError):
+        device.point(4, "vgs", 0.5)
