@@ -1,12 +1,13 @@
 Envelope detector and Schmitt trigger gap timing
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/mirror_bank.spice
 .include ../spice/envelope_detector.spice
 .include ../spice/schmitt.spice
 
 .param vdd=1.2
 .param amp=0.4 range=0
-.param iu={5n/(1+3*range)} tedge={50n*(1+3*range)} tgap={0.5u*(1+3*range)} tstart={2.5u*(1+range)}
+.param tedge={50n*(1+3*range)} tgap={0.5u*(1+3*range)} tstart={2.5u*(1+range)}
 
 * supply
 Vdd vdd 0 {vdd}
@@ -16,11 +17,10 @@ Venvelope envelope 0 pwl(0 0 {tedge} 1 {tstart-tedge/2} 1 {tstart+tedge/2} 0.1 {
 Bcarrier source 0 v={amp*v(envelope)*sin(2*pi*900e6*time)}
 Rsource source rf 50
 
-* bleed bias, one ideal mirror unit on each branch
-Ibleed vdd vbl {iu}
-XL1 vbl vbl 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Icascode vdd vcas {iu}
-XL2 vcas vcas 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* bias from the mirror bank and its 5 nA reference
+Iref iref 0 5n
+Vrange range 0 {range*vdd}
+Xbias iref range vbp vbn vbl vcas vdd 0 mirror_bank
 
 * detector, trigger and the inverter GAP drives
 Xdetector rf env vbl vcas vdd 0 envelope_detector

@@ -41,3 +41,27 @@ With VINT on the mirror-diode side, the mirror node sat at VDD until VINT reache
 to recover, so the trip landed 130 mV above VTH (margin bench, tt, fast range). Fix: VTH drives the diode side,
 so the mirror is biased before VINT arrives, the OTA node rests high and is parked high while EN is low, and a
 third inverter restores the DEC polarity.
+
+Integrator: a carrier-off spell upsets VBP
+------------------------------------------
+
+The chain bench starts with the carrier off, so DIS is low and VINT sits at VDD with the seven source units in
+triode. When the carrier starts, VINT falls by 1.2 V and the units' gate charge pulls VBP 20 mV away from its
+operating point. VBP carries about 7 pF of gate (14 units of 60 um2) against the 90 nS of the master diode, so
+it needs tens of microseconds to settle, and the integrator ran 30 % fast for the whole pattern. The first
+data-0 then read as 1 (chain, tt, 400 mV, fast range: bit_errors 1, VINT slope 0.87 V/us against 0.66 V/us on
+the margin bench). Fix: a pfet_01v8 diode (w = 0.42 um, l = 4 um) from VINT to VSS holds VINT near 0.95 V at tt,
+so the source units stay in saturation, and the MIM capacitor was trimmed from 24 to 20 fF to make up for the
+diode's capacitance (margin bench without mismatch, tt, fast range: 124.5 and 124.5 mV). The same chain then
+decoded every bit.
+
+Chain bench: the transient ran twice
+------------------------------------
+
+A fast-range chain run took 729 s of CPU. ngspice in batch mode ran the transient once for the ``run`` command
+of the control block and again for the deck's own ``.tran`` line, and the second pass broke the power
+measure. Fix: the control block ends with ``quit``. A step ceiling of a tenth of the carrier period (111 ps)
+makes ngspice step at about 55 ps (18040 points a microsecond), where a 55 ps ceiling made it step at
+27 ps. The two ceilings agree on the detector bench (tt, 400 mV, fast range): ENV high 631.1 and 630.8 mV,
+GAP delay 206.5 and 206.6 ns, GAP return 132.6 and 132.8 ns. A fast run now takes 120 to 135 s and a slow run
+475 s (sim_cpu_s).

@@ -19,11 +19,11 @@ MAX_RUNS = 2
 
 # gm/ID sweep layout, matching sizing/gmid.sp
 DEVICES = {
-    "nfet_01v8_lvt": "lvt",
-    "nfet_01v8": "nom",
-    "pfet_01v8": "pch",
+    "nfet_01v8_lvt": ("lvt", [0.15, 0.25, 0.5, 1, 2, 4, 8, 16, 20]),
+    "nfet_01v8": ("nom", [0.15, 0.5, 1, 2, 4, 8, 16, 20]),
+    "pfet_01v8": ("pch", [0.15, 0.22, 0.5, 1, 2, 4, 8, 16, 20]),
+    "pfet_01v8_lvt": ("plv", [0.35, 0.5, 1, 2, 4, 8, 16, 20]),
 }
-LENGTHS = [0.15, 0.5, 1, 2, 4, 8, 16, 20]
 SWEEP_WIDTH = 2.0
 SWEEP_VDS = 0.6
 
@@ -91,9 +91,9 @@ def read_gmid(workdir):
     column = {name: [row[i] for row in rows] for i, name in enumerate(names)}
 
     tables = {}
-    for model, tag in DEVICES.items():
+    for model, (tag, lengths) in DEVICES.items():
         table = []
-        for index, length in enumerate(LENGTHS, 1):
+        for index, length in enumerate(lengths, 1):
             inner = f"@m.x{tag}{index}.msky130_fd_pr__{model}"
 
             def vector(parameter):

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing
+case they worked out by hand, with the fix taken into the plan and the test or run that covers it. Findings
+S1 to S3 come from a second reading of the plan. D1 and D2 were found while the first cut was built; their fixes
+changed the detector and the integrator, so they stand here for the next review.
+
+Figures name their run. "Chain" is benches/chain.sp through ``signoff sim`` on the schematics, fast range unless
+stated. "Margin" is benches/margin.sp through ``signoff sim`` without mismatch; the 30-sample figures come from
+``signoff run`` in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and its figure
+   * - R1
+     - A 5-10 nA tail slewing a 4-15 fF OTA node misses the 267 ns that a data-1 ramp spends above VTH at
+       400 mV, so every data-1 reads 0.
+     - blocks decode and margin rows
+     - Tail of 12 Iu switched on by EN, OTA node parked high while EN is low, VTH on the mirror-diode side, a
+       first output inverter skewed toward VDD and two more. The OTA node came out at 8.6 fF, not 5 fF.
+     - Margin prints trip_mv beside vth_mv: 451 and 400 mV at tt. Chain prints dec_slack_ns: 241.5 ns at tt,
+       400 mV; 262.1 ns at ff_hot, 500 mV.
+   * - R2
+     - VTH at VDD/4 leaves 22 mV across the tail at ss_cold.
+     - blocks decode_500mv and margin_data1 at ss_cold
+     - VTH at VDD/3 from three pfet_01v8_lvt diodes, lvt pair of W/L 20. Still open: at ss_cold the tail has
+       44.6 mV (hand-run margin deck, fast range), under the 4 UT that saturation needs, and the margin
+       bench's dynamic trip absorbs the loss.
+     - Margin prints tail_vds_mv. The crossing of slow and cold at 1.25 V waits for ``make crossings``.
+   * - R3
+     - Mirror mismatch near 11 %, and a MIM corner of 16 %, leave data-1 at -50 mV after 3 sigma.
+     - blocks margin rows
+     - IREF feeds the PMOS master directly; master and source units of 60 um2 (w = 3 um, l = 20 um); peak
+       sigma/mean 1.3 to 1.7 % in the fast range from 30-sample hand runs.
+     - The locked margin rows, 30 samples at three corners and both ranges.
+   * - R4
+     - A series switch dumps its drain charge onto the integrator cap at the gap start.
+     - blocks decode and margin_data0
+     - No series switch: the source is always on and DIS alone resets VINT.
+     - Margin prints pedestal_mv: -12.3 mV at tt. It is negative because the pair's source node falls when EN
+       rises; it lowers both peaks alike and sits inside the measured margins.
+   * - R5
+     - Unclamped ENV and a weak bleed delay GAP by 190-300 ns and spread it by 160-270 ns over 300-500 mV.
+     - erodes margin, blocks decode_500mv at ss_cold
+     - Clamp of two nfet_01v8_lvt diodes and a 4 Iu cascoded bleed. Still open: the gap start stays late.
+     - Chain prints env_high_mv and gap_delay_ns: 629.6 mV and 227.5 ns at tt, 400 mV; 770.8 mV and 367.6 ns at
+       tt, 500 mV; 727.3 mV and 51.2 ns at ff_hot, 500 mV. See doc/attempts.
+   * - R6
+     - ENV edges kick VBN through a shared bleed gate line.
+     - erodes margin_data1
+     - The bleed has its own gate line VBL behind a cascode at VCAS, each from its own branch. VBN still moves
+       when EN switches the comparator tail on.
+     - Chain prints vbias_kick_mv: 7.5 mV at tt, 400 mV, against 3 mV planned. The 30 us carrier-off run
+       waits for ``make crossings``.
+   * - R7
+     - Body ties of nfet diodes in deep n-well form a parasitic npn at 500 mV, ff_hot.
+     - silicon hazard
+     - Replaced by D1: the ladder now uses pfet_01v8_lvt diodes with their n-wells on the cathodes, so no
+       deep n-well is used. The first diode's n-well still dips below VSS on each carrier trough, which
+       forward biases its well-to-substrate junction; the models carry no such junction.
+     - Not run yet: the limit run at 500 and 550 mV, ff_hot, waits for ``make crossings`` and the layout.
+   * - R8
+     - The decoder would read a frame's last bit before it exists.
+     - blocks decoder_bench
+     - DCLK is STROBE through two sky130_fd_sc_hd__dlygate4sd3_1.
+     - Chain prints dclk_lead_ns (DCLK rise after BIT settles): 3.0 ns at tt, 400 mV; 1.0 ns at ff_hot,
+       500 mV. The decoder and its bench are not built; see S2.
+   * - R9
+     - 900 MHz chain runs take 25-45 minutes of CI.
+     - erodes the 30-minute aim
+     - One wide bleed device; the chain saves ten vectors and stops ngspice after one transient.
+     - Chain prints sim_cpu_s: 126 to 134 s for a fast run at 500 mV.
+   * - S1
+     - VTH follows VDD but the peaks do not: fast process and low MIM at 1.15 V take the data-0 margin below
+       30 mV with a 3 % current sigma.
+     - blocks margin_data0
+     - Current sigma near 1.5 % (see R3). The case is a row of the project's own configuration.
+     - Rows margin_data0_ff_low_supply and margin_data1_ff_low_supply (ff_hot with vdd 1.15, 30 samples).
+       Margin without mismatch: 96.0 and 164.8 mV, fast range.
+   * - S2
+     - DCLK covers the flop's clock-to-Q but not the decoder's BIT path at 1.15 V, so parity can use the
+       previous bit.
+     - would block decoder_bench
+     - Not built yet. The rule (DCLK delay at least clock-to-Q plus the decoder's BIT path and setup at
+       ss_cold, on transistors) stands in signoff/pending under the decoder.
+     - Chain prints dclk_lead_ns at every corner.
+   * - S3
+     - Once blocks are drawn, a leaf's extraction holds none of the wiring between blocks, so the corner rows
+       lose it.
+     - would hide a margin_data1 miss
+     - Not built yet. The rule stands in signoff/pending under inter_block_wiring.
+     - None yet.
+   * - D1
+     - nfet_01v8_lvt Dickson diodes give ENV under 0.2 V at 300-500 mV.
+     - blocks every decode row
+     - pfet_01v8_lvt diodes, n-wells on the cathodes (doc/design_notes.rst).
+     - Chain at tt, 400 mV: bit_errors 0.
+   * - D2
+     - After carrier-off the integrator saturates at VDD; at carrier start VINT falls 1.2 V and the source
+       units' gate charge kicks VBP by 20 mV, which settles over tens of us, so data-0 reads as 1.
+     - blocks decode_400mv_typ
+     - A pfet diode ceiling holds VINT near 0.95 V (tt), keeping the source units out of triode; the MIM was
+       trimmed from 24 to 20 fF for the ceiling's capacitance.
+     - Chain at tt, 400 mV: bit_errors 1 before, 0 after.
