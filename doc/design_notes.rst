@@ -53,7 +53,9 @@ data-0 then read as 1 (chain, tt, 400 mV, fast range: bit_errors 1, VINT slope 0
 the margin bench). Fix: a pfet_01v8 diode (w = 0.42 um, l = 4 um) from VINT to VSS holds VINT near 0.95 V at tt,
 so the source units stay in saturation, and the MIM capacitor was trimmed from 24 to 20 fF to make up for the
 diode's capacitance (margin bench without mismatch, tt, fast range: 124.5 and 124.5 mV). The same chain then
-decoded every bit.
+decoded every bit. Once the margin bench carried the same 2 fF wire estimate on VINT as the top level, the
+margins split to 133.8 and 109.7 mV, and the MIM went to 18.6 fF (w = l = 2.9 um) to centre them again
+(123.7 and 124.6 mV).
 
 Chain bench: the transient ran twice
 ------------------------------------

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing
-case they worked out by hand, with the fix taken into the plan and the test or run that covers it. Findings
+Before design work the plan went through an independent review, which worked concrete failing cases through it
+by hand. Each finding below is such a case, with the fix taken into the plan and the test or run that covers it. Findings
 S1 to S3 come from a second reading of the plan. D1 and D2 were found while the first cut was built; their fixes
 changed the detector and the integrator, so they stand here for the next review.
 
@@ -107,5 +107,5 @@ stated. "Margin" is benches/margin.sp through ``signoff sim`` without mismatch; 
        units' gate charge kicks VBP by 20 mV, which settles over tens of us, so data-0 reads as 1.
      - blocks decode_400mv_typ
      - A pfet diode ceiling holds VINT near 0.95 V (tt), keeping the source units out of triode; the MIM was
-       trimmed from 24 to 20 fF for the ceiling's capacitance.
+       trimmed from 24 to 18.6 fF for the ceiling's capacitance and the VINT wire estimate.
      - Chain at tt, 400 mV: bit_errors 1 before, 0 after.

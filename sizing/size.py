@@ -32,7 +32,7 @@ SWITCH_L = 0.15
 INTEGRATOR_UNITS = 7
 SLOPE = 0.65e6
 VINT_NODE_CAP = 55e-15
-VINT_MIM_CAP = 20e-15
+VINT_MIM_CAP = 18.5e-15
 RESET_RESIDUE = 5e-3
 CEILING_L = 4
 CEILING_TOP = 0.95
@@ -312,7 +312,7 @@ def size_integrator(pfet, nfet):
         f"Iint = {INTEGRATOR_UNITS} Iu = {current * 1e9:.1f} nA, C(VINT) = Iint / slope = {node * 1e15:.1f} fF "
         f"at {SLOPE * 1e-6:g} V/us",
         f"chosen: VINT node {VINT_NODE_CAP * 1e15:.0f} fF ({current / VINT_NODE_CAP * 1e-6:.3f} V/us), of which "
-        f"{other * 1e15:.0f} fF is the comparator input and the ceiling diode, so the MIM is "
+        f"{other * 1e15:.0f} fF is the comparator input, the ceiling diode and 2 fF of wire, so the MIM is "
         f"{VINT_MIM_CAP * 1e15:.0f} fF",
         f"kit C = 2 fF/um2 * (w + {MIM_GROWTH})^2, so w = l = sqrt(C / 2 fF/um2) - {MIM_GROWTH} = {side:.2f} um "
         f"({mim(side) * 1e15:.1f} fF)",

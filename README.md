@@ -35,7 +35,7 @@ tail 12 Iu while EN is high, the bleed 4 Iu.
 | mirror_bank | spice/mirror_bank.spice | PMOS master of 60 um2 units fed by IREF, range switches, VBN, VBL and VCAS branches |
 | envelope_detector | spice/envelope_detector.spice | two-stage Dickson ladder of pfet_01v8_lvt diodes, MIM pumps, nfet clamp, cascoded bleed |
 | schmitt | spice/schmitt.spice | inverting six-transistor Schmitt trigger |
-| integrator | spice/integrator.spice | seven PMOS source units, 20 fF MIM, reset switch, VINT ceiling |
+| integrator | spice/integrator.spice | seven PMOS source units, 18.6 fF MIM, reset switch, VINT ceiling |
 | comparator | spice/comparator.spice | lvt pair OTA with a switched tail, pfet_01v8_lvt VTH divider, three output inverters |
 | demod | spice/demod.spice | the top: the five blocks, kit inverters, flop and delay cells, wire-load estimates |
 
