@@ -67,3 +67,12 @@ makes ngspice step at about 55 ps (18040 points a microsecond), where a 55 ps ce
 27 ps. The two ceilings agree on the detector bench (tt, 400 mV, fast range): ENV high 631.1 and 630.8 mV,
 GAP delay 206.5 and 206.6 ns, GAP return 132.6 and 132.8 ns. A fast run now takes 120 to 135 s and a slow run
 475 s (sim_cpu_s).
+
+Decoder clock: DCLK ahead of BIT at ss_cold
+-------------------------------------------
+
+With two sky130_fd_sc_hd__dlygate4sd3_1 cells, DCLK rose 0.6 ns before BIT settled on the chain bench at
+ss_cold, 500 mV, slow range (dclk_lead_ns -0.595, CI run of the first cut), so a decoder would have read the
+previous bit. The delay table shows why: this cell is faster at ss than at tt (rise 1.05 ns at ss_cold against
+1.87 ns at tt, into an inv_1), so it does not track the flop's clock-to-Q (1.73 ns at ss_cold). Fix: four cells,
+which the sizing script finds to lead clock-to-Q by at least 2 ns at every corner.

@@ -69,7 +69,8 @@ stated. "Margin" is benches/margin.sp through ``signoff sim`` without mismatch; 
    * - R8
      - The decoder would read a frame's last bit before it exists.
      - blocks decoder_bench
-     - DCLK is STROBE through two sky130_fd_sc_hd__dlygate4sd3_1.
+     - DCLK is STROBE through four sky130_fd_sc_hd__dlygate4sd3_1; two left DCLK 0.6 ns ahead of BIT at
+       ss_cold (doc/design_notes.rst).
      - Chain prints dclk_lead_ns (DCLK rise after BIT settles): 3.0 ns at tt, 400 mV; 1.0 ns at ff_hot,
        500 mV. The decoder and its bench are not built; see S2.
    * - R9

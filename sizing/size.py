@@ -33,6 +33,7 @@ INTEGRATOR_UNITS = 7
 SLOPE = 0.65e6
 VINT_NODE_CAP = 55e-15
 VINT_MIM_CAP = 18.5e-15
+DCLK_LEAD = 2e-9
 RESET_RESIDUE = 5e-3
 CEILING_L = 4
 CEILING_TOP = 0.95
@@ -578,17 +579,20 @@ def size_schmitt(lvt, pfet):
 
 
 def size_dclk(delays):
-    lines = []
+    lines = [f"target: DCLK at least {DCLK_LEAD * 1e9:g} ns after the flop's clock-to-Q at every corner, "
+             "for BIT's slow edge and the decoder's BIT path"]
     for cell in ("dlygate4sd3_1", "dlymetal6s6s_1"):
         count = 1
         while any(count * delays[corner, cell, "inv_1 A", "rise"]
-                  <= max(delays[corner, "dfxtp_1", "dfxtp_1 D", edge] for edge in ("rise", "fall"))
+                  < max(delays[corner, "dfxtp_1", "dfxtp_1 D", edge] for edge in ("rise", "fall")) + DCLK_LEAD
                   for corner in CORNERS):
             count += 1
         slack = ", ".join(
             f"{corner} {(count * delays[corner, cell, 'inv_1 A', 'rise'] - max(delays[corner, 'dfxtp_1', 'dfxtp_1 D', edge] for edge in ('rise', 'fall'))) * 1e9:.2f} ns"
             for corner in CORNERS)
-        lines.append(f"{cell}: {count} in series beat the flop's clock-to-Q at every corner (slack {slack})")
+        lines.append(f"{cell}: {count} in series (lead over clock-to-Q {slack})")
+    lines.append("demod xdelay1-xdelay4: 4 x dlygate4sd3_1, since two left DCLK 0.6 ns ahead of BIT on the chain bench "
+                 "(ss_cold, 500 mV, slow range)")
     show("DCLK delay cells", lines)
 
 

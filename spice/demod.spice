@@ -21,8 +21,12 @@ xcomparator VINT EN VBN DEC VDD VSS comparator
 xflop STROBE DEC VSS VSS VDD VDD BIT sky130_fd_sc_hd__dfxtp_1
 
 * decoder clock
+* Four cells, because two left DCLK 0.6 ns ahead of BIT at ss_cold: this cell is faster at ss than at tt, so it
+* does not track the flop's clock-to-Q.
 xdelay1 STROBE VSS VSS VDD VDD DCLK1 sky130_fd_sc_hd__dlygate4sd3_1
-xdelay2 DCLK1 VSS VSS VDD VDD DCLK sky130_fd_sc_hd__dlygate4sd3_1
+xdelay2 DCLK1 VSS VSS VDD VDD DCLK2 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay3 DCLK2 VSS VSS VDD VDD DCLK3 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay4 DCLK3 VSS VSS VDD VDD DCLK sky130_fd_sc_hd__dlygate4sd3_1
 
 * wire load estimates
 * These stand for the routing between blocks until the core is drawn: about 0.1 fF/um of metal over a

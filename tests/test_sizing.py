@@ -29,33 +29,40 @@ def test_committed_tables_size_every_block():
         assert block in done.stdout
 
 
-def test_missing_table_fails(tmp_path):
+def run_broken(tmp_path, name, edit):
+    """Run the script on a copy of the tables whose file name was changed by edit (None deletes it)."""
     shutil.copytree(TABLES, tmp_path / "tables")
-    (tmp_path / "tables" / "gmid_nfet_01v8.csv").unlink()
-    done = run(tmp_path / "tables")
+    path = tmp_path / "tables" / name
+    if edit is None:
+        path.unlink()
+    else:
+        path.write_text(edit(path.read_text()))
+    return run(tmp_path / "tables")
+
+
+def test_missing_table_fails(tmp_path):
+    done = run_broken(tmp_path, "gmid_nfet_01v8.csv", None)
     assert done.returncode == 1
     assert "missing table" in done.stderr
 
 
 def test_renamed_column_fails(tmp_path):
-    shutil.copytree(TABLES, tmp_path / "tables")
-    path = tmp_path / "tables" / "gmid_pfet_01v8.csv"
-    path.write_text(path.read_text().replace("gm_id_per_v", "gm_over_id", 1))
-    done = run(tmp_path / "tables")
+    done = run_broken(tmp_path, "gmid_pfet_01v8.csv", lambda text: text.replace("gm_id_per_v", "gm_over_id", 1))
     assert done.returncode == 1
     assert "gmid_pfet_01v8.csv" in done.stderr
 
 
-def test_text_in_a_number_fails(tmp_path):
-    shutil.copytree(TABLES, tmp_path / "tables")
-    path = tmp_path / "tables" / "cell_delay_tt.csv"
-    lines = path.read_text().split("\n")
+def slow_flop(text):
+    lines = text.split("\n")
     row = next(index for index, line in enumerate(lines) if line.startswith("sky130_fd_sc_hd__dfxtp_1"))
     parts = lines[row].split(",")
     parts[4] = "slow"
     lines[row] = ",".join(parts)
-    path.write_text("\n".join(lines))
-    done = run(tmp_path / "tables")
+    return "\n".join(lines)
+
+
+def test_text_in_a_number_fails(tmp_path):
+    done = run_broken(tmp_path, "cell_delay_tt.csv", slow_flop)
     assert done.returncode == 1
     assert "cell_delay_tt.csv" in done.stderr
 

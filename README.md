@@ -6,14 +6,14 @@ Every analog block runs in sub-threshold from a 5 nA reference, and the supply p
 static pin RANGE selects the fast range (data-0 gap 0.5 us, data-1 gap 1.0 us, symbol 2.5 us) or the slow range,
 in which every timing is four times longer.
 
-The design is a first cut on schematics. It decodes at 400 mV peak at typical. At 500 mV it decodes at ff_hot
-but not at tt or ss_cold, because the envelope detector's gap detection is too slow and too level dependent
-(see Results and signoff/pending).
+The design is a first cut on schematics. It decodes at 400 mV peak at typical, and at 500 mV at ff_hot and in
+the slow range at every corner. At 500 mV it still loses bits in the fast range at tt and ss_cold, because the envelope
+detector's gap detection is too slow and too level dependent (see Results and signoff/pending).
 
 ## How it works
 
 ```
- RF --[envelope_detector]-- ENV --[schmitt]-- GAP --[inv]-- STROBE --+--> flop CLK --[dly][dly]--> DCLK
+ RF --[envelope_detector]-- ENV --[schmitt]-- GAP --[inv]-- STROBE --+--> flop CLK --[4 x dly]--> DCLK
         ^ clamp, bleed (VBL, VCAS)                                   +--[inv]-- EN --+--> comparator EN
  IREF --[mirror_bank]-- VBP VBN VBL VCAS                                             +--[inv]-- DIS --> integrator
           ^ RANGE        integrator -- VINT --[comparator]-- DEC --> flop D --> BIT
@@ -24,7 +24,7 @@ the integrator capacitor at 0 V. In a gap the bleed pulls ENV below the Schmitt'
 the comparator tail switches on and the always-on PMOS source ramps VINT. A data-1 gap ramps VINT past the
 comparator's trip, so DEC rises. When the carrier returns, STROBE rises and the flop captures DEC as BIT. One
 inverter later the comparator is parked, and two later VINT is reset, so the capture always wins. DCLK is
-STROBE delayed by two kit delay cells, so a decoder clocked by it sees every bit after it has settled.
+STROBE delayed by four kit delay cells, so a decoder clocked by it sees every bit after it has settled.
 
 Every current is a multiple of the unit current Iu that the mirror bank derives from IREF: 5 nA in the fast range
 and 1.25 nA in the slow range, where the master has four units. The integrator takes 7 Iu, the comparator
@@ -37,7 +37,7 @@ tail 12 Iu while EN is high, the bleed 4 Iu.
 | schmitt | spice/schmitt.spice | inverting six-transistor Schmitt trigger |
 | integrator | spice/integrator.spice | seven PMOS source units, 18.6 fF MIM, reset switch, VINT ceiling |
 | comparator | spice/comparator.spice | lvt pair OTA with a switched tail, pfet_01v8_lvt VTH divider, three output inverters |
-| demod | spice/demod.spice | the top: the five blocks, kit inverters, flop and delay cells, wire-load estimates |
+| demod | spice/demod.spice | the top: the five blocks, kit inverters, flop and four delay cells, wire-load estimates |
 
 ## Pins
 
@@ -53,21 +53,29 @@ tail 12 Iu while EN is high, the bleed 4 Iu.
 
 ## Results
 
-Every figure below comes from the benches on schematics with estimated wire loads (no block is drawn yet).
-"signoff sim" runs were made at one corner each, with the conditions given. The whole sign-off run in CI prints
-its own table, and signoff/pending lists every row not met.
+Every figure below comes from `signoff run signoff/demod.toml` as CI runs it, on the schematics with estimated
+wire loads (no block is drawn yet). Margins are the mean less 3 sigma of 30 mismatch samples. signoff/pending
+lists every row not met.
 
-| row | limit | figure | run |
+| row | limit | worst figure | where |
 |---|---|---|---|
-| decode at 400 mV, typical | 0 bit errors | 0 | chain, tt, fast, 400 mV, signoff sim |
-| decode at 500 mV, every corner, both ranges | 0 bit errors | 3 (tt), 5 (ss_cold), 0 (ff_hot) | chain, fast, 500 mV, signoff sim |
-| power at 1.2 V, 27 C, fast range | at most 250 nW | 155.9 nW at 400 mV | chain, tt, fast, 400 mV, signoff sim (before the MIM trim of the integrator) |
-| bit valid after a fast gap | at most 500 ns | 34.5 ns (ff_hot) | chain, ff_hot, fast, 500 mV, signoff sim |
-| margin data-0 | at least 30 mV after 3 sigma | 124.5 mV nominal (tt) | margin, tt, fast, no mismatch, signoff sim |
-| margin data-1 | at least 30 mV after 3 sigma | 124.5 mV nominal (tt), 99.1 mV (ss_cold) | margin, fast, no mismatch, signoff sim |
-| Schmitt hysteresis | at least 30 mV | 174 mV (tt), 293 mV (ss_cold), 73 mV (ff_hot) | schmitt bench, hand-run decks of the same netlist |
+| decode at 400 mV, typical, fast range | 0 bit errors | 0 | chain, tt |
+| decode at 500 mV, every corner, both ranges | 0 bit errors | 5 (unmet) | chain, ss_cold, fast; 3 at tt fast, 0 in the slow range and at ff_hot |
+| power at 1.2 V, 27 C, fast range | at most 250 nW | 156.1 nW | chain, tt, 400 mV (129.9 nW at 500 mV) |
+| bit valid after a fast-range gap | at most 500 ns | no value at ss_cold (unmet) | chain, 500 mV; 45.5 ns at tt, 34.5 ns at ff_hot |
+| margin, data-0 | at least 30 mV | 101.9 mV | margin, ss_cold, slow range |
+| margin, data-1 | at least 30 mV | 76.9 mV | margin, ss_cold, fast range |
+| Schmitt hysteresis | at least 30 mV | 72.5 mV | schmitt, ff_hot (174.3 mV at tt, 293.2 mV at ss_cold) |
+| decode at 300 mV (stretch) | 0 bit errors | 6 (unmet) | chain, every corner |
+| model agreement, bit error rate, decoder rows | | not built | signoff/pending |
 
-A fast-range chain run takes 120 to 135 s of CPU on one thread (sim_cpu_s, printed by every chain run).
+The project's own rows for fast process with low MIM at 1.15 V (ff_hot with vdd 1.15) give 71.4 mV (data-0,
+slow range) and 134.8 mV (data-1, fast range).
+
+The chain bench also prints record figures. At tt, 400 mV, fast range: GAP rises 227.5 ns after the gap start
+and falls 230.6 ns after its end, DEC settles 304.6 ns before the capture, ENV sits at 629.6 mV, and VBN moves
+7.4 mV when the comparator tail switches on. A fast-range chain run takes 135 to 157 s of CPU on one thread and a
+slow-range run 566 to 646 s (sim_cpu_s). The whole `make test` took 749 s on 8 cores.
 
 ## Using it
 
