@@ -65,8 +65,8 @@ of the control block and again for the deck's own ``.tran`` line, and the second
 measure. Fix: the control block ends with ``quit``. A step ceiling of a tenth of the carrier period (111 ps)
 makes ngspice step at about 55 ps (18040 points a microsecond), where a 55 ps ceiling made it step at
 27 ps. The two ceilings agree on the detector bench (tt, 400 mV, fast range): ENV high 631.1 and 630.8 mV,
-GAP delay 206.5 and 206.6 ns, GAP return 132.6 and 132.8 ns. A fast run now takes 120 to 135 s and a slow run
-475 s (sim_cpu_s).
+GAP delay 206.5 and 206.6 ns, GAP return 132.6 and 132.8 ns. A fast run then took 120 to 135 s and a slow run
+475 s (sim_cpu_s of signoff sim runs at 400 and 500 mV, one or four at a time).
 
 Decoder clock: DCLK ahead of BIT at ss_cold
 -------------------------------------------

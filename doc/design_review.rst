@@ -6,9 +6,9 @@ by hand. Each finding below is such a case, with the fix taken into the plan and
 S1 to S3 come from a second reading of the plan. D1 and D2 were found while the first cut was built; their fixes
 changed the detector and the integrator, so they stand here for the next review.
 
-Figures name their run. "Chain" is benches/chain.sp through ``signoff sim`` on the schematics, fast range unless
-stated. "Margin" is benches/margin.sp through ``signoff sim`` without mismatch; the 30-sample figures come from
-``signoff run`` in CI.
+Figures name their run. "Chain" is benches/chain.sp in the CI run of ``signoff run signoff/demod.toml`` on the
+schematics, fast range unless stated. "Margin" is benches/margin.sp, either through ``signoff sim`` without
+mismatch or, where a sample is named, from the 30-sample runs of the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -25,14 +25,14 @@ stated. "Margin" is benches/margin.sp through ``signoff sim`` without mismatch; 
      - blocks decode and margin rows
      - Tail of 12 Iu switched on by EN, OTA node parked high while EN is low, VTH on the mirror-diode side, a
        first output inverter skewed toward VDD and two more. The OTA node came out at 8.6 fF, not 5 fF.
-     - Margin prints trip_mv beside vth_mv: 451 and 400 mV at tt. Chain prints dec_slack_ns: 241.5 ns at tt,
-       400 mV; 262.1 ns at ff_hot, 500 mV.
+     - Margin prints trip_mv beside vth_mv: 451 and 400 mV at tt (signoff sim). Chain prints dec_slack_ns:
+       304.6 ns at tt, 400 mV; 283.1 ns at ff_hot, 500 mV; only 5.2 ns at ss_cold, 500 mV, slow range.
    * - R2
      - VTH at VDD/4 leaves 22 mV across the tail at ss_cold.
      - blocks decode_500mv and margin_data1 at ss_cold
      - VTH at VDD/3 from three pfet_01v8_lvt diodes, lvt pair of W/L 20. Still open: at ss_cold the tail has
        44.6 mV (hand-run margin deck, fast range), under the 4 UT that saturation needs, and the margin
-       bench's dynamic trip absorbs the loss.
+       bench's dynamic trip absorbs the loss (49.3 mV in the first ss_cold sample of the CI run).
      - Margin prints tail_vds_mv. The crossing of slow and cold at 1.25 V waits for ``make crossings``.
    * - R3
      - Mirror mismatch near 11 %, and a MIM corner of 16 %, leave data-1 at -50 mV after 3 sigma.
@@ -44,8 +44,9 @@ stated. "Margin" is benches/margin.sp through ``signoff sim`` without mismatch; 
      - A series switch dumps its drain charge onto the integrator cap at the gap start.
      - blocks decode and margin_data0
      - No series switch: the source is always on and DIS alone resets VINT.
-     - Margin prints pedestal_mv: -12.3 mV at tt. It is negative because the pair's source node falls when EN
-       rises; it lowers both peaks alike and sits inside the measured margins.
+     - Margin prints pedestal_mv: -8.1 mV at tt and -8.6 mV at ss_cold (first samples of the CI run). It is
+       negative because the pair's source node falls when EN rises; it lowers both peaks alike and sits
+       inside the measured margins.
    * - R5
      - Unclamped ENV and a weak bleed delay GAP by 190-300 ns and spread it by 160-270 ns over 300-500 mV.
      - erodes margin, blocks decode_500mv at ss_cold
@@ -57,7 +58,7 @@ stated. "Margin" is benches/margin.sp through ``signoff sim`` without mismatch; 
      - erodes margin_data1
      - The bleed has its own gate line VBL behind a cascode at VCAS, each from its own branch. VBN still moves
        when EN switches the comparator tail on.
-     - Chain prints vbias_kick_mv: 7.5 mV at tt, 400 mV, against 3 mV planned. The 30 us carrier-off run
+     - Chain prints vbias_kick_mv: 7.4 mV at tt, 400 mV, and 24.3 mV at ff_hot, 500 mV, against 3 mV planned. The 30 us carrier-off run
        waits for ``make crossings``.
    * - R7
      - Body ties of nfet diodes in deep n-well form a parasitic npn at 500 mV, ff_hot.
@@ -71,20 +72,21 @@ stated. "Margin" is benches/margin.sp through ``signoff sim`` without mismatch; 
      - blocks decoder_bench
      - DCLK is STROBE through four sky130_fd_sc_hd__dlygate4sd3_1; two left DCLK 0.6 ns ahead of BIT at
        ss_cold (doc/design_notes.rst).
-     - Chain prints dclk_lead_ns (DCLK rise after BIT settles): 3.0 ns at tt, 400 mV; 1.0 ns at ff_hot,
-       500 mV. The decoder and its bench are not built; see S2.
+     - Chain prints dclk_lead_ns (DCLK rise after BIT settles): 6.0 ns at tt, 400 mV; 3.0 ns at ff_hot,
+       500 mV; 1.5 ns at ss_cold, 500 mV, slow range. The decoder and its bench are not built; see S2.
    * - R9
      - 900 MHz chain runs take 25-45 minutes of CI.
      - erodes the 30-minute aim
      - One wide bleed device; the chain saves ten vectors and stops ngspice after one transient.
-     - Chain prints sim_cpu_s: 126 to 134 s for a fast run at 500 mV.
+     - Chain prints sim_cpu_s: 159 to 179 s for a fast run, 607 to 701 s for a slow run; ``make test`` took
+       801 s on 8 cores.
    * - S1
      - VTH follows VDD but the peaks do not: fast process and low MIM at 1.15 V take the data-0 margin below
        30 mV with a 3 % current sigma.
      - blocks margin_data0
      - Current sigma near 1.5 % (see R3). The case is a row of the project's own configuration.
-     - Rows margin_data0_ff_low_supply and margin_data1_ff_low_supply (ff_hot with vdd 1.15, 30 samples).
-       Margin without mismatch: 96.0 and 164.8 mV, fast range.
+     - Rows margin_data0_ff_low_supply and margin_data1_ff_low_supply (ff_hot with vdd 1.15, 30 samples):
+       71.4 mV (data-0, slow range) and 134.8 mV (data-1, fast range), mean less 3 sigma.
    * - S2
      - DCLK covers the flop's clock-to-Q but not the decoder's BIT path at 1.15 V, so parity can use the
        previous bit.

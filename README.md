@@ -61,7 +61,7 @@ lists every row not met.
 |---|---|---|---|
 | decode at 400 mV, typical, fast range | 0 bit errors | 0 | chain, tt |
 | decode at 500 mV, every corner, both ranges | 0 bit errors | 5 (unmet) | chain, ss_cold, fast; 3 at tt fast, 0 in the slow range and at ff_hot |
-| power at 1.2 V, 27 C, fast range | at most 250 nW | 156.1 nW | chain, tt, 400 mV (129.9 nW at 500 mV) |
+| power at 1.2 V, 27 C, fast range | at most 250 nW | 167.9 nW | chain, tt, 400 mV (141.7 nW at 500 mV) |
 | bit valid after a fast-range gap | at most 500 ns | no value at ss_cold (unmet) | chain, 500 mV; 45.5 ns at tt, 34.5 ns at ff_hot |
 | margin, data-0 | at least 30 mV | 101.9 mV | margin, ss_cold, slow range |
 | margin, data-1 | at least 30 mV | 76.9 mV | margin, ss_cold, fast range |
@@ -73,9 +73,9 @@ The project's own rows for fast process with low MIM at 1.15 V (ff_hot with vdd 
 slow range) and 134.8 mV (data-1, fast range).
 
 The chain bench also prints record figures. At tt, 400 mV, fast range: GAP rises 227.5 ns after the gap start
-and falls 230.6 ns after its end, DEC settles 304.6 ns before the capture, ENV sits at 629.6 mV, and VBN moves
-7.4 mV when the comparator tail switches on. A fast-range chain run takes 135 to 157 s of CPU on one thread and a
-slow-range run 566 to 646 s (sim_cpu_s). The whole `make test` took 749 s on 8 cores.
+and falls 231.2 ns after its end, DEC settles 304.6 ns before the capture, ENV sits at 629.6 mV, and VBN moves
+7.4 mV when the comparator tail switches on. A fast-range chain run takes 159 to 179 s of CPU on one thread and a
+slow-range run 607 to 701 s (sim_cpu_s). The whole `make test` took 801 s on 8 cores.
 
 ## Using it
 
