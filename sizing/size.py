@@ -537,10 +537,9 @@ def size_detector(lvt, nfet, pfet, plvt):
 
     pump, last = 5.5, 3
     show("detector capacitors (cap_mim_m3_1)", [
-        f"first pump and hold: {mim(pump) * 1e15:.0f} fF each at w = l = {pump} um (netlist comment 60 fF, the drawn "
-        f"area alone), tens of fF keep the ladder quick to discharge in a gap",
+        f"first pump and hold: {mim(pump) * 1e15:.0f} fF each at w = l = {pump} um, tens of fF keep the ladder quick to discharge in a gap",
         place("envelope_detector", ["XC1", "XC2"], "cap_mim_m3_1", pump, pump),
-        f"second pump: {mim(last) * 1e15:.0f} fF at w = l = {last} um (netlist comment 18 fF), small because ENV "
+        f"second pump: {mim(last) * 1e15:.0f} fF at w = l = {last} um, small because ENV "
         f"drags n3 once it falls below the n3 level",
         place("envelope_detector", ["XC3"], "cap_mim_m3_1", last, last),
     ])
