@@ -3,7 +3,7 @@ decode_500mv, attempt 2: pfet_01v8_lvt ladder with a clamp
 
 What was tried
    The ladder diodes became pfet_01v8_lvt (w = 2 um, l = 0.35 um), each n-well on its cathode; pump and hold
-   capacitors of 60 fF, an 18 fF second pump capacitor, no ENV hold capacitor, a clamp of two nfet_01v8_lvt
+   capacitors of 64 fF, a 20 fF second pump capacitor, no ENV hold capacitor, a clamp of two nfet_01v8_lvt
    diodes (w = 6 um), a 4 Iu bleed behind a cascode, and a Schmitt trigger with thresholds of 0.41 and 0.59 V
    (tt). This is the detector in the repository at this commit.
 
