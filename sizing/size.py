@@ -33,11 +33,13 @@ INTEGRATOR_UNITS = 7
 SLOPE = 0.65e6
 VINT_NODE_CAP = 55e-15
 VINT_MIM_CAP = 18.5e-15
-DCLK_LEAD = 2e-9
 RESET_RESIDUE = 5e-3
 CEILING_L = 4
 CEILING_TOP = 0.95
 DATA1_PEAK = 0.65
+
+# decoder clock
+DCLK_LEAD = 2e-9
 
 # comparator
 DECISION_TIME = 100e-9
@@ -580,14 +582,15 @@ def size_schmitt(lvt, pfet):
 def size_dclk(delays):
     lines = [f"target: DCLK at least {DCLK_LEAD * 1e9:g} ns after the flop's clock-to-Q at every corner, "
              "for BIT's slow edge and the decoder's BIT path"]
+    clock_to_q = {corner: max(delays[corner, "dfxtp_1", "dfxtp_1 D", edge] for edge in ("rise", "fall"))
+                  for corner in CORNERS}
     for cell in ("dlygate4sd3_1", "dlymetal6s6s_1"):
         count = 1
-        while any(count * delays[corner, cell, "inv_1 A", "rise"]
-                  < max(delays[corner, "dfxtp_1", "dfxtp_1 D", edge] for edge in ("rise", "fall")) + DCLK_LEAD
+        while any(count * delays[corner, cell, "inv_1 A", "rise"] < clock_to_q[corner] + DCLK_LEAD
                   for corner in CORNERS):
             count += 1
         slack = ", ".join(
-            f"{corner} {(count * delays[corner, cell, 'inv_1 A', 'rise'] - max(delays[corner, 'dfxtp_1', 'dfxtp_1 D', edge] for edge in ('rise', 'fall'))) * 1e9:.2f} ns"
+            f"{corner} {(count * delays[corner, cell, 'inv_1 A', 'rise'] - clock_to_q[corner]) * 1e9:.2f} ns"
             for corner in CORNERS)
         lines.append(f"{cell}: {count} in series (lead over clock-to-Q {slack})")
     lines.append("demod xdelay1-xdelay4: 4 x dlygate4sd3_1, since two left DCLK 0.6 ns ahead of BIT on the chain bench "
@@ -609,9 +612,9 @@ def read_netlist(path):
 
 def check_netlists():
     cells = sorted({cell for cell, _ in placed})
-    if not all((NETLISTS / f"{cell}.spice").exists() for cell in cells):
-        show("netlist check", [f"skipped, no netlists in {NETLISTS}"])
-        return
+    missing = [cell for cell in cells if not (NETLISTS / f"{cell}.spice").exists()]
+    if missing:
+        raise TableError(f"no netlist for {', '.join(missing)} in {NETLISTS}")
     netlist = {(cell, name): size for cell in cells
                for name, size in read_netlist(NETLISTS / f"{cell}.spice").items()}
     lines = []
@@ -622,10 +625,11 @@ def check_netlists():
             lines.append(f"{key[0]} {key[1]}: sized here, not in the netlist")
         elif netlist[key][0] != placed[key][0] or not np.allclose(netlist[key][1:], placed[key][1:]):
             lines.append(f"{key[0]} {key[1]}: netlist {netlist[key]}, script {placed[key]}")
-    if not lines:
-        lines.append(f"every one of the {len(netlist)} devices in {', '.join(cells)} matches its printed size")
-    show("netlist check", lines)
     show("equation and netlist differ", differences or ["nowhere"])
+    if lines:
+        show("netlist check", lines)
+        raise TableError(f"{len(lines)} devices differ from the netlists")
+    show("netlist check", [f"every one of the {len(netlist)} devices in {', '.join(cells)} matches its printed size"])
 
 
 def main():

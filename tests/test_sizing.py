@@ -27,6 +27,7 @@ def test_committed_tables_size_every_block():
     assert done.returncode == 0, done.stderr
     for block in ("PMOS master", "comparator input pair", "integrator MIM", "bleed", "Schmitt"):
         assert block in done.stdout
+    assert "matches its printed size" in done.stdout
 
 
 def run_broken(tmp_path, name, edit):
