@@ -42,7 +42,27 @@ test: unit signoff
 tables:
 	$(PYTHON) sizing/tables.py --out build/sizing
 
-layout model datasheet crossings:
+# Run each block's bench at the crossings, then the chain's limit cases; outside CI
+CROSSINGS := crossings/crossings.toml
+CROSSINGS_OUT := build/crossings
+BLOCK_CORNERS := ss_cold_hv,ff_hot_lv,sf,fs,ss_cap_low,ff_cap_high
+
+crossings:
+	@mkdir -p $(CROSSINGS_OUT)
+	@echo "crossings: block benches at $(BLOCK_CORNERS)"
+	@for bench in schmitt margin detector; do \
+		signoff sim $(CROSSINGS) $$bench --corner $(BLOCK_CORNERS) --out $(CROSSINGS_OUT)/$$bench \
+			> $(CROSSINGS_OUT)/$$bench.log 2>&1 || echo "crossings: $$bench failed to run" >&2; \
+		grep '^row\|^$$bench' $(CROSSINGS_OUT)/$$bench.log || true; \
+	done
+	@echo "crossings: chain limit cases, each a long run"
+	signoff sim $(CROSSINGS) chain --corner ff_hot --at amp=0.55 --at range=0 --out $(CROSSINGS_OUT)/chain_550mv > $(CROSSINGS_OUT)/chain_550mv.log 2>&1 & \
+	signoff sim $(CROSSINGS) carrier_off --corner tt --at amp=0.5 --at range=0 --out $(CROSSINGS_OUT)/carrier_off > $(CROSSINGS_OUT)/carrier_off.log 2>&1 & \
+	signoff sim $(CROSSINGS) range_change --corner tt --at amp=0.5 --out $(CROSSINGS_OUT)/range_change > $(CROSSINGS_OUT)/range_change.log 2>&1 & \
+	wait
+	@for case in chain_550mv carrier_off range_change; do echo "crossings: $$case"; grep -v '^Not a sign-off' $(CROSSINGS_OUT)/$$case.log; done
+
+layout model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
 
 clean:

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("envelope", "strobe", "bit", "dclk", "xdemod.env", "xdemod.gap", "xdemod.dec", "xdemod.vint",
-           "xdemod.vbn", "xdemod.vbp")
+           "xdemod.vbn", "xdemod.vbp", "iref")
 
 # Envelope level between carrier on (1) and a 90 % gap (0.1)
 EDGE_LEVEL = 0.55
@@ -148,12 +148,15 @@ def figures(waves, pattern, vdd):
     highs = [float(np.mean(env[(time >= start - 100e-9) & (time < start)])) for start in starts]
 
     # Measure how far each gap edge moves the bias lines
-    kick = 0.0
+    kick = {"xdemod.vbn": 0.0, "xdemod.vbp": 0.0}
     for edge in [*starts, *ends]:
         rest = (time >= edge - BIAS_REST_NS * 1e-9) & (time < edge)
         after = (time >= edge) & (time < min(edge + 0.4 * (ends[0] - starts[0]), stop))
-        for line in ("xdemod.vbn", "xdemod.vbp"):
-            kick = max(kick, float(np.max(np.abs(waves[line][after] - np.mean(waves[line][rest])))))
+        for line in kick:
+            kick[line] = max(kick[line], float(np.max(np.abs(waves[line][after] - np.mean(waves[line][rest])))))
+
+    # Read the reference pin's lowest level over the pattern
+    iref_low = float(np.min(waves["iref"][time >= starts[0] - 100e-9]))
 
     def ns(value):
         return None if value is None else value * 1e9
@@ -167,7 +170,9 @@ def figures(waves, pattern, vdd):
         "gap_end_delay_ns": ns(gap_end_delay),
         "env_high_mv": max(highs) * 1e3,
         "env_high_min_mv": min(highs) * 1e3,
-        "vbias_kick_mv": kick * 1e3,
+        "vbp_kick_mv": kick["xdemod.vbp"] * 1e3,
+        "vbn_kick_mv": kick["xdemod.vbn"] * 1e3,
+        "iref_mv": iref_low * 1e3,
     }
 
 

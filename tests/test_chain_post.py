@@ -33,7 +33,9 @@ def test_good_run_decodes_with_known_delays():
     assert found["gap_end_delay_ns"] == pytest.approx(20.0, abs=0.5)
     assert found["dec_slack_ns"] == pytest.approx(221.0, abs=1.0)
     assert found["env_high_mv"] == pytest.approx(900.0, abs=1.0)
-    assert found["vbias_kick_mv"] == pytest.approx(2.0, abs=0.1)
+    assert found["vbn_kick_mv"] == pytest.approx(2.0, abs=0.1)
+    assert found["vbp_kick_mv"] == pytest.approx(1.0, abs=0.1)
+    assert found["iref_mv"] == pytest.approx(410.0, abs=1.0)
 
 
 def test_worst_bit_is_taken_in_either_order():
@@ -43,7 +45,9 @@ def test_worst_bit_is_taken_in_either_order():
 
 
 def test_kick_on_a_later_edge_is_found():
-    assert figures("chain_kick_late")["vbias_kick_mv"] == pytest.approx(5.0, abs=0.1)
+    found = figures("chain_kick_late")
+    assert found["vbn_kick_mv"] == pytest.approx(5.0, abs=0.1)
+    assert found["vbp_kick_mv"] == pytest.approx(1.0, abs=0.1)
 
 
 def test_wrong_bit_counts_once():

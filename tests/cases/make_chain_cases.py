@@ -11,7 +11,7 @@ VDD = 1.2
 PATTERN = "011001"
 SYMBOL, WIDTHS, EDGE = 2.5e-6, {"0": 0.5e-6, "1": 1.0e-6}, 50e-9
 COLUMNS = ("envelope", "strobe", "bit", "dclk", "xdemod.env", "xdemod.gap", "xdemod.dec", "xdemod.vint",
-           "xdemod.vbn", "xdemod.vbp")
+           "xdemod.vbn", "xdemod.vbp", "iref")
 
 
 def steps(level0, changes, ramp=2e-9):
@@ -24,7 +24,7 @@ def steps(level0, changes, ramp=2e-9):
 
 
 def waves(pattern=PATTERN, gap_rise=40e-9, gap_fall=20e-9, bit_delays=None, dclk_delay=40e-9, flip=(), extra=(),
-          dead=False, kick=(0, 2e-3)):
+          dead=False, kick=(0, 2e-3), vbp_kick=(1, 1e-3)):
     """One chain run with every delay known: the strobe follows GAP by 1 ns and BIT follows STROBE by its delay."""
     bit_delays = bit_delays or {}
     lead = SYMBOL
@@ -55,7 +55,12 @@ def waves(pattern=PATTERN, gap_rise=40e-9, gap_fall=20e-9, bit_delays=None, dclk
     # Kick VBN once, at one gap start
     edge, size = kick
     vbn = [(0.0, 0.3), (starts[edge] + 10e-9, 0.3), (starts[edge] + 20e-9, 0.3 + size), (starts[edge] + 60e-9, 0.3)]
+    edge, size = vbp_kick
+    vbp = [(0.0, 0.7), (ends[edge] + 10e-9, 0.7), (ends[edge] + 20e-9, 0.7 - size), (ends[edge] + 60e-9, 0.7)]
     env = [(0.0, 0.0), (EDGE, 0.9), (stop, 0.9)]
+
+    # Dip the reference pin once, in the middle of the pattern
+    iref = [(0.0, 0.45), (starts[2], 0.45), (starts[2] + 0.1e-6, 0.41), (starts[2] + 0.3e-6, 0.45), (stop, 0.45)]
 
     if dead:
         gap, strobe, dclk, bit, decision = [], [], [], [], []
@@ -69,7 +74,8 @@ def waves(pattern=PATTERN, gap_rise=40e-9, gap_fall=20e-9, bit_delays=None, dclk
         "xdemod.dec": steps(0.0, decision),
         "xdemod.vint": [(0.0, 0.0), (stop, 0.0)],
         "xdemod.vbn": vbn,
-        "xdemod.vbp": [(0.0, 0.7), (stop, 0.7)],
+        "xdemod.vbp": vbp,
+        "iref": iref,
     }
     grid = np.unique(np.round(np.concatenate([[when for when, _ in points] + [stop] for points in signals.values()]), 13))
     grid = grid[(grid >= 0) & (grid <= stop)]
