@@ -128,9 +128,12 @@ class Block:
         self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
         return self.box("li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
 
-    def mcons(self, box):
+    def mcons(self, box, upright=False):
         """mcon row along an li box, with met1 over it."""
         x0, y0, x1, y1 = box
+        if upright:
+            self.cuts("mcon", x0, y0 + 0.06, x1, y1 - 0.06)
+            return self.box("met1", x0 - 0.03, y0, x1 + 0.03, y1)
         self.cuts("mcon", x0 + 0.06, y0, x1 - 0.06, y1)
         return self.box("met1", x0, y0 - 0.03, x1, y1 + 0.03)
 
@@ -256,7 +259,224 @@ def integrator():
     return block
 
 
-CELLS = {"integrator": integrator}
+def inverter(block, right, n, p, pad_y, ground, supply):
+    """Inverter whose NMOS and PMOS diffusions end at x = right, sources to the ground and supply li.
+
+    n and p are (w, l, bottom y). Returns the li output strip and the gate pad centre.
+    """
+    (wn, ln, yn), (wp, lp, yp) = n, p
+    nmos, ngate = block.mos(right - ln - 2 * SD, yn, wn, ln, kind="n", across=True)
+    pmos, pgate = block.mos(right - lp - 2 * SD, yp, wp, lp, kind="p", across=True)
+    block.box("poly", right - SD - min(ln, lp), ngate[0][3] - 0.01, right - SD, pgate[0][1] + 0.01)
+    x = right - 0.605
+    block.box("poly", x - 0.165, pad_y - 0.165, right - SD, pad_y + 0.165)
+    block.poly_contact(x, pad_y)
+    block.box("li", nmos[0][0], ground[3] - 0.1, nmos[0][2], nmos[0][3])
+    block.box("li", pmos[0][0], pmos[0][1], pmos[0][2], supply[1] + 0.1)
+    output = block.box("li", nmos[1][0], nmos[1][1], nmos[1][2], pmos[1][3])
+    return output, (x, pad_y)
+
+
+def divider_row(block, x, y, tap=True):
+    """One long divider pfet across, with its own parallel well tap above it."""
+    strips, gates = block.mos(x, y, 0.42, 20.0, kind="p", lvt=True, across=True)
+    length = 20.0 + 2 * SD
+    body = block.ntap(x, y + 0.8, x + length, y + 1.22) if tap else None
+    return strips, gates[0], body
+
+
+def comparator():
+    block = Block("comparator")
+    width = 22.2
+
+    # substrate tap and VSS
+    ground = block.ptap(0.0, 0.0, width, 0.4)
+    vss = block.mcons(ground)
+    block.label("met1", "VSS", 0.2, 0.2)
+
+    # tail units: six columns of two gates, VSS rows outside, NT row in the middle
+    columns = [1.2 + 1.3 * index for index in range(6)]
+    for x in columns:
+        strips, gates = block.mos(x, 0.9, 2.0, 4.0, nf=2, kind="n")
+    left, right = columns[0] - 0.02, columns[-1] + 1.02
+    rows = [(left, strip[1], right, strip[3]) for strip in strips]
+    for row in rows:
+        block.box("li", *row)
+    for gate in gates:
+        block.box("poly", columns[0] - ENDCAP, gate[1], columns[-1] + 1.0 + ENDCAP, gate[3])
+        middle = (gate[1] + gate[3]) / 2
+        block.box("poly", 0.635, middle - 0.165, columns[0], middle + 0.165)
+        block.poly_contact(0.8, middle)
+    tail_gates = [(gate[1] + gate[3]) / 2 for gate in gates]
+    block.box("li", 0.635, tail_gates[0], 0.965, tail_gates[1])
+    block.via(0.8, tail_gates[0], "li", "met1")
+    block.label("met1", "VBN", 0.8, tail_gates[0])
+    block.box("li", left, ground[1], right, rows[0][3])
+    top_row = block.mcons(rows[2])
+    block.box("met1", 0.0, top_row[1], top_row[0] + 0.2, top_row[3])
+    block.box("met1", 0.0, vss[1], 0.3, top_row[3])
+    block.box("nsdm", columns[0] - 0.125, 0.775, columns[-1] + 1.125, 10.3)
+
+    # tail switch on NT, source NS
+    switch, poly = block.mos(9.3, 5.21, 1.0, 0.15, kind="n")
+    block.box("li", right, rows[1][1], switch[0][2], rows[1][3])
+    en_y = (poly[0][1] + poly[0][3]) / 2
+    block.box("poly", poly[0][2] - 0.01, poly[0][1], 10.7, poly[0][3])
+    block.poly_contact(10.7, en_y)
+    block.via(10.7, en_y, "li", "met1")
+    ns_y = (switch[1][1] + switch[1][3]) / 2
+    block.via(9.8, ns_y, "li", "met2")
+
+    # input pair, common centroid: NX, VTH gate, NS, VINT gate, OTA, VINT gate, NS, VTH gate, NX
+    pair_x, pair_y = 12.8, 1.6
+    pair, gates = block.mos(pair_x, pair_y, 20.0, 0.5, nf=4, kind="n", lvt=True, across=True)
+    top_y, bottom_y = pair_y + 5.0 + 0.4, pair_y - 0.4
+    centres = [(gate[0] + gate[2]) / 2 for gate in gates]
+    for index, centre in enumerate(centres):
+        y = top_y if index in (0, 3) else bottom_y
+        block.box("poly", centre - 0.165, min(y, pair_y), centre + 0.165, max(y, pair_y + 5.0))
+        block.poly_contact(centre, y)
+    block.box("li", centres[0] - 0.165, top_y - 0.165, centres[3] + 0.165, top_y + 0.165)
+    block.box("li", centres[1] - 0.165, bottom_y - 0.165, centres[2] + 0.165, bottom_y + 0.165)
+    vth_x = (centres[0] + centres[1]) / 2 + 0.0
+    vth_x = pair[1][0] + 0.085
+    block.via(vth_x, top_y, "li", "met2")
+    vint_x = pair[2][0] + 0.085
+    block.via(vint_x, bottom_y, "li", "met1")
+    block.label("met1", "VINT", vint_x, bottom_y)
+    metal = [block.mcons(strip, upright=True) for strip in pair]
+    nx_x, ota_x = pair[0][0] + 0.085, pair[2][0] + 0.085
+    for index in (1, 3):
+        block.via(pair[index][0] + 0.085, ns_y, "met1", "met2")
+    block.box("met2", 9.8, ns_y - 0.19, pair[3][0] + 0.085, ns_y + 0.19)
+    for index in (0, 4):
+        block.via(pair[index][0] + 0.085, pair_y + 1.0, "met1", "met2")
+    block.box("met2", nx_x, pair_y + 1.0 - 0.19, pair[4][0] + 0.085, pair_y + 1.0 + 0.19)
+
+    # dummies, every terminal on VSS
+    for x in (pair_x - 1.52, pair_x + 3.55 + 0.4):
+        strips, poly = block.mos(x, pair_y, 5.0, 0.5, kind="n", lvt=True, across=True)
+        centre = (poly[0][0] + poly[0][2]) / 2
+        block.box("poly", centre - 0.165, bottom_y, centre + 0.165, pair_y)
+        block.poly_contact(centre, bottom_y)
+        block.box("li", strips[0][0], ground[1], strips[1][2], bottom_y + 0.165)
+        for strip in strips:
+            block.box("li", strip[0], bottom_y, strip[2], strip[3])
+    block.box("nsdm", columns[-1] + 1.125, pair_y - 0.125, width - 0.2, pair_y + 5.125)
+
+    # mirror load: NX, VDD, OTA along one diffusion
+    mirror_x, mirror_y = pair_x, 8.2
+    mirror, gates = block.mos(mirror_x, mirror_y, 3.0, 1.0, nf=2, kind="p", across=True)
+    gate_y = mirror_y - 0.37
+    gate_x = (gates[0][2] + gates[1][0]) / 2
+    for gate in gates:
+        block.box("poly", gate[0], gate_y, gate[2], gate[1] + 0.01)
+    block.box("poly", gates[0][0], gate_y - 0.165, gates[1][2], gate_y + 0.165)
+    block.poly_contact(gate_x, gate_y)
+    block.box("li", mirror[0][0], gate_y - 0.165, gate_x, gate_y + 0.165)
+    block.box("li", mirror[0][0], gate_y - 0.165, mirror[0][2], mirror[0][3])
+    block.box("met1", metal[0][0], metal[0][3] - 0.1, metal[0][2], gate_y)
+    block.via(nx_x, gate_y, "li", "met1")
+
+    # OTA node: pair drain, mirror drain, park switch and first inverter gate
+    ota_y = 7.8
+    block.box("met1", metal[2][0], metal[2][3] - 0.1, metal[2][2], ota_y + 0.175)
+    block.box("met1", metal[2][0], ota_y - 0.175, 15.0, ota_y + 0.175)
+    block.via(15.0, ota_y, "li", "met1")
+    block.box("li", mirror[2][0], ota_y - 0.1, mirror[2][2], mirror[2][1] + 0.1)
+
+    # park switch
+    park, poly = block.mos(16.2, mirror_y, 0.42, 0.15, kind="p")
+    block.box("li", mirror[2][0], park[0][1], park[0][2], park[0][3])
+    park_gate = (poly[0][1] + poly[0][3]) / 2
+    block.box("poly", poly[0][2] - 0.01, poly[0][1], 17.02, poly[0][3])
+    block.poly_contact(17.02, park_gate)
+    block.via(17.02, park_gate, "li", "met1")
+
+    # enable line
+    en_route = 9.95
+    block.box("met1", 10.53, en_y, 10.87, en_route + 0.17)
+    block.box("met1", 10.53, en_route - 0.17, 17.19, en_route + 0.17)
+    block.box("met1", 16.85, park_gate, 17.19, en_route + 0.17)
+    block.label("met1", "EN", 10.7, en_route)
+
+    # well tap row and VDD
+    supply = block.ntap(1.0, 10.4, width - 0.4, 10.82)
+    vdd = block.mcons(supply)
+    block.label("met1", "VDD", 1.3, (vdd[1] + vdd[3]) / 2)
+    block.box("li", mirror[1][0], mirror[1][1], mirror[1][2], supply[1] + 0.1)
+    block.box("li", park[1][0], park[1][1], park[1][0] + 0.2, supply[1] + 0.1)
+
+    # output inverters
+    outputs = []
+    edge = 18.3 + 1.12
+    gate_bar = (mirror[2][0], ota_y - 0.1, None, ota_y + 0.1)
+    sizes = [((0.42, 0.5, 5.8), (0.84, 0.15, mirror_y), ota_y), ((0.42, 0.15, 5.8), (0.42, 0.15, mirror_y), 7.2),
+             ((0.42, 0.15, 5.8), (0.84, 0.15, mirror_y), 7.2)]
+    previous = None
+    for n, p, pad_y in sizes:
+        output, pad = inverter(block, edge, n, p, pad_y, ground, supply)
+        if previous is None:
+            block.box("li", 14.835, ota_y - 0.1, pad[0], ota_y + 0.1)
+        else:
+            block.box("li", previous[0], pad_y - 0.165, pad[0], pad_y + 0.165)
+        previous = output
+        edge += 0.77 + 0.5
+    block.via(previous[0] + 0.085, 6.6, "li", "met1")
+    block.label("met1", "DEC", previous[0] + 0.085, 6.6)
+    block.box("psdm", mirror_x - 0.125, mirror_y - 0.125, edge - 1.27 + 0.125, mirror_y + 0.965)
+    block.box("nwell", 9.6, 7.3, width, 12.3)
+
+    # threshold divider: VDD, D1, VMID1, D2, VTH, D3, VSS
+    x = 1.0
+    d1, d2, d3 = 11.7, 14.0, 17.0
+    end = x + 20.0 + 2 * SD
+    block.box("nwell", 0.5, 10.2, width, d1 + 0.6)
+    first, gate, _ = divider_row(block, x, d1, tap=False)
+    block.box("li", first[0][0], supply[3] - 0.1, first[0][2], first[0][3])
+    middle_x = end - 0.52
+    block.box("poly", middle_x - 0.165, d1 - 0.4, middle_x + 0.165, d1)
+    block.poly_contact(middle_x, d1 - 0.4)
+    block.box("li", middle_x - 0.165, d1 - 0.565, end + 0.56, d1 - 0.235)
+    block.box("li", first[1][0], first[1][1], end + 0.56, first[1][3])
+
+    second, gate, body = divider_row(block, x, d2)
+    block.box("nwell", x - 0.3, d2 - 0.3, end + 0.3, d2 + 1.42)
+    block.box("li", end + 0.23, d1 - 0.565, end + 0.56, body[3])
+    block.box("li", second[1][0], second[1][1], end + 0.56, second[1][3])
+    block.box("li", body[2] - 0.1, body[1], end + 0.56, body[3])
+    block.box("poly", x + 0.355, d2 - 0.4, x + 0.685, d2)
+    block.poly_contact(x + 0.52, d2 - 0.4)
+    block.box("li", x - 0.58, d2 - 0.565, x + 0.685, d2 - 0.235)
+    block.box("li", x - 0.58, second[0][1], second[0][2], second[0][3])
+
+    third, gate, body = divider_row(block, x, d3)
+    block.box("nwell", x - 0.3, d3 - 0.3, end + 0.3, d3 + 1.42)
+    block.box("li", x - 0.58, d2 - 0.565, x - 0.25, body[3])
+    block.box("li", x - 0.58, third[0][1], third[0][2], third[0][3])
+    block.box("li", x - 0.58, body[1], body[0] + 0.1, body[3])
+    block.box("poly", middle_x - 0.165, d3 - 0.4, middle_x + 0.165, d3)
+    block.poly_contact(middle_x, d3 - 0.4)
+    block.box("li", middle_x - 0.165, d3 - 0.565, third[1][2], d3 - 0.235)
+    block.box("li", third[1][0], d3 - 0.565, end + 0.56, third[1][3])
+    block.via(end + 0.4, d3 + 0.21, "li", "met2")
+    block.box("met2", end + 0.21, 0.2, end + 0.59, d3 + 0.21)
+    block.via(end + 0.4, 0.2, "met1", "met2")
+
+    # VTH from the divider to the pair gates and the hold capacitor
+    vth_y = d2 + 2.0
+    block.via(x - 0.415, vth_y, "li", "met2")
+    block.box("met2", x - 0.605, vth_y - 0.19, vth_x + 0.19, vth_y + 0.19)
+    block.box("met2", vth_x - 0.19, top_y, vth_x + 0.19, vth_y + 0.19)
+    plate, top = block.mim(1.3, 1.5, 7.0, 7.0)
+    block.box("met3", 1.75, -0.05, 2.25, plate[1] + 0.1)
+    block.via(2.0, 0.2, "met1", "met3")
+    block.box("met4", top[0], 7.6, vth_x + 0.25, 8.1)
+    block.via(vth_x, 7.85, "met2", "met4")
+    return block
+
+
+CELLS = {"integrator": integrator, "comparator": comparator}
 
 
 def main():
