@@ -150,15 +150,15 @@ class Block:
         return x1 - x0, y1 - y0
 
 
-def pmos_row(block, x, y, names, w=3.0, l=20.0, gap=0.7):
+def pmos_row(block, x, y, units, w=3.0, l=20.0, gap=0.7):
     """Long PMOS units side by side, sources up to one VDD strip, a dummy at each end.
 
-    names holds the drain net of each active unit, left to right. The active gates share one poly sheet, which is
-    contacted in the gaps between units. Returns (drain li strips by unit, gate contact points, VDD li box,
-    nwell box, x of the row's right edge).
+    The active gates share one poly sheet, which is contacted in the gaps between units. Returns (drain li strip
+    of each active unit, gate contact points, VDD li box over the sources, VDD li box of the lower tap row, nwell
+    box, x of the row's right edge).
     """
     pitch = w + gap
-    count = len(names) + 2
+    count = units + 2
     drains, gates = [], []
     for index in range(count):
         strips, poly = block.mos(x + index * pitch, y, w, l, kind="p")
@@ -196,14 +196,14 @@ def pmos_row(block, x, y, names, w=3.0, l=20.0, gap=0.7):
     for cx in (x0 + 0.165, x1 - 0.165):
         block.box("li", cx - 0.165, lower[1], cx + 0.165, top)
     nwell = block.box("nwell", x - 0.65, lower[1] - 0.34, x1 + 0.15, tap[3] + 0.3)
-    return drains[1:-1], contacts, vdd, nwell, x1
+    return drains[1:-1], contacts, vdd, lower, nwell, x1
 
 
 def integrator():
     block = Block("integrator")
 
     # source units
-    drains, gates, vdd, nwell, right = pmos_row(block, 0.0, 0.0, ["VINT"] * 7)
+    drains, gates, vdd, _, nwell, right = pmos_row(block, 0.0, 0.0, 7)
     vint = block.box("li", drains[0][0], drains[0][1], drains[-1][2], drains[-1][3])
     vint_m1 = block.mcons(vint)
     block.label("met1", "VINT", vint[0] + 0.2, (vint[1] + vint[3]) / 2)
@@ -476,7 +476,104 @@ def comparator():
     return block
 
 
-CELLS = {"integrator": integrator, "comparator": comparator}
+def diode(block, x, y, w, l):
+    """NMOS diode across: drain and gate on the left, source on the right. Returns (drain, source) li strips."""
+    strips, gates = block.mos(x, y, w, l, kind="n", across=True)
+    drain, source = strips
+    pad_x, pad_y = x + SD + 0.165, y - 0.4
+    block.box("poly", pad_x - 0.165, pad_y, pad_x + 0.165, y)
+    block.poly_contact(pad_x, pad_y)
+    block.box("li", drain[0], pad_y - 0.165, pad_x + 0.165, pad_y + 0.165)
+    block.box("li", drain[0], pad_y, drain[2], drain[3])
+    return drain, source
+
+
+def switch(block, x, y):
+    """Minimum NMOS, channel up from (x, y), gate pad on the right. Returns (bottom, top) li strips and the pad."""
+    strips, gates = block.mos(x, y, 0.42, 0.15, kind="n")
+    gate = gates[0]
+    pad = (x + 0.42 + 0.4, (gate[1] + gate[3]) / 2)
+    block.box("poly", gate[2] - 0.01, gate[1], pad[0], gate[3])
+    block.poly_contact(*pad)
+    return strips[0], strips[1], pad
+
+
+def mirror_bank():
+    block = Block("mirror_bank")
+
+    # PMOS units, slow-range group {XMP1, XMP2, XMP0, XMP3} centred on the master XMP0
+    order = ["VBN", "NR1", "NR2", "IREF", "VBL", "VCAS", "NR3"]
+    drains, gates, vdd, lower, nwell, right = pmos_row(block, 0.0, 0.0, len(order))
+    block.mcons(vdd)
+    block.label("met1", "VDD", vdd[0] + 0.3, (vdd[1] + vdd[3]) / 2)
+    cy = gates[0][1]
+    block.box("met1", -0.65, cy - 0.175, gates[-1][0] + 0.175, cy + 0.175)
+    block.label("met1", "VBP", -0.45, cy)
+    column = {name: strip for name, strip in zip(order, drains)}
+    drain_y = (drains[0][1] + drains[0][3]) / 2
+
+    # drain lines down from each unit
+    taps = {"VBN": 5.2, "NR1": 8.41, "NR2": 12.11, "IREF": 15.81, "VBL": 20.0, "VCAS": 22.65, "NR3": 26.91}
+    for name, x in taps.items():
+        assert column[name][0] < x - 0.2 and x + 0.2 < column[name][2], name
+        block.via(x, drain_y, "li", "met1")
+
+    # range switches and the always-on switch that closes the master diode
+    band = -2.3
+    iref_y = -2.65
+    range_pads = []
+    for name in ("NR1", "NR2", "NR3"):
+        x = taps[name] - 0.21
+        bottom, top, pad = switch(block, x, band)
+        middle = (top[1] + top[3]) / 2
+        block.via(taps[name], middle, "li", "met1")
+        block.box("met1", taps[name] - 0.17, middle, taps[name] + 0.17, drain_y)
+        block.box("li", bottom[0], iref_y - 0.1, bottom[2], bottom[3])
+        block.via(pad[0], pad[1], "li", "met2")
+        range_pads.append(pad)
+    block.box("met2", range_pads[0][0], range_pads[0][1] - 0.19, range_pads[-1][0], range_pads[0][1] + 0.19)
+    block.label("met2", "RANGE", range_pads[-1][0], range_pads[-1][1])
+    block.box("li", taps["NR1"] - 0.23, iref_y - 0.1, taps["NR3"] + 0.23, iref_y + 0.1)
+
+    x = taps["IREF"] - 0.21
+    bottom, top, pad = switch(block, x, band)
+    block.box("li", pad[0] - 0.165, pad[1], pad[0] + 0.165, lower[1] + 0.1)
+    block.via(taps["IREF"], (top[1] + top[3]) / 2, "li", "met1")
+    block.via(taps["IREF"], iref_y, "li", "met1")
+    block.box("met1", taps["IREF"] - 0.17, iref_y, taps["IREF"] + 0.17, drain_y)
+    block.label("met1", "IREF", taps["IREF"], iref_y)
+    vbp_x = taps["IREF"] - 0.71
+    middle = (bottom[1] + bottom[3]) / 2
+    block.box("li", vbp_x - 0.165, bottom[1], bottom[2], bottom[3])
+    block.via(vbp_x, middle, "li", "met1")
+    block.box("met1", vbp_x - 0.17, middle, vbp_x + 0.17, cy)
+
+    # bias diodes across, drains up to their units
+    ground = block.ptap(0.0, -5.4, right - 0.5, -5.0)
+    vss = block.mcons(ground)
+    vss_y = (vss[1] + vss[3]) / 2
+    block.label("met1", "VSS", 0.3, vss_y)
+    for name, w, l, y in (("VBN", 1.0, 4.0, -4.0), ("VBL", 1.0, 1.0, -4.0), ("VCAS", 0.42, 8.0, -3.42)):
+        x = taps[name] - SD / 2
+        drain, source = diode(block, x, y, w, l)
+        middle = (drain[1] + drain[3]) / 2
+        block.via(taps[name], middle, "li", "met1")
+        block.box("met1", taps[name] - 0.17, middle, taps[name] + 0.17, drain_y)
+        block.label("met1", name, taps[name], middle)
+        block.box("li", source[0], ground[3] - 0.1, source[2], source[3])
+
+    # VBN hold capacitor over the units
+    plate, top = block.mim(4.0, 6.0, 8.0, 8.0)
+    block.box("met3", 1.6, 6.0, plate[0] + 0.1, 6.6)
+    block.via(2.0, 6.3, "met2", "met3")
+    block.box("met2", 1.81, vss_y, 2.19, 6.3)
+    block.via(2.0, vss_y, "met1", "met2")
+    block.via(taps["VBN"], -1.0, "met1", "met4")
+    block.box("met4", taps["VBN"] - 0.25, -1.0, taps["VBN"] + 0.25, top[1] + 0.1)
+    return block
+
+
+CELLS = {"integrator": integrator, "comparator": comparator, "mirror_bank": mirror_bank}
 
 
 def main():
