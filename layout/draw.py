@@ -205,8 +205,10 @@ def integrator():
     # source units
     drains, gates, vdd, _, nwell, right = pmos_row(block, 0.0, 0.0, 7)
     vint = block.box("li", drains[0][0], drains[0][1], drains[-1][2], drains[-1][3])
-    vint_m1 = block.mcons(vint)
-    block.label("met1", "VINT", vint[0] + 0.2, (vint[1] + vint[3]) / 2)
+    vint_y = (vint[1] + vint[3]) / 2
+    for x in (4.17, 12.21, 13.45):
+        block.via(x, vint_y, "li", "met1")
+    block.label("met1", "VINT", 13.45, vint_y)
     vdd_m1 = block.mcons(vdd)
     block.label("met1", "VDD", vdd[0] + 0.3, (vdd[1] + vdd[3]) / 2)
     cy = gates[0][1]
@@ -221,7 +223,7 @@ def integrator():
     body = block.ntap(3.2, base - 0.6, 3.7, base - 0.18)
     block.box("li", body[0], source[1], source[2], source[3])
     block.via(4.17, (source[1] + source[3]) / 2, "li", "met1")
-    block.box("met1", 4.0, (source[1] + source[3]) / 2, 4.34, vint_m1[3])
+    block.box("met1", 4.0, (source[1] + source[3]) / 2, 4.34, vint_y)
     pad_y = drain[1] - 0.02 - 0.165 - 0.2
     block.box("poly", 7.835, pad_y, 8.165, poly[0][1])
     block.poly_contact(8.0, pad_y)
@@ -236,7 +238,7 @@ def integrator():
     block.label("met1", "DIS", 12.82, gate_y)
     drain_y = (reset[1][1] + reset[1][3]) / 2
     block.via(12.21, drain_y, "li", "met1")
-    block.box("met1", 12.035, drain_y, 12.385, vint_m1[3])
+    block.box("met1", 12.035, drain_y, 12.385, vint_y)
 
     # substrate tap and VSS
     ground = block.ptap(0.0, base - 3.0, right - 0.5, base - 2.6)
@@ -252,8 +254,8 @@ def integrator():
     block.via(10.9, 6.3, "met2", "met3")
     block.box("met2", 10.725, vss_y, 11.075, 6.3)
     block.via(10.9, vss_y, "met1", "met2")
-    block.via(13.45, (vint_m1[1] + vint_m1[3]) / 2, "met1", "met4")
-    block.box("met4", 13.25, (vint_m1[1] + vint_m1[3]) / 2, 13.65, top[1] + 0.1)
+    block.via(13.45, vint_y, "met1", "met4")
+    block.box("met4", 13.25, vint_y, 13.65, top[1] + 0.1)
 
     block.cell.name = "integrator"
     return block
@@ -344,13 +346,14 @@ def comparator():
     vint_x = pair[2][0] + 0.085
     block.via(vint_x, bottom_y, "li", "met1")
     block.label("met1", "VINT", vint_x, bottom_y)
-    metal = [block.mcons(strip, upright=True) for strip in pair]
+    # Contact the pair's strips only where a via lands, to keep the OTA and NS wiring short.
+    pair_top = pair_y + 4.8
     nx_x, ota_x = pair[0][0] + 0.085, pair[2][0] + 0.085
     for index in (1, 3):
-        block.via(pair[index][0] + 0.085, ns_y, "met1", "met2")
+        block.via(pair[index][0] + 0.085, ns_y, "li", "met2")
     block.box("met2", 9.8, ns_y - 0.19, pair[3][0] + 0.085, ns_y + 0.19)
     for index in (0, 4):
-        block.via(pair[index][0] + 0.085, pair_y + 1.0, "met1", "met2")
+        block.via(pair[index][0] + 0.085, pair_y + 1.0, "li", "met2")
     block.box("met2", nx_x, pair_y + 1.0 - 0.19, pair[4][0] + 0.085, pair_y + 1.0 + 0.19)
 
     # dummies, every terminal on VSS
@@ -375,13 +378,15 @@ def comparator():
     block.poly_contact(gate_x, gate_y)
     block.box("li", mirror[0][0], gate_y - 0.165, gate_x, gate_y + 0.165)
     block.box("li", mirror[0][0], gate_y - 0.165, mirror[0][2], mirror[0][3])
-    block.box("met1", metal[0][0], metal[0][3] - 0.1, metal[0][2], gate_y)
+    block.via(nx_x, pair_top, "li", "met1")
+    block.box("met1", nx_x - 0.17, pair_top, nx_x + 0.17, gate_y)
     block.via(nx_x, gate_y, "li", "met1")
 
     # OTA node: pair drain, mirror drain, park switch and first inverter gate
     ota_y = 7.8
-    block.box("met1", metal[2][0], metal[2][3] - 0.1, metal[2][2], ota_y + 0.175)
-    block.box("met1", metal[2][0], ota_y - 0.175, 15.0, ota_y + 0.175)
+    block.via(ota_x, pair_top, "li", "met1")
+    block.box("met1", ota_x - 0.17, pair_top, ota_x + 0.17, ota_y + 0.175)
+    block.box("met1", ota_x - 0.17, ota_y - 0.175, 15.0, ota_y + 0.175)
     block.via(15.0, ota_y, "li", "met1")
     block.box("li", mirror[2][0], ota_y - 0.1, mirror[2][2], mirror[2][1] + 0.1)
 
@@ -425,7 +430,7 @@ def comparator():
     block.via(previous[0] + 0.085, 6.6, "li", "met1")
     block.label("met1", "DEC", previous[0] + 0.085, 6.6)
     block.box("psdm", mirror_x - 0.125, mirror_y - 0.125, edge - 1.27 + 0.125, mirror_y + 0.965)
-    block.box("nwell", 9.6, 7.3, width, 12.3)
+    block.box("nwell", 9.6, 8.0, width, 12.3)
 
     # threshold divider: VDD, D1, VMID1, D2, VTH, D3, VSS
     x = 1.0
