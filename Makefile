@@ -15,6 +15,7 @@ help:
 	@echo "make corners                             every corner, both ranges, and the mismatch run"
 	@echo "make test                                unit tests, then signoff run on every configuration"
 	@echo "make tables                              gm/ID and cell delay tables for the sizing script"
+	@echo "make layout                              GDS of the drawn blocks in build/gds"
 
 # Check the arguments before any simulation starts
 sim-typ:
@@ -31,7 +32,7 @@ corners:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 		case "$$config" in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; signoff run "$$config"; \
@@ -42,7 +43,10 @@ test: unit signoff
 tables:
 	$(PYTHON) sizing/tables.py --out build/sizing
 
-layout model datasheet crossings:
+layout:
+	$(PYTHON) layout/draw.py --out build/gds
+
+model datasheet crossings:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
 
 clean:
