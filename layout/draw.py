@@ -15,7 +15,7 @@ LAYERS = {
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
-# cut size, spacing, enclosure by the layer below and the layer above
+# cut size and spacing
 CUTS = {
     "licon": (0.17, 0.17),
     "mcon": (0.17, 0.19),
@@ -340,7 +340,6 @@ def comparator():
         block.poly_contact(centre, y)
     block.box("li", centres[0] - 0.165, top_y - 0.165, centres[3] + 0.165, top_y + 0.165)
     block.box("li", centres[1] - 0.165, bottom_y - 0.165, centres[2] + 0.165, bottom_y + 0.165)
-    vth_x = (centres[0] + centres[1]) / 2 + 0.0
     vth_x = pair[1][0] + 0.085
     block.via(vth_x, top_y, "li", "met2")
     vint_x = pair[2][0] + 0.085
@@ -413,9 +412,7 @@ def comparator():
     block.box("li", park[1][0], park[1][1], park[1][0] + 0.2, supply[1] + 0.1)
 
     # output inverters
-    outputs = []
     edge = 18.3 + 1.12
-    gate_bar = (mirror[2][0], ota_y - 0.1, None, ota_y + 0.1)
     sizes = [((0.42, 0.5, 5.8), (0.84, 0.15, mirror_y), ota_y), ((0.42, 0.15, 5.8), (0.42, 0.15, mirror_y), 7.2),
              ((0.42, 0.15, 5.8), (0.84, 0.15, mirror_y), 7.2)]
     previous = None
@@ -437,7 +434,7 @@ def comparator():
     d1, d2, d3 = 11.7, 14.0, 17.0
     end = x + 20.0 + 2 * SD
     block.box("nwell", 0.5, 10.2, width, d1 + 0.6)
-    first, gate, _ = divider_row(block, x, d1, tap=False)
+    first, _, _ = divider_row(block, x, d1, tap=False)
     block.box("li", first[0][0], supply[3] - 0.1, first[0][2], first[0][3])
     middle_x = end - 0.52
     block.box("poly", middle_x - 0.165, d1 - 0.4, middle_x + 0.165, d1)
@@ -445,7 +442,7 @@ def comparator():
     block.box("li", middle_x - 0.165, d1 - 0.565, end + 0.56, d1 - 0.235)
     block.box("li", first[1][0], first[1][1], end + 0.56, first[1][3])
 
-    second, gate, body = divider_row(block, x, d2)
+    second, _, body = divider_row(block, x, d2)
     block.box("nwell", x - 0.3, d2 - 0.3, end + 0.3, d2 + 1.42)
     block.box("li", end + 0.23, d1 - 0.565, end + 0.56, body[3])
     block.box("li", second[1][0], second[1][1], end + 0.56, second[1][3])
@@ -455,7 +452,7 @@ def comparator():
     block.box("li", x - 0.58, d2 - 0.565, x + 0.685, d2 - 0.235)
     block.box("li", x - 0.58, second[0][1], second[0][2], second[0][3])
 
-    third, gate, body = divider_row(block, x, d3)
+    third, _, body = divider_row(block, x, d3)
     block.box("nwell", x - 0.3, d3 - 0.3, end + 0.3, d3 + 1.42)
     block.box("li", x - 0.58, d2 - 0.565, x - 0.25, body[3])
     block.box("li", x - 0.58, third[0][1], third[0][2], third[0][3])
