@@ -150,7 +150,7 @@ class Block:
         return x1 - x0, y1 - y0
 
 
-def pmos_row(block, x, y, units, w=3.0, l=20.0, gap=0.7):
+def pmos_row(block, x, y, units, w=3.0, l=20.0, gap=0.7, tap_gap=0.38):
     """Long PMOS units side by side, sources up to one VDD strip, a dummy at each end.
 
     The active gates share one poly sheet, which is contacted in the gaps between units. Returns (drain li strip
@@ -191,7 +191,7 @@ def pmos_row(block, x, y, units, w=3.0, l=20.0, gap=0.7):
     block.box("psdm", x - 0.125, y - 0.125, x1 - 0.39, top + 0.125)
     tap = block.ntap(x, top + 0.38, x + (count - 1) * pitch + w, top + 0.79)
     vdd = block.box("li", x0, top - SD / 2 - 0.085, x1, tap[3])
-    lower = block.ntap(x, y - 0.79, x + (count - 1) * pitch + w, y - 0.38)
+    lower = block.ntap(x, y - tap_gap - 0.41, x + (count - 1) * pitch + w, y - tap_gap)
     block.box("li", x0, lower[1], x1, lower[3])
     for cx in (x0 + 0.165, x1 - 0.165):
         block.box("li", cx - 0.165, lower[1], cx + 0.165, top)
@@ -203,7 +203,8 @@ def integrator():
     block = Block("integrator")
 
     # source units
-    drains, gates, vdd, _, nwell, right = pmos_row(block, 0.0, 0.0, 7)
+    # The lower tap row stands off from the VINT strip to cut its coupling to VDD.
+    drains, gates, vdd, _, nwell, right = pmos_row(block, 0.0, 0.0, 7, tap_gap=0.8)
     vint = block.box("li", drains[0][0], drains[0][1], drains[-1][2], drains[-1][3])
     vint_y = (vint[1] + vint[3]) / 2
     for x in (4.17, 12.21, 13.45):
@@ -249,10 +250,11 @@ def integrator():
     block.box("li", reset[0][0], ground[3] - 0.1, reset[0][2], reset[0][3])
 
     # ramp capacitor over the source units, top plate to VINT
-    plate, top = block.mim(12.0, 6.0, 2.9, 2.9)
-    block.box("met3", 10.6, 6.0, plate[0] + 0.1, 6.6)
-    block.via(10.9, 6.3, "met2", "met3")
-    block.box("met2", 10.725, vss_y, 11.075, 6.3)
+    # Keep the plate 1.4 um above the VINT via stack, as close as the MIM spacing rules allow.
+    plate, top = block.mim(12.0, 1.8, 2.9, 2.9)
+    block.box("met3", 10.6, 1.8, plate[0] + 0.1, 2.4)
+    block.via(10.9, 2.1, "met2", "met3")
+    block.box("met2", 10.725, vss_y, 11.075, 2.1)
     block.via(10.9, vss_y, "met1", "met2")
     block.via(13.45, vint_y, "met1", "met4")
     block.box("met4", 13.25, vint_y, 13.65, top[1] + 0.1)
