@@ -128,12 +128,9 @@ class Block:
         self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
         return self.box("li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
 
-    def mcons(self, box, upright=False):
-        """mcon row along an li box, with met1 over it."""
+    def mcons(self, box):
+        """mcon row along a horizontal li box, with met1 over it."""
         x0, y0, x1, y1 = box
-        if upright:
-            self.cuts("mcon", x0, y0 + 0.06, x1, y1 - 0.06)
-            return self.box("met1", x0 - 0.03, y0, x1 + 0.03, y1)
         self.cuts("mcon", x0 + 0.06, y0, x1 - 0.06, y1)
         return self.box("met1", x0, y0 - 0.03, x1, y1 + 0.03)
 
@@ -210,7 +207,7 @@ def integrator():
     for x in (4.17, 12.21, 13.45):
         block.via(x, vint_y, "li", "met1")
     block.label("met1", "VINT", 13.45, vint_y)
-    vdd_m1 = block.mcons(vdd)
+    block.mcons(vdd)
     block.label("met1", "VDD", vdd[0] + 0.3, (vdd[1] + vdd[3]) / 2)
     cy = gates[0][1]
     block.box("met1", -0.6, cy - 0.175, gates[-1][0] + 0.175, cy + 0.175)
@@ -242,7 +239,7 @@ def integrator():
     block.box("met1", 12.035, drain_y, 12.385, vint_y)
 
     # substrate tap and VSS
-    ground = block.ptap(0.0, base - 3.0, right - 0.5, base - 2.6)
+    ground = block.ptap(0.0, base - 1.8, right - 0.5, base - 1.4)
     vss_m1 = block.mcons(ground)
     vss_y = (vss_m1[1] + vss_m1[3]) / 2
     block.label("met1", "VSS", 0.3, vss_y)
@@ -258,8 +255,6 @@ def integrator():
     block.via(10.9, vss_y, "met1", "met2")
     block.via(13.45, vint_y, "met1", "met4")
     block.box("met4", 13.25, vint_y, 13.65, top[1] + 0.1)
-
-    block.cell.name = "integrator"
     return block
 
 
