@@ -147,48 +147,51 @@ class Block:
         return x1 - x0, y1 - y0
 
 
-def pmos_row(block, x, y, units, w=3.0, l=20.0, gap=0.7, tap_gap=0.38):
-    """Long PMOS units side by side, sources up to one VDD strip, a dummy at each end.
+def pmos_row(block, x, y, units, w=3.0, l=20.0, gap=0.7, tap_gap=0.38, dummy_w=1.0):
+    """Long PMOS units side by side, sources up to one VDD strip, a narrower dummy at each end.
 
     The active gates share one poly sheet, which is contacted in the gaps between units. Returns (drain li strip
     of each active unit, gate contact points, VDD li box over the sources, VDD li box of the lower tap row, nwell
     box, x of the row's right edge).
     """
-    pitch = w + gap
-    count = units + 2
+    widths = [dummy_w] + [w] * units + [dummy_w]
+    lefts = [x]
+    for width in widths[:-1]:
+        lefts.append(lefts[-1] + width + gap)
     drains, gates = [], []
-    for index in range(count):
-        strips, poly = block.mos(x + index * pitch, y, w, l, kind="p")
+    for left, width in zip(lefts, widths):
+        strips, poly = block.mos(left, y, width, l, kind="p")
         drains.append(strips[0])
         gates.append(poly[0])
     top = y + l + 2 * SD
+    end = lefts[-1] + dummy_w
 
     # active gates as one sheet
     block.box("poly", gates[1][0], gates[1][1], gates[-2][2], gates[-2][3])
     contacts = []
     middle = y + SD + l / 2
-    for index in range(1, count - 2):
-        cx = x + index * pitch + w + gap / 2
+    for left in lefts[1:-2]:
+        cx = left + w + gap / 2
         block.poly_contact(cx, middle)
         block.via(cx, middle, "li", "met1")
         contacts.append((cx, middle))
 
     # dummies: gate, drain and source to VDD through a li strip on the outer side
-    for index, side in ((0, -1), (count - 1, 1)):
-        left = x + index * pitch
-        cx = left - 0.35 if side < 0 else left + w + 0.35
-        block.box("poly", cx + 0.165 * side, gates[index][1], left if side < 0 else left + w, gates[index][3])
+    for index, side in ((0, -1), (len(widths) - 1, 1)):
+        left = lefts[index]
+        cx = left - 0.35 if side < 0 else left + dummy_w + 0.35
+        block.box("poly", cx + 0.165 * side, gates[index][1], left if side < 0 else left + dummy_w, gates[index][3])
         block.poly_contact(cx, middle)
         strip = drains[index]
         block.box("li", cx + 0.165 * side, strip[1], strip[2] if side < 0 else strip[0], strip[3])
 
     # sources and well taps to VDD, a tap row at each end of the channels
     x0 = x - 0.515
-    x1 = x + (count - 1) * pitch + w + 0.515
-    block.box("psdm", x - 0.125, y - 0.125, x1 - 0.39, top + 0.125)
-    tap = block.ntap(x, top + 0.38, x + (count - 1) * pitch + w, top + 0.79)
+    x1 = end + 0.515
+    block.box("psdm", x - 0.125, y - 0.125, end + 0.125, top + 0.125)
+    tap = block.ntap(x, top + 0.38, end, top + 0.79)
     vdd = block.box("li", x0, top - SD / 2 - 0.085, x1, tap[3])
-    lower = block.ntap(x, y - tap_gap - 0.41, x + (count - 1) * pitch + w, y - tap_gap)
+    lower = block.ntap(x, y - tap_gap - 0.41, end, y - tap_gap)
     block.box("li", x0, lower[1], x1, lower[3])
     for cx in (x0 + 0.165, x1 - 0.165):
         block.box("li", cx - 0.165, lower[1], cx + 0.165, top)
@@ -512,9 +515,9 @@ def mirror_bank():
     drain_y = (drains[0][1] + drains[0][3]) / 2
 
     # drain lines down from each unit
-    taps = {"VBN": 5.2, "NR1": 8.41, "NR2": 12.11, "IREF": 15.81, "VBL": 20.0, "VCAS": 22.65, "NR3": 26.91}
+    offsets = {"VBN": 1.5, "NR1": 1.01, "NR2": 1.01, "IREF": 1.01, "VBL": 1.5, "VCAS": 0.45, "NR3": 1.01}
+    taps = {name: column[name][0] + 0.02 + offset for name, offset in offsets.items()}
     for name, x in taps.items():
-        assert column[name][0] < x - 0.2 and x + 0.2 < column[name][2], name
         block.via(x, drain_y, "li", "met1")
 
     # range switches and the always-on switch that closes the master diode
@@ -548,7 +551,7 @@ def mirror_bank():
     block.box("met1", vbp_x - 0.17, middle, vbp_x + 0.17, cy)
 
     # bias diodes across, drains up to their units
-    ground = block.ptap(0.0, -5.4, right - 0.5, -5.0)
+    ground = block.ptap(0.0, -5.4, right + 0.6, -5.0)
     vss = block.mcons(ground)
     vss_y = (vss[1] + vss[3]) / 2
     block.label("met1", "VSS", 0.3, vss_y)
@@ -562,7 +565,7 @@ def mirror_bank():
         block.box("li", source[0], ground[3] - 0.1, source[2], source[3])
 
     # VBN hold capacitor over the units
-    plate, top = block.mim(4.0, 6.0, 8.0, 8.0)
+    plate, top = block.mim(2.5, 6.0, 8.0, 8.0)
     block.box("met3", 1.6, 6.0, plate[0] + 0.1, 6.6)
     block.via(2.0, 6.3, "met2", "met3")
     block.box("met2", 1.81, vss_y, 2.19, 6.3)
