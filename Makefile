@@ -15,6 +15,7 @@ help:
 	@echo "make corners                             every corner, both ranges, and the mismatch run"
 	@echo "make test                                unit tests, then signoff run on every configuration"
 	@echo "make tables                              gm/ID and cell delay tables for the sizing script"
+	@echo "make layout                              GDS of the drawn blocks in build/gds"
 
 # Check the arguments before any simulation starts
 sim-typ:
@@ -31,7 +32,7 @@ corners:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 		case "$$config" in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; signoff run "$$config"; \
@@ -41,6 +42,9 @@ test: unit signoff
 
 tables:
 	$(PYTHON) sizing/tables.py --out build/sizing
+
+layout:
+	$(PYTHON) layout/draw.py --out build/gds
 
 # Run each block's bench at the crossings, then the chain's limit cases; outside CI
 CROSSINGS := crossings/crossings.toml
@@ -62,7 +66,7 @@ crossings:
 	wait
 	@for case in chain_550mv carrier_off range_change; do echo "crossings: $$case"; grep -v '^Not a sign-off' $(CROSSINGS_OUT)/$$case.log; done
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
 
 clean:

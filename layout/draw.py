@@ -1,0 +1,598 @@
+#!/usr/bin/env python3
+"""Core block layouts"""
+
+import argparse
+import math
+import pathlib
+
+import gdstk
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# cut size and spacing
+CUTS = {
+    "licon": (0.17, 0.17),
+    "mcon": (0.17, 0.19),
+    "via": (0.15, 0.17),
+    "via2": (0.2, 0.2),
+    "via3": (0.2, 0.2),
+}
+STACK = [("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
+PAD = {"li": 0.33, "met1": 0.35, "met2": 0.38, "met3": 0.5, "met4": 0.5}
+SD = 0.31     # source or drain length: gate spacing, contact, enclosure
+ENDCAP = 0.13
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Block:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.ports = set()
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYERS[layer]))
+        return (x0, y0, x1, y1)
+
+    def cuts(self, layer, x0, y0, x1, y1):
+        """Fill a box with the largest centred array of cuts."""
+        size, space = CUTS[layer]
+        columns = max(1, math.floor((x1 - x0 + space) / (size + space) + 1e-6))
+        rows = max(1, math.floor((y1 - y0 + space) / (size + space) + 1e-6))
+        left = snap((x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2)
+        bottom = snap((y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * (size + space)
+                y = bottom + row * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+
+    def label(self, layer, text, x, y):
+        assert text not in self.ports, text
+        self.ports.add(text)
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+    def via(self, x, y, bottom, top):
+        """Stack of square pads and single cuts from layer bottom up to layer top, centred on (x, y)."""
+        names = [layers[0] for layers in STACK] + ["met4"]
+        for lower, cut, upper in STACK[names.index(bottom):names.index(top)]:
+            size = CUTS[cut][0]
+            self.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+            for layer in (lower, upper):
+                half = PAD[layer] / 2
+                self.box(layer, x - half, y - half, x + half, y + half)
+
+    def poly_contact(self, x, y):
+        """Poly pad with its licon, npc and li pad, centred on (x, y)."""
+        self.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+    def mos(self, x, y, w, l, nf=1, kind="n", lvt=False, across=False):
+        """A MOSFET whose channel runs up from (x, y), or to the right if across.
+
+        Returns the li strip over each source or drain region, bottom (left) first, and each gate's poly box.
+        """
+        width = w / nf
+        length = nf * l + (nf + 1) * SD
+
+        def put(layer, u0, v0, u1, v1):
+            if across:
+                return self.box(layer, x + v0, y + u0, x + v1, y + u1)
+            return self.box(layer, x + u0, y + v0, x + u1, y + v1)
+
+        def fill(layer, u0, v0, u1, v1):
+            if across:
+                return self.cuts(layer, x + v0, y + u0, x + v1, y + u1)
+            return self.cuts(layer, x + u0, y + v0, x + u1, y + v1)
+
+        put("diff", 0, 0, width, length)
+        put("psdm" if kind == "p" else "nsdm", -0.125, -0.125, width + 0.125, length + 0.125)
+        strips, gates = [], []
+        v = 0
+        for finger in range(nf + 1):
+            middle = v + SD / 2
+            fill("licon", 0.06, middle - 0.085, width - 0.06, middle + 0.085)
+            reach = max(0.0, 0.2 - width / 2)
+            strips.append(put("li", -0.02 - reach, middle - 0.085, width + 0.02 + reach, middle + 0.085))
+            v += SD
+            if finger < nf:
+                gates.append(put("poly", -ENDCAP, v, width + ENDCAP, v + l))
+                v += l
+        if lvt:
+            put("lvtn", -0.18 - ENDCAP, SD - 0.18, width + ENDCAP + 0.18, length - SD + 0.18)
+        return strips, gates
+
+    def ptap(self, x0, y0, x1, y1):
+        """Substrate tap strip with li over its contacts."""
+        self.box("tap", x0, y0, x1, y1)
+        self.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+        return self.box("li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+
+    def ntap(self, x0, y0, x1, y1):
+        """Well tap strip with li over its contacts."""
+        self.box("tap", x0, y0, x1, y1)
+        self.box("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+        return self.box("li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+
+    def mcons(self, box):
+        """mcon row along a horizontal li box, with met1 over it."""
+        x0, y0, x1, y1 = box
+        self.cuts("mcon", x0 + 0.06, y0, x1 - 0.06, y1)
+        return self.box("met1", x0, y0 - 0.03, x1, y1 + 0.03)
+
+    def mim(self, x, y, w, l):
+        """cap_mim_m3_1 of w x l um from (x, y): met3 bottom plate, capm, via3 array and met4 top plate."""
+        self.box("capm", x, y, x + w, y + l)
+        bottom = self.box("met3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 0.14)
+        self.cuts("via3", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+        top = self.box("met4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1)
+        return bottom, top
+
+    def size(self):
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return x1 - x0, y1 - y0
+
+
+def pmos_row(block, x, y, units, w=3.0, l=20.0, gap=0.7, tap_gap=0.38, dummy_w=1.0):
+    """Long PMOS units side by side, sources up to one VDD strip, a narrower dummy at each end.
+
+    The active gates share one poly sheet, which is contacted in the gaps between units. Returns (drain li strip
+    of each active unit, gate contact points, VDD li box over the sources, VDD li box of the lower tap row, nwell
+    box, x of the row's right edge).
+    """
+    widths = [dummy_w] + [w] * units + [dummy_w]
+    lefts = [x]
+    for width in widths[:-1]:
+        lefts.append(lefts[-1] + width + gap)
+    drains, gates = [], []
+    for left, width in zip(lefts, widths):
+        strips, poly = block.mos(left, y, width, l, kind="p")
+        drains.append(strips[0])
+        gates.append(poly[0])
+    top = y + l + 2 * SD
+    end = lefts[-1] + dummy_w
+
+    # active gates as one sheet
+    block.box("poly", gates[1][0], gates[1][1], gates[-2][2], gates[-2][3])
+    contacts = []
+    middle = y + SD + l / 2
+    for left in lefts[1:-2]:
+        cx = left + w + gap / 2
+        block.poly_contact(cx, middle)
+        block.via(cx, middle, "li", "met1")
+        contacts.append((cx, middle))
+
+    # dummies: gate, drain and source to VDD through a li strip on the outer side
+    for index, side in ((0, -1), (len(widths) - 1, 1)):
+        left = lefts[index]
+        cx = left - 0.35 if side < 0 else left + dummy_w + 0.35
+        block.box("poly", cx + 0.165 * side, gates[index][1], left if side < 0 else left + dummy_w, gates[index][3])
+        block.poly_contact(cx, middle)
+        strip = drains[index]
+        block.box("li", cx + 0.165 * side, strip[1], strip[2] if side < 0 else strip[0], strip[3])
+
+    # sources and well taps to VDD, a tap row at each end of the channels
+    x0 = x - 0.515
+    x1 = end + 0.515
+    block.box("psdm", x - 0.125, y - 0.125, end + 0.125, top + 0.125)
+    tap = block.ntap(x, top + 0.38, end, top + 0.79)
+    vdd = block.box("li", x0, top - SD / 2 - 0.085, x1, tap[3])
+    lower = block.ntap(x, y - tap_gap - 0.41, end, y - tap_gap)
+    block.box("li", x0, lower[1], x1, lower[3])
+    for cx in (x0 + 0.165, x1 - 0.165):
+        block.box("li", cx - 0.165, lower[1], cx + 0.165, top)
+    nwell = block.box("nwell", x - 0.65, lower[1] - 0.34, x1 + 0.15, tap[3] + 0.3)
+    return drains[1:-1], contacts, vdd, lower, nwell, x1
+
+
+def integrator():
+    block = Block("integrator")
+
+    # source units
+    # The lower tap row stands off from the VINT strip to cut its coupling to VDD.
+    drains, gates, vdd, _, nwell, right = pmos_row(block, 0.0, 0.0, 7, tap_gap=0.8)
+    vint = block.box("li", drains[0][0], drains[0][1], drains[-1][2], drains[-1][3])
+    vint_y = (vint[1] + vint[3]) / 2
+    for x in (4.17, 12.21, 13.45):
+        block.via(x, vint_y, "li", "met1")
+    block.label("met1", "VINT", 13.45, vint_y)
+    block.mcons(vdd)
+    block.label("met1", "VDD", vdd[0] + 0.3, (vdd[1] + vdd[3]) / 2)
+    cy = gates[0][1]
+    block.box("met1", -0.6, cy - 0.175, gates[-1][0] + 0.175, cy + 0.175)
+    block.label("met1", "VBP", -0.4, cy)
+
+    # ceiling diode in its own well, gate and drain to VSS
+    base = nwell[1] - 1.27
+    ceiling, poly = block.mos(4.0, base - 0.6, 0.42, 4.0, kind="p", across=True)
+    source, drain = ceiling
+    block.box("nwell", 3.0, base - 1.0, drain[2] + 0.3, base)
+    body = block.ntap(3.2, base - 0.6, 3.7, base - 0.18)
+    block.box("li", body[0], source[1], source[2], source[3])
+    block.via(4.17, (source[1] + source[3]) / 2, "li", "met1")
+    block.box("met1", 4.0, (source[1] + source[3]) / 2, 4.34, vint_y)
+    pad_y = drain[1] - 0.02 - 0.165 - 0.2
+    block.box("poly", 7.835, pad_y, 8.165, poly[0][1])
+    block.poly_contact(8.0, pad_y)
+    block.box("li", 7.835, pad_y - 0.165, drain[2], pad_y + 0.165)
+
+    # reset switch
+    reset, poly = block.mos(12.0, base - 0.2, 0.42, 0.15, kind="n")
+    gate_y = (poly[0][1] + poly[0][3]) / 2
+    block.box("poly", poly[0][2] - 0.01, poly[0][1], 12.82, poly[0][3])
+    block.poly_contact(12.82, gate_y)
+    block.via(12.82, gate_y, "li", "met1")
+    block.label("met1", "DIS", 12.82, gate_y)
+    drain_y = (reset[1][1] + reset[1][3]) / 2
+    block.via(12.21, drain_y, "li", "met1")
+    block.box("met1", 12.035, drain_y, 12.385, vint_y)
+
+    # substrate tap and VSS
+    ground = block.ptap(0.0, base - 1.8, right - 0.5, base - 1.4)
+    vss_m1 = block.mcons(ground)
+    vss_y = (vss_m1[1] + vss_m1[3]) / 2
+    block.label("met1", "VSS", 0.3, vss_y)
+    block.box("li", drain[0], ground[3] - 0.1, drain[2], drain[3])
+    block.box("li", reset[0][0], ground[3] - 0.1, reset[0][2], reset[0][3])
+
+    # ramp capacitor over the source units, top plate to VINT
+    # Keep the plate 1.4 um above the VINT via stack, as close as the MIM spacing rules allow.
+    plate, top = block.mim(12.0, 1.8, 2.9, 2.9)
+    block.box("met3", 10.6, 1.8, plate[0] + 0.1, 2.4)
+    block.via(10.9, 2.1, "met2", "met3")
+    block.box("met2", 10.725, vss_y, 11.075, 2.1)
+    block.via(10.9, vss_y, "met1", "met2")
+    block.via(13.45, vint_y, "met1", "met4")
+    block.box("met4", 13.25, vint_y, 13.65, top[1] + 0.1)
+    return block
+
+
+def inverter(block, right, n, p, pad_y, ground, supply):
+    """Inverter whose NMOS and PMOS diffusions end at x = right, sources to the ground and supply li.
+
+    n and p are (w, l, bottom y). Returns the li output strip and the gate pad centre.
+    """
+    (wn, ln, yn), (wp, lp, yp) = n, p
+    nmos, ngate = block.mos(right - ln - 2 * SD, yn, wn, ln, kind="n", across=True)
+    pmos, pgate = block.mos(right - lp - 2 * SD, yp, wp, lp, kind="p", across=True)
+    block.box("poly", right - SD - min(ln, lp), ngate[0][3] - 0.01, right - SD, pgate[0][1] + 0.01)
+    x = right - 0.605
+    block.box("poly", x - 0.165, pad_y - 0.165, right - SD, pad_y + 0.165)
+    block.poly_contact(x, pad_y)
+    block.box("li", nmos[0][0], ground[3] - 0.1, nmos[0][2], nmos[0][3])
+    block.box("li", pmos[0][0], pmos[0][1], pmos[0][2], supply[1] + 0.1)
+    output = block.box("li", nmos[1][0], nmos[1][1], nmos[1][2], pmos[1][3])
+    return output, (x, pad_y)
+
+
+def divider_row(block, x, y, tap=True):
+    """One long divider pfet across, with its own parallel well tap above it."""
+    strips, gates = block.mos(x, y, 0.42, 20.0, kind="p", lvt=True, across=True)
+    length = 20.0 + 2 * SD
+    body = block.ntap(x, y + 0.8, x + length, y + 1.22) if tap else None
+    return strips, gates[0], body
+
+
+def comparator():
+    block = Block("comparator")
+    width = 22.2
+
+    # substrate tap and VSS
+    ground = block.ptap(0.0, 0.0, width, 0.4)
+    vss = block.mcons(ground)
+    block.label("met1", "VSS", 0.2, 0.2)
+
+    # tail units: six columns of two gates, VSS rows outside, NT row in the middle
+    columns = [1.2 + 1.3 * index for index in range(6)]
+    for x in columns:
+        strips, gates = block.mos(x, 0.9, 2.0, 4.0, nf=2, kind="n")
+    left, right = columns[0] - 0.02, columns[-1] + 1.02
+    rows = [(left, strip[1], right, strip[3]) for strip in strips]
+    for row in rows:
+        block.box("li", *row)
+    for gate in gates:
+        block.box("poly", columns[0] - ENDCAP, gate[1], columns[-1] + 1.0 + ENDCAP, gate[3])
+        middle = (gate[1] + gate[3]) / 2
+        block.box("poly", 0.635, middle - 0.165, columns[0], middle + 0.165)
+        block.poly_contact(0.8, middle)
+    tail_gates = [(gate[1] + gate[3]) / 2 for gate in gates]
+    block.box("li", 0.635, tail_gates[0], 0.965, tail_gates[1])
+    block.via(0.8, tail_gates[0], "li", "met1")
+    block.label("met1", "VBN", 0.8, tail_gates[0])
+    block.box("li", left, ground[1], right, rows[0][3])
+    top_row = block.mcons(rows[2])
+    block.box("met1", 0.0, top_row[1], top_row[0] + 0.2, top_row[3])
+    block.box("met1", 0.0, vss[1], 0.3, top_row[3])
+    block.box("nsdm", columns[0] - 0.125, 0.775, columns[-1] + 1.125, 10.3)
+
+    # tail switch on NT, source NS
+    switch, poly = block.mos(9.3, 5.21, 1.0, 0.15, kind="n")
+    block.box("li", right, rows[1][1], switch[0][2], rows[1][3])
+    en_y = (poly[0][1] + poly[0][3]) / 2
+    block.box("poly", poly[0][2] - 0.01, poly[0][1], 10.7, poly[0][3])
+    block.poly_contact(10.7, en_y)
+    block.via(10.7, en_y, "li", "met1")
+    ns_y = (switch[1][1] + switch[1][3]) / 2
+    block.via(9.8, ns_y, "li", "met2")
+
+    # input pair, common centroid: NX, VTH gate, NS, VINT gate, OTA, VINT gate, NS, VTH gate, NX
+    pair_x, pair_y = 12.8, 1.6
+    pair, gates = block.mos(pair_x, pair_y, 20.0, 0.5, nf=4, kind="n", lvt=True, across=True)
+    top_y, bottom_y = pair_y + 5.0 + 0.4, pair_y - 0.4
+    centres = [(gate[0] + gate[2]) / 2 for gate in gates]
+    for index, centre in enumerate(centres):
+        y = top_y if index in (0, 3) else bottom_y
+        block.box("poly", centre - 0.165, min(y, pair_y), centre + 0.165, max(y, pair_y + 5.0))
+        block.poly_contact(centre, y)
+    block.box("li", centres[0] - 0.165, top_y - 0.165, centres[3] + 0.165, top_y + 0.165)
+    block.box("li", centres[1] - 0.165, bottom_y - 0.165, centres[2] + 0.165, bottom_y + 0.165)
+    vth_x = pair[1][0] + 0.085
+    block.via(vth_x, top_y, "li", "met2")
+    vint_x = pair[2][0] + 0.085
+    block.via(vint_x, bottom_y, "li", "met1")
+    block.label("met1", "VINT", vint_x, bottom_y)
+    # Contact the pair's strips only where a via lands, to keep the OTA and NS wiring short.
+    pair_top = pair_y + 4.8
+    nx_x, ota_x = pair[0][0] + 0.085, pair[2][0] + 0.085
+    for index in (1, 3):
+        block.via(pair[index][0] + 0.085, ns_y, "li", "met2")
+    block.box("met2", 9.8, ns_y - 0.19, pair[3][0] + 0.085, ns_y + 0.19)
+    for index in (0, 4):
+        block.via(pair[index][0] + 0.085, pair_y + 1.0, "li", "met2")
+    block.box("met2", nx_x, pair_y + 1.0 - 0.19, pair[4][0] + 0.085, pair_y + 1.0 + 0.19)
+
+    # dummies, every terminal on VSS
+    for x in (pair_x - 1.52, pair_x + 3.55 + 0.4):
+        strips, poly = block.mos(x, pair_y, 5.0, 0.5, kind="n", lvt=True, across=True)
+        centre = (poly[0][0] + poly[0][2]) / 2
+        block.box("poly", centre - 0.165, bottom_y, centre + 0.165, pair_y)
+        block.poly_contact(centre, bottom_y)
+        block.box("li", strips[0][0], ground[1], strips[1][2], bottom_y + 0.165)
+        for strip in strips:
+            block.box("li", strip[0], bottom_y, strip[2], strip[3])
+    block.box("nsdm", columns[-1] + 1.125, pair_y - 0.125, width - 0.2, pair_y + 5.125)
+
+    # mirror load: NX, VDD, OTA along one diffusion
+    mirror_x, mirror_y = pair_x, 8.2
+    mirror, gates = block.mos(mirror_x, mirror_y, 3.0, 1.0, nf=2, kind="p", across=True)
+    gate_y = mirror_y - 0.37
+    gate_x = (gates[0][2] + gates[1][0]) / 2
+    for gate in gates:
+        block.box("poly", gate[0], gate_y, gate[2], gate[1] + 0.01)
+    block.box("poly", gates[0][0], gate_y - 0.165, gates[1][2], gate_y + 0.165)
+    block.poly_contact(gate_x, gate_y)
+    block.box("li", mirror[0][0], gate_y - 0.165, gate_x, gate_y + 0.165)
+    block.box("li", mirror[0][0], gate_y - 0.165, mirror[0][2], mirror[0][3])
+    block.via(nx_x, pair_top, "li", "met1")
+    block.box("met1", nx_x - 0.17, pair_top, nx_x + 0.17, gate_y)
+    block.via(nx_x, gate_y, "li", "met1")
+
+    # OTA node: pair drain, mirror drain, park switch and first inverter gate
+    ota_y = 7.8
+    block.via(ota_x, pair_top, "li", "met1")
+    block.box("met1", ota_x - 0.17, pair_top, ota_x + 0.17, ota_y + 0.175)
+    block.box("met1", ota_x - 0.17, ota_y - 0.175, 15.0, ota_y + 0.175)
+    block.via(15.0, ota_y, "li", "met1")
+    block.box("li", mirror[2][0], ota_y - 0.1, mirror[2][2], mirror[2][1] + 0.1)
+
+    # park switch
+    park, poly = block.mos(16.2, mirror_y, 0.42, 0.15, kind="p")
+    block.box("li", mirror[2][0], park[0][1], park[0][2], park[0][3])
+    park_gate = (poly[0][1] + poly[0][3]) / 2
+    block.box("poly", poly[0][2] - 0.01, poly[0][1], 17.02, poly[0][3])
+    block.poly_contact(17.02, park_gate)
+    block.via(17.02, park_gate, "li", "met1")
+
+    # enable line
+    en_route = 9.95
+    block.box("met1", 10.53, en_y, 10.87, en_route + 0.17)
+    block.box("met1", 10.53, en_route - 0.17, 17.19, en_route + 0.17)
+    block.box("met1", 16.85, park_gate, 17.19, en_route + 0.17)
+    block.label("met1", "EN", 10.7, en_route)
+
+    # well tap row and VDD
+    supply = block.ntap(1.0, 10.4, width - 0.4, 10.82)
+    vdd = block.mcons(supply)
+    block.label("met1", "VDD", 1.3, (vdd[1] + vdd[3]) / 2)
+    block.box("li", mirror[1][0], mirror[1][1], mirror[1][2], supply[1] + 0.1)
+    block.box("li", park[1][0], park[1][1], park[1][0] + 0.2, supply[1] + 0.1)
+
+    # output inverters
+    edge = 18.3 + 1.12
+    sizes = [((0.42, 0.5, 5.8), (0.84, 0.15, mirror_y), ota_y), ((0.42, 0.15, 5.8), (0.42, 0.15, mirror_y), 7.2),
+             ((0.42, 0.15, 5.8), (0.84, 0.15, mirror_y), 7.2)]
+    previous = None
+    for n, p, pad_y in sizes:
+        output, pad = inverter(block, edge, n, p, pad_y, ground, supply)
+        if previous is None:
+            block.box("li", 14.835, ota_y - 0.1, pad[0], ota_y + 0.1)
+        else:
+            block.box("li", previous[0], pad_y - 0.165, pad[0], pad_y + 0.165)
+        previous = output
+        edge += 0.77 + 0.5
+    block.via(previous[0] + 0.085, 6.6, "li", "met1")
+    block.label("met1", "DEC", previous[0] + 0.085, 6.6)
+    block.box("psdm", mirror_x - 0.125, mirror_y - 0.125, edge - 1.27 + 0.125, mirror_y + 0.965)
+    block.box("nwell", 9.6, 8.0, width, 12.3)
+
+    # threshold divider: VDD, D1, VMID1, D2, VTH, D3, VSS
+    x = 1.0
+    d1, d2, d3 = 11.7, 14.0, 17.0
+    end = x + 20.0 + 2 * SD
+    block.box("nwell", 0.5, 10.2, width, d1 + 0.6)
+    first, _, _ = divider_row(block, x, d1, tap=False)
+    block.box("li", first[0][0], supply[3] - 0.1, first[0][2], first[0][3])
+    middle_x = end - 0.52
+    block.box("poly", middle_x - 0.165, d1 - 0.4, middle_x + 0.165, d1)
+    block.poly_contact(middle_x, d1 - 0.4)
+    block.box("li", middle_x - 0.165, d1 - 0.565, end + 0.56, d1 - 0.235)
+    block.box("li", first[1][0], first[1][1], end + 0.56, first[1][3])
+
+    second, _, body = divider_row(block, x, d2)
+    block.box("nwell", x - 0.3, d2 - 0.3, end + 0.3, d2 + 1.42)
+    block.box("li", end + 0.23, d1 - 0.565, end + 0.56, body[3])
+    block.box("li", second[1][0], second[1][1], end + 0.56, second[1][3])
+    block.box("li", body[2] - 0.1, body[1], end + 0.56, body[3])
+    block.box("poly", x + 0.355, d2 - 0.4, x + 0.685, d2)
+    block.poly_contact(x + 0.52, d2 - 0.4)
+    block.box("li", x - 0.58, d2 - 0.565, x + 0.685, d2 - 0.235)
+    block.box("li", x - 0.58, second[0][1], second[0][2], second[0][3])
+
+    third, _, body = divider_row(block, x, d3)
+    block.box("nwell", x - 0.3, d3 - 0.3, end + 0.3, d3 + 1.42)
+    block.box("li", x - 0.58, d2 - 0.565, x - 0.25, body[3])
+    block.box("li", x - 0.58, third[0][1], third[0][2], third[0][3])
+    block.box("li", x - 0.58, body[1], body[0] + 0.1, body[3])
+    block.box("poly", middle_x - 0.165, d3 - 0.4, middle_x + 0.165, d3)
+    block.poly_contact(middle_x, d3 - 0.4)
+    block.box("li", middle_x - 0.165, d3 - 0.565, third[1][2], d3 - 0.235)
+    block.box("li", third[1][0], d3 - 0.565, end + 0.56, third[1][3])
+    block.via(end + 0.4, d3 + 0.21, "li", "met2")
+    block.box("met2", end + 0.21, 0.2, end + 0.59, d3 + 0.21)
+    block.via(end + 0.4, 0.2, "met1", "met2")
+
+    # VTH from the divider to the pair gates and the hold capacitor
+    vth_y = d2 + 2.0
+    block.via(x - 0.415, vth_y, "li", "met2")
+    block.box("met2", x - 0.605, vth_y - 0.19, vth_x + 0.19, vth_y + 0.19)
+    block.box("met2", vth_x - 0.19, top_y, vth_x + 0.19, vth_y + 0.19)
+    plate, top = block.mim(1.3, 1.5, 7.0, 7.0)
+    block.box("met3", 1.75, -0.05, 2.25, plate[1] + 0.1)
+    block.via(2.0, 0.2, "met1", "met3")
+    block.box("met4", top[0], 7.6, vth_x + 0.25, 8.1)
+    block.via(vth_x, 7.85, "met2", "met4")
+    return block
+
+
+def diode(block, x, y, w, l):
+    """NMOS diode across: drain and gate on the left, source on the right. Returns (drain, source) li strips."""
+    strips, gates = block.mos(x, y, w, l, kind="n", across=True)
+    drain, source = strips
+    pad_x, pad_y = x + SD + 0.165, y - 0.4
+    block.box("poly", pad_x - 0.165, pad_y, pad_x + 0.165, y)
+    block.poly_contact(pad_x, pad_y)
+    block.box("li", drain[0], pad_y - 0.165, pad_x + 0.165, pad_y + 0.165)
+    block.box("li", drain[0], pad_y, drain[2], drain[3])
+    return drain, source
+
+
+def switch(block, x, y):
+    """Minimum NMOS, channel up from (x, y), gate pad on the right. Returns (bottom, top) li strips and the pad."""
+    strips, gates = block.mos(x, y, 0.42, 0.15, kind="n")
+    gate = gates[0]
+    pad = (x + 0.42 + 0.4, (gate[1] + gate[3]) / 2)
+    block.box("poly", gate[2] - 0.01, gate[1], pad[0], gate[3])
+    block.poly_contact(*pad)
+    return strips[0], strips[1], pad
+
+
+def mirror_bank():
+    block = Block("mirror_bank")
+
+    # PMOS units, slow-range group {XMP1, XMP2, XMP0, XMP3} centred on the master XMP0
+    order = ["VBN", "NR1", "NR2", "IREF", "VBL", "VCAS", "NR3"]
+    drains, gates, vdd, lower, nwell, right = pmos_row(block, 0.0, 0.0, len(order))
+    block.mcons(vdd)
+    block.label("met1", "VDD", vdd[0] + 0.3, (vdd[1] + vdd[3]) / 2)
+    cy = gates[0][1]
+    block.box("met1", -0.65, cy - 0.175, gates[-1][0] + 0.175, cy + 0.175)
+    block.label("met1", "VBP", -0.45, cy)
+    column = {name: strip for name, strip in zip(order, drains)}
+    drain_y = (drains[0][1] + drains[0][3]) / 2
+
+    # drain lines down from each unit
+    offsets = {"VBN": 1.5, "NR1": 1.01, "NR2": 1.01, "IREF": 1.01, "VBL": 1.5, "VCAS": 0.45, "NR3": 1.01}
+    taps = {name: column[name][0] + 0.02 + offset for name, offset in offsets.items()}
+    for name, x in taps.items():
+        block.via(x, drain_y, "li", "met1")
+
+    # range switches and the always-on switch that closes the master diode
+    band = -2.3
+    iref_y = -2.65
+    range_pads = []
+    for name in ("NR1", "NR2", "NR3"):
+        x = taps[name] - 0.21
+        bottom, top, pad = switch(block, x, band)
+        middle = (top[1] + top[3]) / 2
+        block.via(taps[name], middle, "li", "met1")
+        block.box("met1", taps[name] - 0.17, middle, taps[name] + 0.17, drain_y)
+        block.box("li", bottom[0], iref_y - 0.1, bottom[2], bottom[3])
+        block.via(pad[0], pad[1], "li", "met2")
+        range_pads.append(pad)
+    block.box("met2", range_pads[0][0], range_pads[0][1] - 0.19, range_pads[-1][0], range_pads[0][1] + 0.19)
+    block.label("met2", "RANGE", range_pads[-1][0], range_pads[-1][1])
+    block.box("li", taps["NR1"] - 0.23, iref_y - 0.1, taps["NR3"] + 0.23, iref_y + 0.1)
+
+    x = taps["IREF"] - 0.21
+    bottom, top, pad = switch(block, x, band)
+    block.box("li", pad[0] - 0.165, pad[1], pad[0] + 0.165, lower[1] + 0.1)
+    block.via(taps["IREF"], (top[1] + top[3]) / 2, "li", "met1")
+    block.via(taps["IREF"], iref_y, "li", "met1")
+    block.box("met1", taps["IREF"] - 0.17, iref_y, taps["IREF"] + 0.17, drain_y)
+    block.label("met1", "IREF", taps["IREF"], iref_y)
+    vbp_x = taps["IREF"] - 0.71
+    middle = (bottom[1] + bottom[3]) / 2
+    block.box("li", vbp_x - 0.165, bottom[1], bottom[2], bottom[3])
+    block.via(vbp_x, middle, "li", "met1")
+    block.box("met1", vbp_x - 0.17, middle, vbp_x + 0.17, cy)
+
+    # bias diodes across, drains up to their units
+    ground = block.ptap(0.0, -5.4, right + 0.6, -5.0)
+    vss = block.mcons(ground)
+    vss_y = (vss[1] + vss[3]) / 2
+    block.label("met1", "VSS", 0.3, vss_y)
+    for name, w, l, y in (("VBN", 1.0, 4.0, -4.0), ("VBL", 1.0, 1.0, -4.0), ("VCAS", 0.42, 8.0, -3.42)):
+        x = taps[name] - SD / 2
+        drain, source = diode(block, x, y, w, l)
+        middle = (drain[1] + drain[3]) / 2
+        block.via(taps[name], middle, "li", "met1")
+        block.box("met1", taps[name] - 0.17, middle, taps[name] + 0.17, drain_y)
+        block.label("met1", name, taps[name], middle)
+        block.box("li", source[0], ground[3] - 0.1, source[2], source[3])
+
+    # VBN hold capacitor over the units
+    plate, top = block.mim(2.5, 6.0, 8.0, 8.0)
+    block.box("met3", 1.6, 6.0, plate[0] + 0.1, 6.6)
+    block.via(2.0, 6.3, "met2", "met3")
+    block.box("met2", 1.81, vss_y, 2.19, 6.3)
+    block.via(2.0, vss_y, "met1", "met2")
+    block.via(taps["VBN"], -1.0, "met1", "met4")
+    block.box("met4", taps["VBN"] - 0.25, -1.0, taps["VBN"] + 0.25, top[1] + 0.1)
+    return block
+
+
+CELLS = {"integrator": integrator, "comparator": comparator, "mirror_bank": mirror_bank}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.cells:
+        block = CELLS[name]()
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(block.cell)
+        library.write_gds(out / f"{name}.gds")
+        width, height = block.size()
+        print(f"{name}: {width:.2f} x {height:.2f} um, ports {' '.join(sorted(block.ports))}")
+
+
+if __name__ == "__main__":
+    main()
