@@ -251,7 +251,7 @@ def integrator():
 
     # ramp capacitor over the source units, top plate to VINT
     # Keep the plate 1.4 um above the VINT via stack, as close as the MIM spacing rules allow.
-    plate, top = block.mim(12.0, 1.8, 2.9, 2.9)
+    plate, top = block.mim(12.0, 1.8, 2.3, 2.3)
     block.box("met3", 10.6, 1.8, plate[0] + 0.1, 2.4)
     block.via(10.9, 2.1, "met2", "met3")
     block.box("met2", 10.725, vss_y, 11.075, 2.1)
