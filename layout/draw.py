@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import pathlib
 
 import gdstk
@@ -37,6 +38,7 @@ class Block:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.ports = set()
+        self.pins = {}
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -60,6 +62,7 @@ class Block:
     def label(self, layer, text, x, y):
         assert text not in self.ports, text
         self.ports.add(text)
+        self.pins[text] = (snap(x), snap(y))
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
     def via(self, x, y, bottom, top):
@@ -215,6 +218,7 @@ def integrator():
     cy = gates[0][1]
     block.box("met1", -0.6, cy - 0.175, gates[-1][0] + 0.175, cy + 0.175)
     block.label("met1", "VBP", -0.4, cy)
+    block.pins["VBP_END"] = gates[-1]
 
     # ceiling diode in its own well, gate and drain to VSS
     base = nwell[1] - 1.27
@@ -575,23 +579,349 @@ def mirror_bank():
     return block
 
 
+KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KIT_CELLS = {name: f"sky130_fd_sc_hd__{name}" for name in ("inv_1", "dfxtp_1", "dlygate4sd3_1", "tapvpwrvgnd_1")}
+ROW_WIDTH = {"inv_1": 1.38, "dfxtp_1": 7.36, "dlygate4sd3_1": 3.68, "tapvpwrvgnd_1": 0.46}
+
+# pin contacts of the kit cells, each inside the pin's li
+KIT_PINS = {
+    "inv_1": {"A": (0.485, 1.195), "Y": (0.885, 1.9), "Y_low": (0.885, 0.57)},
+    "dlygate4sd3_1": {"A": (0.43, 1.445), "X": (3.4, 1.9)},
+    "dfxtp_1": {"CLK": (0.265, 1.3), "D": (1.51, 0.85), "Q": (7.05, 2.0)},
+}
+WIDTH = {"met1": 0.23, "met2": 0.3, "met3": 0.3, "met4": 0.3}
+
+# placed front-end area, nets brought to its edge
+FRONT_END = {
+    "envelope_detector": ("RF", "ENV", "STROBE", "VBL", "VCAS", "VBP", "VBN", "VDD", "VSS"),
+    "schmitt": ("ENV", "GAP", "VBP", "VBN", "VDD", "VSS"),
+}
+
+
+def kit_cells():
+    library = gdstk.read_gds(pathlib.Path(os.environ["PDK_ROOT"]) / KIT_GDS)
+    cells = {cell.name: cell for cell in library.cells}
+    return {name: cells[full] for name, full in KIT_CELLS.items()}
+
+
+class Placed:
+    """A cell reference and the map from the cell's coordinates to the parent's."""
+
+    def __init__(self, parent, cell, origin, rotation=0, flip=False):
+        self.cell = cell
+        self.origin = origin
+        self.rotation = rotation
+        self.flip = flip
+        parent.cell.add(gdstk.Reference(cell, origin, rotation=math.radians(rotation), x_reflection=flip))
+
+    def at(self, x, y):
+        if self.flip:
+            y = -y
+        turns = {0: (x, y), 90: (-y, x), -90: (y, -x), 180: (-x, -y)}[self.rotation]
+        return snap(self.origin[0] + turns[0]), snap(self.origin[1] + turns[1])
+
+
+class Top(Block):
+    def wire(self, layer, start, end):
+        """Straight wire of the layer's width between two points on one axis, square ends past both."""
+        half = WIDTH[layer] / 2
+        (x0, y0), (x1, y1) = start, end
+        assert x0 == x1 or y0 == y1, (layer, start, end)
+        return self.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+    def path(self, layers, *points):
+        """Manhattan route through the points, alternating between two layers with a via at each bend."""
+        for index, (start, end) in enumerate(zip(points, points[1:])):
+            layer = layers[index % len(layers)]
+            self.wire(layer, start, end)
+            if 0 < index + 1 < len(points) - 1 and len(layers) > 1:
+                bend = points[index + 1]
+                self.via(*bend, *sorted((layer, layers[(index + 1) % len(layers)]), key=LEVELS.index))
+
+    def contact(self, x, y):
+        """mcon and met1 pad on a kit cell's li pin."""
+        self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box("met1", x - 0.175, y - 0.175, x + 0.175, y + 0.175)
+
+
+LEVELS = ["li", "met1", "met2", "met3", "met4"]
+
+
+def core(leaves, kit, front_end=None):
+    """The demodulator's top cell, or with no front end the partial top that LVS can check alone."""
+    name = "demod" if front_end else "demod_partial"
+    top = Top(name)
+    integrator_block, comparator_block, mirror_block = leaves["integrator"], leaves["comparator"], leaves["mirror_bank"]
+    x0 = 0.2
+
+    # standard cell row: delay chain, strobe inverters, flop, with taps at both ends and between
+    row_y = 0.3
+    order = [("tap0", "tapvpwrvgnd_1"), ("delay1", "dlygate4sd3_1"), ("delay2", "dlygate4sd3_1"),
+             ("delay3", "dlygate4sd3_1"), ("delay4", "dlygate4sd3_1"), ("tap1", "tapvpwrvgnd_1"),
+             ("strobe", "inv_1"), ("enable", "inv_1"), ("reset", "inv_1"), ("flop", "dfxtp_1"),
+             ("tap2", "tapvpwrvgnd_1")]
+    row, x = {}, x0
+    for instance, kind in order:
+        row[instance] = Placed(top, kit[kind], (x, row_y))
+        x += ROW_WIDTH[kind]
+    row_end = x
+
+    def pin(instance, name):
+        kind = [kind for label, kind in order if label == instance][0]
+        point = row[instance].at(*KIT_PINS[kind][name])
+        top.contact(*point)
+        return point
+
+    # comparator flipped under the integrator, VINT pins one above the other
+    integrator_x = x0 + 1.25
+    comparator_x = integrator_x + integrator_block.pins["VINT"][0] - comparator_block.pins["VINT"][0]
+    comparator_y = 4.5 + 18.42
+    comparator = Placed(top, comparator_block.cell, (comparator_x, comparator_y), flip=True)
+    channel_y = comparator_y + 0.125 + 0.7
+    integrator_y = channel_y + 0.7 + 4.705
+    integrator = Placed(top, integrator_block.cell, (integrator_x, integrator_y))
+    integrator_right = integrator_x + 29.265
+    integrator_top = integrator_y + 21.67
+
+    # mirror bank turned so that its bias diodes face the integrator
+    mirror_x = integrator_right + 0.5 + 5.525
+    mirror = Placed(top, mirror_block.cell, (mirror_x, 29.84), rotation=-90)
+    mirror_top = 29.84 + 0.65
+
+    # corridor between the two front-end areas
+    tracks = [snap(integrator_right + 0.45 + 0.8 * index) for index in range(3)]
+    detector_left = tracks[2] + 0.45
+    detector_bottom = mirror_top + 0.7
+    schmitt_bottom = snap(integrator_top + 0.3)
+    ceiling = 59.7
+
+    # VINT straight up from the comparator to the integrator's via stack
+    vint_low = comparator.at(*comparator_block.pins["VINT"])
+    vint_high = integrator.at(*integrator_block.pins["VINT"])
+    top.via(*vint_low, "met1", "met2")
+    top.wire("met2", vint_low, vint_high)
+
+    # VBN across the channel on met4, and up the corridor
+    vbn_comparator = comparator.at(*comparator_block.pins["VBN"])
+    vbn_mirror = mirror.at(3.2, -1.0)
+    top.via(*vbn_comparator, "met1", "met2")
+    top.path(["met2", "met4", "met4"], vbn_comparator, (vbn_comparator[0], channel_y), (vbn_mirror[0], channel_y),
+             vbn_mirror)
+    top.via(vbn_comparator[0], channel_y, "met2", "met4")
+    top.via(tracks[1], channel_y, "met3", "met4")
+    top.wire("met3", (tracks[1], channel_y), (tracks[1], ceiling))
+    top.label("met3", "VBN", tracks[1], ceiling - 0.2)
+
+    # VBP from the mirror's top edge to the corridor and the integrator's gate line
+    vbp_mirror = mirror.at(*mirror_block.pins["VBP"])
+    vbp_integrator = integrator.at(*integrator_block.pins["VBP_END"])
+    top.via(*vbp_mirror, "met1", "met4")
+    top.wire("met4", vbp_mirror, (tracks[2], vbp_mirror[1]))
+    top.via(tracks[2], vbp_mirror[1], "met3", "met4")
+    top.wire("met3", (tracks[2], vbp_mirror[1]), (tracks[2], ceiling))
+    top.via(*vbp_integrator, "met1", "met4")
+    top.wire("met4", vbp_integrator, (tracks[2], vbp_integrator[1]))
+    top.via(tracks[2], vbp_integrator[1], "met3", "met4")
+    top.label("met3", "VBP", tracks[2], ceiling - 0.2)
+
+    # ENV between the two front-end areas
+    top.wire("met3", (tracks[0], schmitt_bottom + 1.0), (tracks[0], ceiling))
+    top.label("met3", "ENV", tracks[0], ceiling - 0.2)
+
+    # VBL and VCAS out on met4 and up past the mirror capacitor to the detector's lower edge
+    for index, (net, point) in enumerate((("VCAS", (20.65, -3.21)), ("VBL", (18.0, -3.5)))):
+        start = mirror.at(*point)
+        riser = snap(mirror.at(0, 14.14)[0] + 1.8 + 0.8 * index)
+        top.via(*start, "met1", "met4")
+        top.wire("met4", start, (riser, start[1]))
+        top.via(riser, start[1], "met3", "met4")
+        top.wire("met3", (riser, start[1]), (riser, detector_bottom))
+        top.label("met3", net, riser, detector_bottom - 0.2)
+    strobe_riser = snap(mirror.at(0, 14.14)[0] + 3.4)
+
+    # delay chain, each output to the next input on met1
+    for first, second in (("delay1", "delay2"), ("delay2", "delay3"), ("delay3", "delay4")):
+        out = pin(first, "X")
+        into = pin(second, "A")
+        top.box("met1", out[0] - 0.1, out[1] - 0.115, into[0] + 0.07, out[1] + 0.115)
+        top.box("met1", into[0] - 0.07, into[1], into[0] + 0.07, out[1] + 0.115)
+    dclk = pin("delay4", "X")
+    top.via(*dclk, "met1", "met3")
+    top.label("met3", "DCLK", *dclk)
+
+    # STROBE along the row on met3, then on met4 to the detector's edge
+    strobe_y = row_y + 0.6
+    strobe_pins = [pin("delay1", "A"), pin("enable", "A"), pin("flop", "CLK")]
+    for point in strobe_pins:
+        top.box("met1", point[0] - 0.07, strobe_y, point[0] + 0.07, point[1])
+        top.via(point[0], strobe_y, "met1", "met3")
+    driver = row["strobe"].at(*KIT_PINS["inv_1"]["Y_low"])
+    top.contact(*driver)
+    top.via(driver[0], strobe_y, "met1", "met3")
+    top.wire("met3", (strobe_pins[0][0], strobe_y), (strobe_pins[-1][0], strobe_y))
+    top.via(strobe_pins[-1][0], strobe_y, "met3", "met4")
+    top.wire("met4", (strobe_pins[-1][0], strobe_y), (strobe_riser, strobe_y))
+    top.via(strobe_riser, strobe_y, "met3", "met4")
+    top.wire("met3", (strobe_riser, strobe_y), (strobe_riser, detector_bottom))
+    top.label("met4", "STROBE", strobe_riser - 1.0, strobe_y)
+
+    # GAP from the Schmitt area down the integrator's right side to the strobe inverter
+    gap_pin = pin("strobe", "A")
+    gap = (gap_pin[0], gap_pin[1] + 0.405)
+    gap_x = snap(integrator_right - 0.6)
+    gap_y = snap(row_y + 2.72 + 0.9)
+    top.box("met1", gap[0] - 0.175, gap_pin[1], gap[0] + 0.175, gap[1])
+    top.via(*gap, "met1", "met3")
+    top.path(["met3", "met4"], gap, (gap[0], gap_y), (gap_x, gap_y), (gap_x, schmitt_bottom))
+    top.label("met3", "GAP", gap_x, schmitt_bottom - 0.2)
+
+    # EN to the comparator and the reset inverter
+    enable = pin("enable", "Y")
+    reset_in = pin("reset", "A")
+    top.box("met1", enable[0] - 0.1, enable[1] - 0.115, reset_in[0] + 0.07, enable[1] + 0.115)
+    top.box("met1", reset_in[0] - 0.07, reset_in[1], reset_in[0] + 0.07, enable[1] + 0.115)
+    en = comparator.at(*comparator_block.pins["EN"])
+    top.via(*enable, "met1", "met3")
+    top.via(*en, "met1", "met4")
+    top.path(["met3", "met4"], enable, (enable[0], en[1]), en)
+
+    # DIS to the integrator's reset switch
+    reset = pin("reset", "Y")
+    dis = integrator.at(*integrator_block.pins["DIS"])
+    top.via(*reset, "met1", "met3")
+    top.via(*dis, "met1", "met4")
+    top.path(["met3", "met4"], reset, (reset[0], dis[1]), dis)
+
+    # DEC out of the comparator's right side on met1, down to the flop
+    dec = comparator.at(*comparator_block.pins["DEC"])
+    dec_x = snap(comparator.at(22.325, 0)[0] + 0.75)
+    top.wire("met1", dec, (dec_x, dec[1]))
+    top.via(dec_x, dec[1], "met1", "met3")
+    data = pin("flop", "D")
+    top.via(*data, "met1", "met3")
+    top.path(["met3"], (dec_x, dec[1]), (dec_x, data[1]), data)
+
+    # BIT
+    bit = pin("flop", "Q")
+    top.via(*bit, "met1", "met3")
+    top.label("met3", "BIT", *bit)
+
+    # IREF and RANGE at the mirror's own pins
+    iref = mirror.at(*mirror_block.pins["IREF"])
+    top.box("met1", iref[0] - 0.175, iref[1] - 0.175, iref[0] + 0.175, iref[1] + 0.175)
+    top.label("met1", "IREF", *iref)
+    bias_range = mirror.at(*mirror_block.pins["RANGE"])
+    top.box("met2", bias_range[0] - 0.19, bias_range[1] - 0.19, bias_range[0] + 0.19, bias_range[1] + 0.19)
+    top.label("met2", "RANGE", *bias_range)
+
+    # RF at the detector's upper edge
+    top.box("met3", 46.0, ceiling - 0.3, 46.5, ceiling + 0.3)
+    top.label("met3", "RF", 46.25, ceiling)
+
+    # VSS: row rail and integrator row to the mirror's tap strip, comparator to integrator, up the corridor
+    mirror_vss = mirror.at(0.0, -5.2)[0]
+    top.box("met1", row_end - 0.2, row_y - 0.24, mirror_vss + 0.19, row_y + 0.24)
+    integrator_vss = integrator.at(*integrator_block.pins["VSS"])[1]
+    top.box("met1", integrator_right - 1.5, integrator_vss - 0.19, mirror_vss + 0.19, integrator_vss + 0.19)
+    comparator_vss = comparator.at(0, 0.2)[1]
+    for x in (x0 + 4.0, x0 + 20.0):
+        top.box("met1", x, comparator_vss, x + 0.5, integrator_vss)
+    top.box("met1", mirror_vss - 0.19, mirror_top - 1.0, mirror_vss + 0.19, ceiling)
+    top.label("met1", "VSS", mirror_vss, ceiling - 0.2)
+
+    # VDD: row rail to the comparator and the mirror, integrator to the mirror through the corridor
+    rail = row_y + 2.72
+    strap = x0 + 16.9
+    comparator_vdd = comparator.at(*comparator_block.pins["VDD"])[1]
+    top.via(strap, rail, "met1", "met2")
+    top.via(strap, comparator_vdd, "met1", "met2")
+    top.wire("met2", (strap, rail), (strap, comparator_vdd))
+    mirror_vdd = mirror.at(*mirror_block.pins["VDD"])
+    top.via(row_end - 0.23, rail, "met1", "met2")
+    top.via(mirror_vdd[0], rail, "met1", "met2")
+    top.wire("met2", (row_end - 0.23, rail), (mirror_vdd[0], rail))
+    supply_y = snap(mirror_top + 0.3)
+    top.via(*mirror_vdd, "met1", "met2")
+    top.path(["met2"], mirror_vdd, (mirror_vdd[0], supply_y), (tracks[2], supply_y), (tracks[2], ceiling))
+    integrator_vdd = integrator.at(*integrator_block.pins["VDD"])[1]
+    top.via(integrator_right - 0.8, integrator_vdd, "met1", "met2")
+    top.wire("met2", (integrator_right - 0.8, integrator_vdd), (tracks[2], integrator_vdd))
+    top.label("met2", "VDD", tracks[2], ceiling - 0.2)
+
+    # front-end cells in their areas
+    areas = {"schmitt": (x0, schmitt_bottom, integrator_right, 60.0),
+             "envelope_detector": (detector_left, detector_bottom, 60.0, 60.0)}
+    for cell_name, (left, bottom, right, upper) in areas.items():
+        if front_end:
+            Placed(top, front_end[cell_name].cell, (left, bottom))
+        print(f"  {cell_name} area: {right - left:.2f} x {upper - bottom:.2f} um from ({left:.2f}, {bottom:.2f}), "
+              f"nets {' '.join(FRONT_END[cell_name])}")
+    return top
+
+
+PARTIAL_SCHEMATIC = """* Demodulator core without its front end
+.subckt demod_partial RF IREF RANGE BIT STROBE DCLK VDD VSS ENV GAP VBL VCAS VBP VBN
+xbias IREF RANGE VBP VBN VBL VCAS VDD VSS mirror_bank
+xstrobe GAP VSS VSS VDD VDD STROBE sky130_fd_sc_hd__inv_1
+xenable STROBE VSS VSS VDD VDD EN sky130_fd_sc_hd__inv_1
+xreset EN VSS VSS VDD VDD DIS sky130_fd_sc_hd__inv_1
+xintegrator DIS VBP VINT VDD VSS integrator
+xcomparator VINT EN VBN DEC VDD VSS comparator
+xflop STROBE DEC VSS VSS VDD VDD BIT sky130_fd_sc_hd__dfxtp_1
+xdelay1 STROBE VSS VSS VDD VDD DCLK1 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay2 DCLK1 VSS VSS VDD VDD DCLK2 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay3 DCLK2 VSS VSS VDD VDD DCLK3 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay4 DCLK3 VSS VSS VDD VDD DCLK sky130_fd_sc_hd__dlygate4sd3_1
+.ends demod_partial
+"""
+
 CELLS = {"integrator": integrator, "comparator": comparator, "mirror_bank": mirror_bank}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds")
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("cells", nargs="*", default=list(CELLS) + ["demod_partial", "demod"])
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+
+    # draw every leaf, since the top cells place them
+    leaves = {name: builder() for name, builder in CELLS.items()}
     for name in args.cells:
-        block = CELLS[name]()
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(block.cell)
-        library.write_gds(out / f"{name}.gds")
-        width, height = block.size()
-        print(f"{name}: {width:.2f} x {height:.2f} um, ports {' '.join(sorted(block.ports))}")
+        if name in leaves:
+            write(out, name, leaves[name], [])
+    if not {"demod_partial", "demod"} & set(args.cells):
+        return
+
+    # top cells, reading the kit's cells unchanged
+    kit = kit_cells()
+    if "demod_partial" in args.cells:
+        write(out, "demod_partial", core(leaves, kit), [leaves[name] for name in ("integrator", "comparator", "mirror_bank")],
+              kit.values())
+        schematic = out.parent / "spice"
+        schematic.mkdir(parents=True, exist_ok=True)
+        (schematic / "demod_partial.spice").write_text(PARTIAL_SCHEMATIC)
+        print(f"demod_partial: schematic in {schematic / 'demod_partial.spice'}")
+    if "demod" in args.cells:
+        missing = [name for name in FRONT_END if name not in leaves]
+        if missing:
+            print(f"demod: not written until {' and '.join(missing)} are drawn")
+        else:
+            front_end = {name: leaves[name] for name in FRONT_END}
+            write(out, "demod", core(leaves, kit, front_end), list(leaves.values()), kit.values())
+
+
+def write(out, name, block, children, kit=()):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(block.cell)
+    for child in children:
+        library.add(child.cell)
+    for cell in kit:
+        library.add(cell)
+    library.write_gds(out / f"{name}.gds")
+    width, height = block.size()
+    print(f"{name}: {width:.2f} x {height:.2f} um, ports {' '.join(sorted(block.ports))}")
 
 
 if __name__ == "__main__":
