@@ -654,8 +654,24 @@ def core(leaves, kit, front_end=None):
     integrator_block, comparator_block, mirror_block = leaves["integrator"], leaves["comparator"], leaves["mirror_bank"]
     x0 = 0.2
 
-    # standard cell row: delay chain, strobe inverters, flop, with taps at both ends and between
-    row_y = 0.3
+    # comparator flipped under the integrator, VINT pins one above the other
+    integrator_x = x0 + 1.25
+    comparator_x = integrator_x + integrator_block.pins["VINT"][0] - comparator_block.pins["VINT"][0]
+    comparator_y = 0.2 + 18.42
+    comparator = Placed(top, comparator_block.cell, (comparator_x, comparator_y), flip=True)
+    channel_y = comparator_y + 0.125 + 0.7
+    integrator_y = channel_y + 0.7 + 4.705
+    integrator = Placed(top, integrator_block.cell, (integrator_x, integrator_y))
+    integrator_right = integrator_x + 29.265
+    integrator_top = integrator_y + 21.67
+
+    # mirror bank turned so that its bias diodes face the integrator
+    mirror_x = integrator_right + 0.5 + 5.525
+    mirror = Placed(top, mirror_block.cell, (mirror_x, 29.84), rotation=-90)
+    mirror_top = 29.84 + 0.65
+
+    # standard cell row over the integrator, under the Schmitt trigger's area so that GAP stays short
+    row_y = snap(integrator_top + 0.6)
     order = [("tap0", "tapvpwrvgnd_1"), ("delay1", "dlygate4sd3_1"), ("delay2", "dlygate4sd3_1"),
              ("delay3", "dlygate4sd3_1"), ("delay4", "dlygate4sd3_1"), ("tap1", "tapvpwrvgnd_1"),
              ("strobe", "inv_1"), ("enable", "inv_1"), ("reset", "inv_1"), ("flop", "dfxtp_1"),
@@ -672,42 +688,27 @@ def core(leaves, kit, front_end=None):
         top.contact(*point)
         return point
 
-    # comparator flipped under the integrator, VINT pins one above the other
-    integrator_x = x0 + 1.25
-    comparator_x = integrator_x + integrator_block.pins["VINT"][0] - comparator_block.pins["VINT"][0]
-    comparator_y = 4.5 + 18.42
-    comparator = Placed(top, comparator_block.cell, (comparator_x, comparator_y), flip=True)
-    channel_y = comparator_y + 0.125 + 0.7
-    integrator_y = channel_y + 0.7 + 4.705
-    integrator = Placed(top, integrator_block.cell, (integrator_x, integrator_y))
-    integrator_right = integrator_x + 29.265
-    integrator_top = integrator_y + 21.67
-
-    # mirror bank turned so that its bias diodes face the integrator
-    mirror_x = integrator_right + 0.5 + 5.525
-    mirror = Placed(top, mirror_block.cell, (mirror_x, 29.84), rotation=-90)
-    mirror_top = 29.84 + 0.65
-
     # corridor between the two front-end areas
     tracks = [snap(integrator_right + 0.45 + 0.8 * index) for index in range(3)]
     detector_left = tracks[2] + 0.45
     detector_bottom = mirror_top + 0.7
-    schmitt_bottom = snap(integrator_top + 0.3)
+    schmitt_bottom = snap(row_y + 3.2)
     ceiling = 59.7
 
     # VINT straight up from the comparator to the integrator's via stack
     vint_low = comparator.at(*comparator_block.pins["VINT"])
     vint_high = integrator.at(*integrator_block.pins["VINT"])
     top.via(*vint_low, "met1", "met2")
+    top.via(*vint_high, "met1", "met2")
     top.wire("met2", vint_low, vint_high)
 
     # VBN across the channel on met4, and up the corridor
     vbn_comparator = comparator.at(*comparator_block.pins["VBN"])
     vbn_mirror = mirror.at(3.2, -1.0)
     top.via(*vbn_comparator, "met1", "met2")
-    top.path(["met2", "met4", "met4"], vbn_comparator, (vbn_comparator[0], channel_y), (vbn_mirror[0], channel_y),
-             vbn_mirror)
+    top.wire("met2", vbn_comparator, (vbn_comparator[0], channel_y))
     top.via(vbn_comparator[0], channel_y, "met2", "met4")
+    top.path(["met4"], (vbn_comparator[0], channel_y), (vbn_mirror[0], channel_y), vbn_mirror)
     top.via(tracks[1], channel_y, "met3", "met4")
     top.wire("met3", (tracks[1], channel_y), (tracks[1], ceiling))
     top.label("met3", "VBN", tracks[1], ceiling - 0.2)
@@ -737,7 +738,6 @@ def core(leaves, kit, front_end=None):
         top.via(riser, start[1], "met3", "met4")
         top.wire("met3", (riser, start[1]), (riser, detector_bottom))
         top.label("met3", net, riser, detector_bottom - 0.2)
-    strobe_riser = snap(mirror.at(0, 14.14)[0] + 3.4)
 
     # delay chain, each output to the next input on met1
     for first, second in (("delay1", "delay2"), ("delay2", "delay3"), ("delay3", "delay4")):
@@ -749,33 +749,29 @@ def core(leaves, kit, front_end=None):
     top.via(*dclk, "met1", "met3")
     top.label("met3", "DCLK", *dclk)
 
-    # STROBE along the row on met3, then on met4 to the detector's edge
+    # STROBE along the row on met2, under the risers, then on met4 to the detector's edge
     strobe_y = row_y + 0.6
     strobe_pins = [pin("delay1", "A"), pin("enable", "A"), pin("flop", "CLK")]
     for point in strobe_pins:
         top.box("met1", point[0] - 0.07, strobe_y, point[0] + 0.07, point[1])
-        top.via(point[0], strobe_y, "met1", "met3")
+        top.via(point[0], strobe_y, "met1", "met2")
     driver = row["strobe"].at(*KIT_PINS["inv_1"]["Y_low"])
     top.contact(*driver)
-    top.via(driver[0], strobe_y, "met1", "met3")
-    top.wire("met3", (strobe_pins[0][0], strobe_y), (strobe_pins[-1][0], strobe_y))
-    top.via(strobe_pins[-1][0], strobe_y, "met3", "met4")
-    top.wire("met4", (strobe_pins[-1][0], strobe_y), (strobe_riser, strobe_y))
-    top.via(strobe_riser, strobe_y, "met3", "met4")
-    top.wire("met3", (strobe_riser, strobe_y), (strobe_riser, detector_bottom))
-    top.label("met4", "STROBE", strobe_riser - 1.0, strobe_y)
+    top.via(driver[0], strobe_y, "met1", "met2")
+    top.wire("met2", (strobe_pins[0][0], strobe_y), (strobe_pins[-1][0], strobe_y))
+    top.via(strobe_pins[-1][0], strobe_y, "met2", "met4")
+    top.wire("met4", (strobe_pins[-1][0], strobe_y), (detector_left, strobe_y))
+    top.label("met4", "STROBE", detector_left - 0.2, strobe_y)
 
-    # GAP from the Schmitt area down the integrator's right side to the strobe inverter
+    # GAP straight up from the strobe inverter to the Schmitt trigger's area
     gap_pin = pin("strobe", "A")
     gap = (gap_pin[0], gap_pin[1] + 0.405)
-    gap_x = snap(integrator_right - 0.6)
-    gap_y = snap(row_y + 2.72 + 0.9)
     top.box("met1", gap[0] - 0.175, gap_pin[1], gap[0] + 0.175, gap[1])
     top.via(*gap, "met1", "met3")
-    top.path(["met3", "met4"], gap, (gap[0], gap_y), (gap_x, gap_y), (gap_x, schmitt_bottom))
-    top.label("met3", "GAP", gap_x, schmitt_bottom - 0.2)
+    top.wire("met3", gap, (gap[0], schmitt_bottom))
+    top.label("met3", "GAP", gap[0], schmitt_bottom - 0.2)
 
-    # EN to the comparator and the reset inverter
+    # EN down to the comparator, and across to the reset inverter
     enable = pin("enable", "Y")
     reset_in = pin("reset", "A")
     top.box("met1", enable[0] - 0.1, enable[1] - 0.115, reset_in[0] + 0.07, enable[1] + 0.115)
@@ -785,14 +781,14 @@ def core(leaves, kit, front_end=None):
     top.via(*en, "met1", "met4")
     top.path(["met3", "met4"], enable, (enable[0], en[1]), en)
 
-    # DIS to the integrator's reset switch
+    # DIS down to the integrator's reset switch
     reset = pin("reset", "Y")
     dis = integrator.at(*integrator_block.pins["DIS"])
     top.via(*reset, "met1", "met3")
     top.via(*dis, "met1", "met4")
     top.path(["met3", "met4"], reset, (reset[0], dis[1]), dis)
 
-    # DEC out of the comparator's right side on met1, down to the flop
+    # DEC out of the comparator's right side on met1, up to the flop
     dec = comparator.at(*comparator_block.pins["DEC"])
     dec_x = snap(comparator.at(22.325, 0)[0] + 0.75)
     top.wire("met1", dec, (dec_x, dec[1]))
@@ -818,34 +814,32 @@ def core(leaves, kit, front_end=None):
     top.box("met3", 46.0, ceiling - 0.3, 46.5, ceiling + 0.3)
     top.label("met3", "RF", 46.25, ceiling)
 
-    # VSS: row rail and integrator row to the mirror's tap strip, comparator to integrator, up the corridor
+    # VSS: comparator to integrator, integrator to the mirror's tap strip, which runs on up the corridor
     mirror_vss = mirror.at(0.0, -5.2)[0]
-    top.box("met1", row_end - 0.2, row_y - 0.24, mirror_vss + 0.19, row_y + 0.24)
     integrator_vss = integrator.at(*integrator_block.pins["VSS"])[1]
     top.box("met1", integrator_right - 1.5, integrator_vss - 0.19, mirror_vss + 0.19, integrator_vss + 0.19)
     comparator_vss = comparator.at(0, 0.2)[1]
     for x in (x0 + 4.0, x0 + 20.0):
         top.box("met1", x, comparator_vss, x + 0.5, integrator_vss)
     top.box("met1", mirror_vss - 0.19, mirror_top - 1.0, mirror_vss + 0.19, ceiling)
+    top.box("met1", row_end - 0.2, row_y - 0.24, mirror_vss + 0.19, row_y + 0.24)
     top.label("met1", "VSS", mirror_vss, ceiling - 0.2)
 
-    # VDD: row rail to the comparator and the mirror, integrator to the mirror through the corridor
-    rail = row_y + 2.72
-    strap = x0 + 16.9
-    comparator_vdd = comparator.at(*comparator_block.pins["VDD"])[1]
-    top.via(strap, rail, "met1", "met2")
-    top.via(strap, comparator_vdd, "met1", "met2")
-    top.wire("met2", (strap, rail), (strap, comparator_vdd))
+    # VDD: mirror, integrator and row rail through the corridor, comparator to the mirror on met4
     mirror_vdd = mirror.at(*mirror_block.pins["VDD"])
-    top.via(row_end - 0.23, rail, "met1", "met2")
-    top.via(mirror_vdd[0], rail, "met1", "met2")
-    top.wire("met2", (row_end - 0.23, rail), (mirror_vdd[0], rail))
     supply_y = snap(mirror_top + 0.3)
     top.via(*mirror_vdd, "met1", "met2")
     top.path(["met2"], mirror_vdd, (mirror_vdd[0], supply_y), (tracks[2], supply_y), (tracks[2], ceiling))
     integrator_vdd = integrator.at(*integrator_block.pins["VDD"])[1]
     top.via(integrator_right - 0.8, integrator_vdd, "met1", "met2")
     top.wire("met2", (integrator_right - 0.8, integrator_vdd), (tracks[2], integrator_vdd))
+    rail = row_y + 2.72
+    top.via(row_end - 0.23, rail, "met1", "met2")
+    top.wire("met2", (row_end - 0.23, rail), (tracks[2], rail))
+    comparator_vdd = (x0 + 21.0, comparator.at(*comparator_block.pins["VDD"])[1])
+    top.via(*comparator_vdd, "met1", "met4")
+    top.via(mirror_vdd[0], comparator_vdd[1], "met1", "met4")
+    top.wire("met4", comparator_vdd, (mirror_vdd[0], comparator_vdd[1]))
     top.label("met2", "VDD", tracks[2], ceiling - 0.2)
 
     # front-end cells in their areas
