@@ -583,15 +583,16 @@ KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_CELLS = {name: f"sky130_fd_sc_hd__{name}" for name in ("inv_1", "dfxtp_1", "dlygate4sd3_1", "tapvpwrvgnd_1")}
 ROW_WIDTH = {"inv_1": 1.38, "dfxtp_1": 7.36, "dlygate4sd3_1": 3.68, "tapvpwrvgnd_1": 0.46}
 
-# pin contacts of the kit cells, each inside the pin's li
+# pin contacts of the kit cells, each inside its pin's li
 KIT_PINS = {
     "inv_1": {"A": (0.485, 1.195), "Y": (0.885, 1.9), "Y_low": (0.885, 0.57)},
     "dlygate4sd3_1": {"A": (0.43, 1.445), "X": (3.4, 1.9)},
     "dfxtp_1": {"CLK": (0.265, 1.3), "D": (1.51, 0.85), "Q": (7.05, 2.0)},
 }
 WIDTH = {"met1": 0.23, "met2": 0.3, "met3": 0.3, "met4": 0.3}
+LEVELS = ["li", "met1", "met2", "met3", "met4"]
 
-# placed front-end area, nets brought to its edge
+# nets brought to each front-end area's edge
 FRONT_END = {
     "envelope_detector": ("RF", "ENV", "STROBE", "VBL", "VCAS", "VBP", "VBN", "VDD", "VSS"),
     "schmitt": ("ENV", "GAP", "VBP", "VBN", "VDD", "VSS"),
@@ -608,7 +609,6 @@ class Placed:
     """A cell reference and the map from the cell's coordinates to the parent's."""
 
     def __init__(self, parent, cell, origin, rotation=0, flip=False):
-        self.cell = cell
         self.origin = origin
         self.rotation = rotation
         self.flip = flip
@@ -644,9 +644,6 @@ class Top(Block):
         self.box("met1", x - 0.175, y - 0.175, x + 0.175, y + 0.175)
 
 
-LEVELS = ["li", "met1", "met2", "met3", "met4"]
-
-
 def core(leaves, kit, front_end=None):
     """The demodulator's top cell, or with no front end the partial top that LVS can check alone."""
     name = "demod" if front_end else "demod_partial"
@@ -654,7 +651,8 @@ def core(leaves, kit, front_end=None):
     integrator_block, comparator_block, mirror_block = leaves["integrator"], leaves["comparator"], leaves["mirror_bank"]
     x0 = 0.2
 
-    # comparator flipped under the integrator, VINT pins one above the other
+    # place the comparator flipped under the integrator
+    # Line the two VINT pins up so that VINT is one short met2 wire.
     integrator_x = x0 + 1.25
     comparator_x = integrator_x + integrator_block.pins["VINT"][0] - comparator_block.pins["VINT"][0]
     comparator_y = 0.2 + 18.42
@@ -665,12 +663,13 @@ def core(leaves, kit, front_end=None):
     integrator_right = integrator_x + 29.265
     integrator_top = integrator_y + 21.67
 
-    # mirror bank turned so that its bias diodes face the integrator
+    # turn the mirror bank, bias diodes facing left
     mirror_x = integrator_right + 0.5 + 5.525
     mirror = Placed(top, mirror_block.cell, (mirror_x, 29.84), rotation=-90)
     mirror_top = 29.84 + 0.65
 
-    # standard cell row over the integrator, under the Schmitt trigger's area so that GAP stays short
+    # place the row cells over the integrator
+    # The row sits under the Schmitt trigger's area because GAP is driven by a few nA and must stay short.
     row_y = snap(integrator_top + 0.6)
     order = [("tap0", "tapvpwrvgnd_1"), ("delay1", "dlygate4sd3_1"), ("delay2", "dlygate4sd3_1"),
              ("delay3", "dlygate4sd3_1"), ("delay4", "dlygate4sd3_1"), ("tap1", "tapvpwrvgnd_1"),
@@ -688,21 +687,21 @@ def core(leaves, kit, front_end=None):
         top.contact(*point)
         return point
 
-    # corridor between the two front-end areas
+    # mark the corridor between the front-end areas
     tracks = [snap(integrator_right + 0.45 + 0.8 * index) for index in range(3)]
     detector_left = tracks[2] + 0.45
     detector_bottom = mirror_top + 0.7
     schmitt_bottom = snap(row_y + 3.2)
     ceiling = 59.7
 
-    # VINT straight up from the comparator to the integrator's via stack
+    # join VINT
     vint_low = comparator.at(*comparator_block.pins["VINT"])
     vint_high = integrator.at(*integrator_block.pins["VINT"])
     top.via(*vint_low, "met1", "met2")
     top.via(*vint_high, "met1", "met2")
     top.wire("met2", vint_low, vint_high)
 
-    # VBN across the channel on met4, and up the corridor
+    # run VBN across the channel and up
     vbn_comparator = comparator.at(*comparator_block.pins["VBN"])
     vbn_mirror = mirror.at(3.2, -1.0)
     top.via(*vbn_comparator, "met1", "met2")
@@ -713,7 +712,7 @@ def core(leaves, kit, front_end=None):
     top.wire("met3", (tracks[1], channel_y), (tracks[1], ceiling))
     top.label("met3", "VBN", tracks[1], ceiling - 0.2)
 
-    # VBP from the mirror's top edge to the corridor and the integrator's gate line
+    # run VBP to the corridor and integrator
     vbp_mirror = mirror.at(*mirror_block.pins["VBP"])
     vbp_integrator = integrator.at(*integrator_block.pins["VBP_END"])
     top.via(*vbp_mirror, "met1", "met4")
@@ -725,11 +724,12 @@ def core(leaves, kit, front_end=None):
     top.via(tracks[2], vbp_integrator[1], "met3", "met4")
     top.label("met3", "VBP", tracks[2], ceiling - 0.2)
 
-    # ENV between the two front-end areas
+    # leave ENV between the areas
     top.wire("met3", (tracks[0], schmitt_bottom + 1.0), (tracks[0], ceiling))
     top.label("met3", "ENV", tracks[0], ceiling - 0.2)
 
-    # VBL and VCAS out on met4 and up past the mirror capacitor to the detector's lower edge
+    # bring VBL and VCAS up
+    # The risers keep the MIM spacing from the mirror's capacitor.
     for index, (net, point) in enumerate((("VCAS", (20.65, -3.21)), ("VBL", (18.0, -3.5)))):
         start = mirror.at(*point)
         riser = snap(mirror.at(0, 14.14)[0] + 1.8 + 0.8 * index)
@@ -739,7 +739,7 @@ def core(leaves, kit, front_end=None):
         top.wire("met3", (riser, start[1]), (riser, detector_bottom))
         top.label("met3", net, riser, detector_bottom - 0.2)
 
-    # delay chain, each output to the next input on met1
+    # chain the delay cells
     for first, second in (("delay1", "delay2"), ("delay2", "delay3"), ("delay3", "delay4")):
         out = pin(first, "X")
         into = pin(second, "A")
@@ -749,7 +749,8 @@ def core(leaves, kit, front_end=None):
     top.via(*dclk, "met1", "met3")
     top.label("met3", "DCLK", *dclk)
 
-    # STROBE along the row on met2, under the risers, then on met4 to the detector's edge
+    # run STROBE along the row
+    # STROBE is on met2 so that the met3 risers of EN and DIS can cross it.
     strobe_y = row_y + 0.6
     strobe_pins = [pin("delay1", "A"), pin("enable", "A"), pin("flop", "CLK")]
     for point in strobe_pins:
@@ -763,7 +764,7 @@ def core(leaves, kit, front_end=None):
     top.wire("met4", (strobe_pins[-1][0], strobe_y), (detector_left, strobe_y))
     top.label("met4", "STROBE", detector_left - 0.2, strobe_y)
 
-    # GAP straight up from the strobe inverter to the Schmitt trigger's area
+    # bring GAP down to the inverter
     gap_pin = pin("strobe", "A")
     gap = (gap_pin[0], gap_pin[1] + 0.405)
     top.box("met1", gap[0] - 0.175, gap_pin[1], gap[0] + 0.175, gap[1])
@@ -771,7 +772,7 @@ def core(leaves, kit, front_end=None):
     top.wire("met3", gap, (gap[0], schmitt_bottom))
     top.label("met3", "GAP", gap[0], schmitt_bottom - 0.2)
 
-    # EN down to the comparator, and across to the reset inverter
+    # route EN
     enable = pin("enable", "Y")
     reset_in = pin("reset", "A")
     top.box("met1", enable[0] - 0.1, enable[1] - 0.115, reset_in[0] + 0.07, enable[1] + 0.115)
@@ -781,14 +782,15 @@ def core(leaves, kit, front_end=None):
     top.via(*en, "met1", "met4")
     top.path(["met3", "met4"], enable, (enable[0], en[1]), en)
 
-    # DIS down to the integrator's reset switch
+    # route DIS
     reset = pin("reset", "Y")
     dis = integrator.at(*integrator_block.pins["DIS"])
     top.via(*reset, "met1", "met3")
     top.via(*dis, "met1", "met4")
     top.path(["met3", "met4"], reset, (reset[0], dis[1]), dis)
 
-    # DEC out of the comparator's right side on met1, up to the flop
+    # route DEC to the flop
+    # DEC leaves on met1 because the comparator's VSS return runs on met2 over its pin.
     dec = comparator.at(*comparator_block.pins["DEC"])
     dec_x = snap(comparator.at(22.325, 0)[0] + 0.75)
     top.wire("met1", dec, (dec_x, dec[1]))
@@ -797,12 +799,12 @@ def core(leaves, kit, front_end=None):
     top.via(*data, "met1", "met3")
     top.path(["met3"], (dec_x, dec[1]), (dec_x, data[1]), data)
 
-    # BIT
+    # label BIT
     bit = pin("flop", "Q")
     top.via(*bit, "met1", "met3")
     top.label("met3", "BIT", *bit)
 
-    # IREF and RANGE at the mirror's own pins
+    # label IREF and RANGE
     iref = mirror.at(*mirror_block.pins["IREF"])
     top.box("met1", iref[0] - 0.175, iref[1] - 0.175, iref[0] + 0.175, iref[1] + 0.175)
     top.label("met1", "IREF", *iref)
@@ -810,11 +812,11 @@ def core(leaves, kit, front_end=None):
     top.box("met2", bias_range[0] - 0.19, bias_range[1] - 0.19, bias_range[0] + 0.19, bias_range[1] + 0.19)
     top.label("met2", "RANGE", *bias_range)
 
-    # RF at the detector's upper edge
+    # leave RF at the upper edge
     top.box("met3", 46.0, ceiling - 0.3, 46.5, ceiling + 0.3)
     top.label("met3", "RF", 46.25, ceiling)
 
-    # VSS: comparator to integrator, integrator to the mirror's tap strip, which runs on up the corridor
+    # join VSS to the mirror's tap strip
     mirror_vss = mirror.at(0.0, -5.2)[0]
     integrator_vss = integrator.at(*integrator_block.pins["VSS"])[1]
     top.box("met1", integrator_right - 1.5, integrator_vss - 0.19, mirror_vss + 0.19, integrator_vss + 0.19)
@@ -825,7 +827,7 @@ def core(leaves, kit, front_end=None):
     top.box("met1", row_end - 0.2, row_y - 0.24, mirror_vss + 0.19, row_y + 0.24)
     top.label("met1", "VSS", mirror_vss, ceiling - 0.2)
 
-    # VDD: mirror, integrator and row rail through the corridor, comparator to the mirror on met4
+    # join VDD through the corridor
     mirror_vdd = mirror.at(*mirror_block.pins["VDD"])
     supply_y = snap(mirror_top + 0.3)
     top.via(*mirror_vdd, "met1", "met2")
@@ -842,7 +844,7 @@ def core(leaves, kit, front_end=None):
     top.wire("met4", comparator_vdd, (mirror_vdd[0], comparator_vdd[1]))
     top.label("met2", "VDD", tracks[2], ceiling - 0.2)
 
-    # front-end cells in their areas
+    # place the front end
     areas = {"schmitt": (x0, schmitt_bottom, integrator_right, 60.0),
              "envelope_detector": (detector_left, detector_bottom, 60.0, 60.0)}
     for cell_name, (left, bottom, right, upper) in areas.items():
@@ -880,7 +882,7 @@ def main():
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    # draw every leaf, since the top cells place them
+    # draw every leaf
     leaves = {name: builder() for name, builder in CELLS.items()}
     for name in args.cells:
         if name in leaves:
@@ -888,7 +890,7 @@ def main():
     if not {"demod_partial", "demod"} & set(args.cells):
         return
 
-    # top cells, reading the kit's cells unchanged
+    # draw the top cells
     kit = kit_cells()
     if "demod_partial" in args.cells:
         write(out, "demod_partial", core(leaves, kit), [leaves[name] for name in ("integrator", "comparator", "mirror_bank")],
