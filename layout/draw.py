@@ -702,31 +702,32 @@ def core(leaves, kit, front_end=None):
     top.wire("met2", vint_low, vint_high)
 
     # run VBN across the channel and up
+    # VBN takes the corridor track farthest from the EN, DIS and DEC risers, since VBP is far stiffer.
     vbn_comparator = comparator.at(*comparator_block.pins["VBN"])
     vbn_mirror = mirror.at(3.2, -1.0)
     top.via(*vbn_comparator, "met1", "met2")
     top.wire("met2", vbn_comparator, (vbn_comparator[0], channel_y))
     top.via(vbn_comparator[0], channel_y, "met2", "met4")
     top.path(["met4"], (vbn_comparator[0], channel_y), (vbn_mirror[0], channel_y), vbn_mirror)
-    top.via(tracks[1], channel_y, "met3", "met4")
-    top.wire("met3", (tracks[1], channel_y), (tracks[1], ceiling))
-    top.label("met3", "VBN", tracks[1], ceiling - 0.2)
+    top.via(tracks[2], channel_y, "met3", "met4")
+    top.wire("met3", (tracks[2], channel_y), (tracks[2], ceiling))
+    top.label("met3", "VBN", tracks[2], ceiling - 0.2)
 
     # run VBP to the corridor and integrator
     vbp_mirror = mirror.at(*mirror_block.pins["VBP"])
     vbp_integrator = integrator.at(*integrator_block.pins["VBP_END"])
     top.via(*vbp_mirror, "met1", "met4")
-    top.wire("met4", vbp_mirror, (tracks[2], vbp_mirror[1]))
-    top.via(tracks[2], vbp_mirror[1], "met3", "met4")
-    top.wire("met3", (tracks[2], vbp_mirror[1]), (tracks[2], ceiling))
+    top.wire("met4", vbp_mirror, (tracks[1], vbp_mirror[1]))
+    top.via(tracks[1], vbp_mirror[1], "met3", "met4")
+    top.wire("met3", (tracks[1], vbp_mirror[1]), (tracks[1], ceiling))
     top.via(*vbp_integrator, "met1", "met4")
-    top.wire("met4", vbp_integrator, (tracks[2], vbp_integrator[1]))
-    top.via(tracks[2], vbp_integrator[1], "met3", "met4")
-    top.label("met3", "VBP", tracks[2], ceiling - 0.2)
+    top.wire("met4", vbp_integrator, (tracks[1], vbp_integrator[1]))
+    top.via(tracks[1], vbp_integrator[1], "met3", "met4")
+    top.label("met3", "VBP", tracks[1], ceiling - 0.2)
 
     # leave ENV between the areas
-    top.wire("met3", (tracks[0], schmitt_bottom + 1.0), (tracks[0], ceiling))
-    top.label("met3", "ENV", tracks[0], ceiling - 0.2)
+    top.wire("met3", (tracks[0], schmitt_bottom + 1.0), (tracks[0], schmitt_bottom + 3.0))
+    top.label("met3", "ENV", tracks[0], schmitt_bottom + 2.8)
 
     # bring VBL and VCAS up
     # The risers keep the MIM spacing from the mirror's capacitor.
@@ -772,32 +773,33 @@ def core(leaves, kit, front_end=None):
     top.wire("met3", gap, (gap[0], schmitt_bottom))
     top.label("met3", "GAP", gap[0], schmitt_bottom - 0.2)
 
-    # route EN
+    # route EN, DIS and DEC down the integrator's right side
+    # The risers stay off the integrator's VBP gate sheet and VINT drain strip, which they would couple to.
+    side = [snap(integrator_right - 1.95 + 0.8 * index) for index in range(3)]
     enable = pin("enable", "Y")
     reset_in = pin("reset", "A")
     top.box("met1", enable[0] - 0.1, enable[1] - 0.115, reset_in[0] + 0.07, enable[1] + 0.115)
     top.box("met1", reset_in[0] - 0.07, reset_in[1], reset_in[0] + 0.07, enable[1] + 0.115)
     en = comparator.at(*comparator_block.pins["EN"])
     top.via(*enable, "met1", "met3")
-    top.via(*en, "met1", "met4")
-    top.path(["met3", "met4"], enable, (enable[0], en[1]), en)
+    top.via(*en, "met1", "met3")
+    over = row_y + 2.95
+    below = snap(en[1] + 4.3)
+    top.path(["met3", "met4"], enable, (enable[0], over), (side[2], over), (side[2], below), (en[0], below), en)
 
-    # route DIS
     reset = pin("reset", "Y")
     dis = integrator.at(*integrator_block.pins["DIS"])
-    top.via(*reset, "met1", "met3")
+    top.via(*reset, "met1", "met4")
     top.via(*dis, "met1", "met4")
-    top.path(["met3", "met4"], reset, (reset[0], dis[1]), dis)
+    top.path(["met4", "met3"], reset, (side[1], reset[1]), (side[1], dis[1]), dis)
 
-    # route DEC to the flop
     # DEC leaves on met1 because the comparator's VSS return runs on met2 over its pin.
     dec = comparator.at(*comparator_block.pins["DEC"])
-    dec_x = snap(comparator.at(22.325, 0)[0] + 0.75)
-    top.wire("met1", dec, (dec_x, dec[1]))
-    top.via(dec_x, dec[1], "met1", "met3")
+    top.wire("met1", dec, (side[0], dec[1]))
+    top.via(side[0], dec[1], "met1", "met3")
     data = pin("flop", "D")
     top.via(*data, "met1", "met3")
-    top.path(["met3"], (dec_x, dec[1]), (dec_x, data[1]), data)
+    top.path(["met3"], (side[0], dec[1]), (side[0], data[1]), data)
 
     # label BIT
     bit = pin("flop", "Q")
