@@ -94,6 +94,31 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 `make corners` runs the specification rows alone. `make tables` regenerates the gm/ID and cell delay tables in
 sizing/tables, and `python3 sizing/size.py` prints the sizing chain that they feed.
 
+## Layout
+
+`make layout` runs layout/draw.py, which draws the mirror bank, the integrator and the comparator with gdstk and
+places them with the kit's row cells in the core's top cell. It writes one GDS a cell to build/gds, and the
+schematic of the partial top to build/spice. `signoff run signoff/core.toml` checks every drawn cell in DRC
+(Magic and KLayout) and LVS, extracts it, and plants the layout fault.
+
+The front end is not drawn yet, so the top is built as demod_partial: the whole core without the envelope
+detector and the Schmitt trigger, with an area left for each. The top cell demod is written once both cells are
+in draw.py. Each is placed with its origin at the lower left corner of its area and must fit inside it. The core
+measures 58.4 x 60 um.
+
+| cell or area | size (um) | lower left (um) | notes |
+|---|---|---|---|
+| comparator | 22.45 x 18.55 | (0.2, 0.2) | flipped, its VINT pin under the integrator's |
+| integrator | 29.9 x 26.4 | (0.8, 20.15) | |
+| row cells | 27.6 x 2.72 | (0.2, 47.12) | four delay cells, three inverters and the flop between three taps |
+| mirror_bank | 27.2 x 30.5 | (31.22, 0) | turned a quarter turn clockwise, its bias diodes facing left |
+| schmitt area | 30.5 x 9.7 | (0.2, 50.32) | GAP at its lower edge, ENV, VBP, VBN, VDD and VSS along its right edge |
+| envelope_detector area | 26.8 x 28.8 | (33.22, 31.19) | VBL and VCAS at its lower edge, ENV, STROBE, VBP, VBN, VDD and VSS along its left edge, RF at its upper edge |
+
+The row cells sit right under the Schmitt trigger's area because GAP is driven by a few nanoamperes and must stay
+short. EN, DIS and DEC run down the integrator's right side, away from its VBP gates and its VINT drains. VSS
+alone taps the substrate.
+
 ## Open work
 
 signoff/pending lists every unmet row and every part not built yet: the drawn core and its extraction, the
