@@ -576,6 +576,8 @@ def mirror_bank():
     block.via(2.0, vss_y, "met1", "met2")
     block.via(taps["VBN"], -1.0, "met1", "met4")
     block.box("met4", taps["VBN"] - 0.25, -1.0, taps["VBN"] + 0.25, top[1] + 0.1)
+    block.pins["VBN_PLATE"] = (taps["VBN"], -1.0)
+    block.pins["CAP_CORNER"] = (plate[2], plate[3])
     return block
 
 
@@ -653,20 +655,24 @@ def core(leaves, kit, front_end=None):
 
     # place the comparator flipped under the integrator
     # Line the two VINT pins up so that VINT is one short met2 wire.
-    integrator_x = x0 + 1.25
-    comparator_x = integrator_x + integrator_block.pins["VINT"][0] - comparator_block.pins["VINT"][0]
-    comparator_y = 0.2 + 18.42
+    (integrator_left, integrator_low), (integrator_width, integrator_high) = integrator_block.cell.bounding_box()
+    (comparator_left, comparator_low), (_, comparator_high) = comparator_block.cell.bounding_box()
+    (mirror_left, mirror_low), (mirror_right, _) = mirror_block.cell.bounding_box()
+    offset = comparator_block.pins["VINT"][0] - integrator_block.pins["VINT"][0]
+    integrator_x = x0 + max(-integrator_left, offset - comparator_left)
+    comparator_x = integrator_x - offset
+    comparator_y = 0.2 + comparator_high
     comparator = Placed(top, comparator_block.cell, (comparator_x, comparator_y), flip=True)
-    channel_y = comparator_y + 0.125 + 0.7
-    integrator_y = channel_y + 0.7 + 4.705
+    channel_y = comparator_y - comparator_low + 0.7
+    integrator_y = channel_y + 0.7 - integrator_low
     integrator = Placed(top, integrator_block.cell, (integrator_x, integrator_y))
-    integrator_right = integrator_x + 29.265
-    integrator_top = integrator_y + 21.67
+    integrator_right = integrator_x + integrator_width
+    integrator_top = integrator_y + integrator_high
 
     # turn the mirror bank, bias diodes facing left
-    mirror_x = integrator_right + 0.5 + 5.525
-    mirror = Placed(top, mirror_block.cell, (mirror_x, 29.84), rotation=-90)
-    mirror_top = 29.84 + 0.65
+    mirror_x = integrator_right + 0.5 - mirror_low
+    mirror = Placed(top, mirror_block.cell, (mirror_x, mirror_right), rotation=-90)
+    mirror_top = mirror_right - mirror_left
 
     # place the row cells over the integrator
     # The row sits under the Schmitt trigger's area because GAP is driven by a few nA and must stay short.
@@ -704,7 +710,7 @@ def core(leaves, kit, front_end=None):
     # run VBN across the channel and up
     # VBN takes the corridor track farthest from the EN, DIS and DEC risers, since VBP is far stiffer.
     vbn_comparator = comparator.at(*comparator_block.pins["VBN"])
-    vbn_mirror = mirror.at(3.2, -1.0)
+    vbn_mirror = mirror.at(*mirror_block.pins["VBN_PLATE"])
     top.via(*vbn_comparator, "met1", "met2")
     top.wire("met2", vbn_comparator, (vbn_comparator[0], channel_y))
     top.via(vbn_comparator[0], channel_y, "met2", "met4")
@@ -731,9 +737,9 @@ def core(leaves, kit, front_end=None):
 
     # bring VBL and VCAS up
     # The risers keep the MIM spacing from the mirror's capacitor.
-    for index, (net, point) in enumerate((("VCAS", (20.65, -3.21)), ("VBL", (18.0, -3.5)))):
-        start = mirror.at(*point)
-        riser = snap(mirror.at(0, 14.14)[0] + 1.8 + 0.8 * index)
+    for index, net in enumerate(("VCAS", "VBL")):
+        start = mirror.at(*mirror_block.pins[net])
+        riser = snap(mirror.at(*mirror_block.pins["CAP_CORNER"])[0] + 1.8 + 0.8 * index)
         top.via(*start, "met1", "met4")
         top.wire("met4", start, (riser, start[1]))
         top.via(riser, start[1], "met3", "met4")
@@ -819,7 +825,7 @@ def core(leaves, kit, front_end=None):
     top.label("met3", "RF", 46.25, ceiling)
 
     # join VSS to the mirror's tap strip
-    mirror_vss = mirror.at(0.0, -5.2)[0]
+    mirror_vss = mirror.at(*mirror_block.pins["VSS"])[0]
     integrator_vss = integrator.at(*integrator_block.pins["VSS"])[1]
     top.box("met1", integrator_right - 1.5, integrator_vss - 0.19, mirror_vss + 0.19, integrator_vss + 0.19)
     comparator_vss = comparator.at(0, 0.2)[1]
