@@ -1,23 +1,29 @@
 Schmitt trigger thresholds and hysteresis
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/mirror_bank.spice
 .include ../spice/schmitt.spice
 
 .param vdd=1.2
-.param vtop=1.0 tramp=4u rsource=10k vidle=0.65
+.param vbottom=0.3 vtop=0.8 tramp=4u rsource=10k
 
-* supply
+* supplies: bias, trigger (measured)
 Vdd vdd 0 {vdd}
+Vtrigger vtrigger 0 {vdd}
+
+* bias from the mirror bank and its 5 nA reference, fast range
+Iref iref 0 5n
+Xbias iref 0 vbp vbn vbl vcas vdd 0 mirror_bank
 
 * triangle through a source resistance
-Vin source 0 pwl(0 0 {tramp} {vtop} {2*tramp} 0)
+Vin source 0 pwl(0 {vbottom} {tramp} {vtop} {2*tramp} {vbottom})
 Rin source in {rsource}
 
 * trigger and its real load
-Xdut in gap vdd 0 schmitt
+Xdut in gap vbp vbn vtrigger 0 schmitt
 Xload gap 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_1
 
-.save v(in) v(gap) i(vdd)
+.save v(in) v(gap) v(xdut.vm) i(vtrigger)
 .tran 2n {2*tramp} 0 2n
 
 * thresholds at the output midpoint
@@ -25,12 +31,18 @@ Xload gap 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_1
 .meas tran vt_low_mv find par('v(in)*1000') when v(gap)={vdd/2} rise=1 td={tramp}
 .meas tran hysteresis_mv param='vt_high_mv-vt_low_mv'
 
+* band centre against VM
+.meas tran vm_mv find par('v(xdut.vm)*1000') at={tramp/2}
+.meas tran centre_offset_mv param='(vt_high_mv+vt_low_mv)/2-vm_mv'
+
 * output edges
 .meas tran gap_fall_time trig v(gap) val={0.9*vdd} fall=1 targ v(gap) val={0.1*vdd} fall=1
 .meas tran gap_rise_time trig v(gap) val={0.1*vdd} rise=1 td={tramp} targ v(gap) val={0.9*vdd} rise=1 td={tramp}
 .meas tran gap_fall_ns param='gap_fall_time*1e9'
 .meas tran gap_rise_ns param='gap_rise_time*1e9'
 
-* supply current with IN parked at a typical ENV high
-.meas tran idle_na find par('-i(vdd)*1e9') at={vidle*tramp/vtop+50n}
+* supply current with IN parked at either end and crossing the band
+.meas tran idle_high_na find par('-i(vtrigger)*1e9') at={tramp-50n}
+.meas tran idle_low_na find par('-i(vtrigger)*1e9') at={2*tramp-50n}
+.meas tran peak_na max par('-i(vtrigger)*1e9') from=0 to={2*tramp}
 .end
