@@ -5,7 +5,7 @@ Schmitt trigger thresholds and hysteresis
 .include ../spice/schmitt.spice
 
 .param vdd=1.2
-.param vbottom=0.3 vtop=0.8 tramp=4u rsource=10k
+.param vbottom=0.2 vtop=1.0 tramp=4u rsource=10k
 
 * supplies: bias, trigger (measured)
 Vdd vdd 0 {vdd}
@@ -23,7 +23,11 @@ Rin source in {rsource}
 Xdut in gap vbp vbn vtrigger 0 schmitt
 Xload gap 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_1
 
-.save v(in) v(gap) v(xdut.vm) i(vtrigger)
+* an idle copy whose input rests at its own VM, since the triangle drags the DUT's VM through its restore
+Xidle rest rest_out vbp vbn vdd 0 schmitt
+Xrest rest 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
+.save v(in) v(gap) v(xidle.vm) i(vtrigger)
 .tran 2n {2*tramp} 0 2n
 
 * thresholds at the output midpoint
@@ -32,7 +36,7 @@ Xload gap 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_1
 .meas tran hysteresis_mv param='vt_high_mv-vt_low_mv'
 
 * band centre against VM
-.meas tran vm_mv find par('v(xdut.vm)*1000') at={tramp/2}
+.meas tran vm_mv find par('v(xidle.vm)*1000') at={tramp/2}
 .meas tran centre_offset_mv param='(vt_high_mv+vt_low_mv)/2-vm_mv'
 
 * output edges
