@@ -22,10 +22,9 @@ XD4 ENV ENV n3 ENV sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=
 
 * switched bleed
 * STROBE opens XS in a gap, so ENV stops where GAP rises and climbs back by the same step at the gap's end.
-XB2 ENV VCAS bleed VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cascode, narrow to keep ENV's node small
-XS bleed STROBE switched VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, minimum
-XB1 switched VBL VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 12 Iu (60 nA fast)
-XT bleed VBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ trickle, about Iu/5 stays on in a gap
+XS switched STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, minimum
+XB1 ENV VBL switched VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 Iu (40 nA fast)
+XT ENV VBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ trickle, about Iu/5 stays on in a gap
 
 * edge coupling
 XCC ENV SIN sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, several times SIN's own capacitance

@@ -2,7 +2,7 @@
 .subckt schmitt IN OUT VBP VBN VDD VSS
 
 * VM replica
-XMR VM VM VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ input finger size at 2 Iu
+XMR VM VM VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ input finger size at 2 Iu
 XSRA VM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
 XSRB VM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
 XCM VM VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, takes a gap's restore charge with about 10 mV of VM movement
@@ -14,21 +14,22 @@ XQG VGP VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58
 XSG VGP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
 
 * restore to VM
-* The series pair limits the restore current to about 4 Iu either way, so IN slews back to VM at a set rate
+* The series pair limits the restore current to about 2 Iu either way, so IN slews back to VM at a set rate
 * and barely slows the fall at a gap's start.
-XRNA IN VG RX VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice XNG, limits IN above VM
-XRNB IN VG RX VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice XNG
-XRPA RX VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice XQG, limits IN below VM
-XRPB RX VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice XQG
+XRNA IN VG RX VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XNG, limits IN above VM
+XRNB IN VG RX VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XNG
+XRPA RX VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XQG, limits IN below VM
+XRPB RX VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XQG
 
 * input fingers
 * Every finger has the replica's width, because narrow pfets carry more current per micron. One finger holds
 * the carrier side against the 3 Iu load, three the gap side.
-XF1 FC IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ replica size
-XF2 PD IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ replica size
-XF3 PD IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ replica size
+XF1 FC IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ replica size
+XF2 PD IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ replica size
+XF3 PD IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ replica size
+XF4 PD IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ replica size
 XSW FC OUTB PD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ hysteresis switch, minimum
-XPC OUTI VSS FC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ cascode, its gate at VSS leaves the fingers about 0.5 V
+XK FC VM VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ clamp, takes the fingers' excess in a gap so FC stops near 0.8 V
 
 * load bias
 * The load has its own line, so the load units' gate charge, which moves as OUTI swings, never reaches VBN.
@@ -40,11 +41,12 @@ XCL VBNL VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF holds VBNL against OUTI
 XL1 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
 XL2 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
 XL3 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
-XLC OUTI VG NT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ cascode, hides the units' drains from OUTI
+XL4 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
+XLC FC VBNL NT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode from VBNL, holds NT near 0.2 V so FC never drags the units' drains
 
 * skewed inverter
-XI1P OUTB OUTI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ strong, trips early as OUTI falls at the gap's end
-XI1N OUTB OUTI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, OUTI's low level near 0.25 V leaves it off
+XI1P OUTB FC VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ high threshold, nearly off at OUTI's top
+XI1N OUTB FC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
 
 * output inverter
 XI2P OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ high threshold, leaks little at ff_hot
