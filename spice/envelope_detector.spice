@@ -3,10 +3,10 @@
 
 * first pump stage
 * Each pfet diode has its n-well on the gate-drain node (cathode), so the well is forward biased only while the diode conducts.
-XC1 RF n1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 64 fF pump, tens of fF keeps the ladder quick to discharge in a gap
+XC1 RF n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF pump, 0.49 V against 0.41 V for 64 fF (ss_cold, 500 mV, 30 nA)
 XD1 n1 n1 VSS n1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ minimum L, w=2 gave 0.64 V ENV against 0.58 V for w=4 (tt, 400 mV, 30 nA bleed)
 XD2 n2 n2 n1 n2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XD1
-XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 64 fF hold, equal to the pump
+XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF hold, equal to the pump
 
 * well of XD1
 * n1 dips below VSS on every carrier trough. This deep n-well junction stands in for the n-well to substrate
@@ -16,13 +16,14 @@ XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 64 fF hold, equal to the pum
 XJ1 VSS n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=0
 
 * second pump stage
-XC3 RF n3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, small because ENV drags n3 once it falls below the n3 level
+XC3 RF n3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, with 200 fF at XC1 the ladder's output resistance no longer sets ENV at ss_cold
 XD3 n3 n3 n2 n3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XD1
 XD4 ENV ENV n3 ENV sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, its junction couples little carrier ripple into ENV
 
 * switched bleed
+* VCAS is not used: a cascode's headroom cost ENV 0.1 V of its fall at ss_cold.
 * STROBE opens XS in a gap, so ENV stops where GAP rises and climbs back by the same step at the gap's end.
-XS switched STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, minimum
+XS switched STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch at the source, so no node of its own dumps charge on ENV when it closes
 XB1 ENV VBL switched VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 Iu (40 nA fast)
 XT ENV VBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ trickle, about Iu/5 stays on in a gap
 

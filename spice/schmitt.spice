@@ -2,7 +2,7 @@
 .subckt schmitt IN OUT VBP VBN VDD VSS
 
 * VM replica
-XMR VM VM VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ input finger size at 2 Iu
+XMR VM VM VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ finger size at 2 Iu
 XSRA VM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
 XSRB VM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
 XCM VM VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, takes a gap's restore charge with about 10 mV of VM movement
@@ -21,21 +21,34 @@ XRNB IN VG RX VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 XRPA RX VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XQG, limits IN below VM
 XRPB RX VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XQG
 
+* gap restore
+* While GAP is high the restore is four times stronger, so IN is back near VM before a data-0 gap ends and
+* the fingers' current falls back to 8 Iu. The bleed is off then, so only ENV's droop fights it.
+XRSN IN OUT RW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch on the IN side, so the pair's inner nodes never load IN
+XRSP IN OUTB RW VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, minimum
+XRNC RW VG RY VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ six XNG
+XRPC RY VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ six XQG
+
+* kick clamp
+* A fifth of XQG, so it drains IN to VSS only when IN stands far above VM, as after power-up, and
+* leaves VM alone.
+XRC IN VGP VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ W/L a fifth of XQG
+
 * input fingers
-* Every finger has the replica's width, because narrow pfets carry more current per micron. One finger holds
-* the carrier side against the 3 Iu load, three the gap side.
+* Every finger has the replica's size, because narrow pfets carry more current per micron. One finger (2 Iu
+* at VM) holds the carrier side against the 4 Iu load, all four the gap side.
 XF1 FC IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ replica size
 XF2 PD IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ replica size
 XF3 PD IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ replica size
 XF4 PD IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ replica size
 XSW FC OUTB PD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ hysteresis switch, minimum
-XK FC VM VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ clamp, takes the fingers' excess in a gap so FC stops near 0.8 V
+XK FC VM VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ clamp, takes the fingers' excess in a gap so FC stops one VSG above VM
 
 * load bias
-* The load has its own line, so the load units' gate charge, which moves as OUTI swings, never reaches VBN.
+* The load has its own line, so the load units' gate charge, which moves as FC swings, never reaches VBN.
 XPL VBNL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ PMOS unit
 XNL VBNL VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit diode
-XCL VBNL VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF holds VBNL against OUTI's edges
+XCL VBNL VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF holds VBNL against FC's edges
 
 * load
 XL1 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
@@ -45,7 +58,7 @@ XL4 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2
 XLC FC VBNL NT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode from VBNL, holds NT near 0.2 V so FC never drags the units' drains
 
 * skewed inverter
-XI1P OUTB FC VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ high threshold, nearly off at OUTI's top
+XI1P OUTB FC VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94 $ high threshold and wide, off at the clamp level yet trips early as FC falls at the gap's end
 XI1N OUTB FC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
 
 * output inverter
