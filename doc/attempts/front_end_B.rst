@@ -1,0 +1,122 @@
+Front end, design B: edge coupling to a Schmitt around VM
+=========================================================
+
+Design
+------
+
+The ladder keeps its two Dickson stages of pfet_01v8_lvt diodes, with larger pumps (200 fF at XC1 and XC2,
+50 fF at XC3) and a narrow last diode (w = 0.42 um). The ENV clamp is gone. The bleed is 8 Iu from VBL with a
+switch at its source, opened by STROBE while GAP is high, and a trickle of about Iu/5 stays on. ENV drives SIN
+through a 20 fF cap_mim_m3_1.
+
+The Schmitt (spice/schmitt.spice, ports IN OUT VBP VBN VDD VSS) works around VM, the gate voltage of an hvt
+pfet replica finger at 2 Iu. Its input is one finger (2 Iu at VM) against a 4 Iu load from its own bias line
+VBNL; in a gap three more fingers join through XSW, so the static thresholds sit near VM - 42 mV and
+VM + 42 mV. A series pair of lvt devices biased from VM returns SIN to VM with at most 2 Iu, four times that
+while GAP is high, and a weak pfet drains SIN when it stands far above VM after power-up. A clamp holds the
+finger node FC one VSG above VM in a gap, and two inverters (the first skewed) give GAP. The Schmitt draws
+about 6 Iu with the carrier on.
+
+You run every figure below with::
+
+   signoff sim signoff/demod.toml detector --corner CORNER --at amp=AMP --at range=RANGE --out DIR
+
+on commit e4f7fbf (schematic, fast range unless marked). A gap that GAP never marks prints no number
+("none").
+
+Results
+-------
+
+Delays and errors in ns, levels in mV, currents in nA. Targets: gap delay at most 100, end delay at most 80,
+width error spread at most 60 over the six target runs, front-end current at most 50.
+
+=============  =====  =====  =====  =====  =====  =====  =======  ========  ========  ===  ======  ===========
+run            gap0   end0   gap1   end1   err0   err1   fe_cur   env_high  sin_rest  VM   ripple  schmitt_rest
+=============  =====  =====  =====  =====  =====  =====  =======  ========  ========  ===  ======  ===========
+tt 400         96     93     81     88     -3     6      44       555       455       449  15      26
+tt 500         84     85     71     77     1      6      47       898       457       450  19      26
+ss_cold 400    none   none   none   none   none   none   22       80        384       376  13      21
+ss_cold 500    179    194    115    230    15     115    27       406       489       384  24      15
+ff_hot 400     56     34     52     25     -22    -27    122      887       629       630  17      32
+ff_hot 500     43     34     40     23     -8     -17    127      1207      629       631  21      32
+=============  =====  =====  =====  =====  =====  =====  =======  ========  ========  ===  ======  ===========
+
+Records:
+
+=================  =====  =====  =====  =====  =====  =====  =======  ========
+run                gap0   end0   gap1   end1   err0   err1   fe_cur   env_high
+=================  =====  =====  =====  =====  =====  =====  =======  ========
+tt 300             129    125    108    122    -4     14     42       222
+ss_cold 300        none   none   none   none   none   none   22       5
+ff_hot 300         84     35     78     30     -49    -48    131      576
+ff_hot 550         38     35     36     23     -4     -13    137      1370
+tt 400, slow       234    306    199    265    72     66     14       775
+=================  =====  =====  =====  =====  =====  =====  =======  ========
+
+The Schmitt bench (benches/schmitt.sp, 0.2 to 1.0 V triangle over 4 us through 10 kohm) gives a hysteresis
+of 129 mV (tt), 164 mV (ss_cold) and 100 mV (ff_hot); the band's centre sits 11, 13 and 35 mV under VM, which
+includes the lag of the slow ramp. With IN parked at 1.0 V it draws 10, 12 and 19 nA. With IN parked at 0.2 V,
+far under VM, the fingers and the clamp draw 1.45 uA (tt) and 5.8 uA (ff_hot), so SIN must never rest there.
+With SIN at rest inside the band the Schmitt draws 32 nA at ff_hot (detector bench, schmitt_rest).
+
+What is met and what is missed
+------------------------------
+
+At tt and ff_hot every gap delay is met and the width errors span -27 to 6 ns. The end delay misses at tt
+(77 to 93 ns). The whole target set misses the spread (-27 to 115 ns) because of ss_cold.
+
+* ss_cold 400 mV: the ladder gives 80 mV of ENV, so no gap is detected. Larger pumps and a lighter bleed raised
+  ENV at ss_cold and 500 mV from 0.29 V (64 fF pumps, 12 Iu) to 0.41 V, but at 400 mV each diode still needs
+  most of the amplitude.
+* ss_cold 500 mV: SIN is still 105 mV above VM at the first gap, because ENV's rise at power-up kicks SIN up
+  and the restore at 2 Iu, with the kick clamp weak at 0 C, has not brought it back after one symbol. The
+  Schmitt is slow there too: FC takes about 100 ns to reach the skewed inverter.
+* ff_hot: 122 to 137 nA, against 50. In a gap FC rests at the clamp level, one lvt VSG above VM, and the
+  skewed inverter's hvt pfet still conducts there at 70 C.
+* tt ends: FC must fall from the clamp level to the skewed inverter's threshold at the 4 Iu load current.
+* slow range: 14 nA against a quarter of 50 nA; the delays are within four times the fast limits.
+
+Variants tried
+--------------
+
+All were run at tt and 400 mV on hand-run copies of the detector deck (same models and corner header as
+signoff sim) unless noted. Delays in ns as gap0 / end0, gap1 / end1.
+
+==================================================  ===========================  ==============================
+variant                                             figures                      cause of the miss
+==================================================  ===========================  ==============================
+First build: cascoded 8 Iu bleed, 15 fF coupling,   no GAP; SIN fell 110 mV for  the restore current ran into
+exponential restore from SIN to the replica node    430 mV of ENV                VM (about 7 Mohm), which
+                                                                                 followed SIN down
+200 fF hold on VM, restore limited to 2 Iu,         120 / 246, 104 / 235, 36 nA  band about 160 mV on the
+replica-size fingers, load units caught at NT       (c7d4c79, signoff sim)       Schmitt bench; the output node
+                                                                                 dragged the load units' drains
+Load on its own line VBNL, 12 Iu bleed, 4 Iu        158 / 191, 134 / 182, 57 nA; ENV too low at ss_cold with
+restore, hvt output inverter                        ss_cold 400: ENV 35 mV;      12 Iu; the skewed inverter's
+                                                    ff_hot 500: 184 nA           crowbar at ff_hot
+                                                    (66d9321, signoff sim)
+Load cascode gated from VBNL, bleed switched at     89 / 89, 69 / 79, 54 nA      the fingers' excess in a gap
+its source, clamp at FC (ec496e3)                                                and SIN's dips drew tens of nA
+Clamp current capped at 6 Iu, skewed inverter's     83 / 75, 68 / 39, 51 nA;     ENV droops through the last
+threshold raised, 200 fF pumps, kick clamp          ff_hot 500: 36 / 88, 78 nA   diode's leakage at ff_hot, so
+                                                                                 SIN sat 220 mV under VM and
+                                                                                 FC rose to VDD
+Gap-state restore plus a 16 Iu limiter on the       109 / 25, 95 / 22, 70 nA;    drop and body effect at the
+fingers' source                                     ff_hot 500: 428 nA           limiter; the ff_hot current was
+                                                                                 the skewed inverter's crowbar
+Final netlist with regular-Vt fingers (VM 45 mV     93 / 76, 79 / 73, 52 nA;     the skewed inverter's pfet
+higher at ss_cold) and a regular pfet in the        ff_hot 500: 321 nA;          conducts at the clamp level
+skewed inverter                                     ss_cold 500: 123 / 156       at 70 C
+==================================================  ===========================  ==============================
+
+The restore target that follows the state (SIN returned just on the carrier side of the threshold with the
+carrier on and just on the gap side in a gap) was not built. The gap-state restore above only changes the
+restore's strength with GAP, not its target.
+
+Not run
+-------
+
+The 30 us carrier-off case, a RANGE change, power-up with VDD ramping, the crossings and the mismatch run were
+not run. PEAK does not exist in design B, so no droop figure applies. The kit's n-well junction at XD1 is the
+deep n-well model with the well's edge folded into its area (see the netlist), because ngspice stops on the
+sidewall term.
