@@ -22,12 +22,12 @@ XRPA RX VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58
 XRPB RX VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XQG
 
 * gap restore
-* While GAP is high the restore is four times stronger, so IN is back near VM before a data-0 gap ends and
+* While GAP is high the restore is twice as strong, so IN is back near VM before a data-0 gap ends and
 * the fingers' current falls back to 8 Iu. The bleed is off then, so only ENV's droop fights it.
 XRSN IN OUT RW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch on the IN side, so the pair's inner nodes never load IN
 XRSP IN OUTB RW VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, minimum
-XRNC RW VG RY VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ six XNG
-XRPC RY VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ six XQG
+XRNC RW VG RY VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two XNG
+XRPC RY VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two XQG
 
 * kick clamp
 * A fifth of XQG, so it drains IN to VSS only when IN stands far above VM, as after power-up, and
