@@ -74,8 +74,10 @@ at tt and 400 mV (data-0 gap). The whole target set misses the spread (-29 to 10
 * ss_cold 500 mV: SIN is still 125 mV above VM at the first gap, because ENV's rise at power-up kicks SIN up
   and the restore at 2 Iu, with the kick clamp weak at 0 C, has not brought it back after one symbol. The
   Schmitt is slow there too: FC takes about 100 ns to reach the skewed inverter.
-* ff_hot: 123 to 161 nA, against 50. In a gap FC rests at the clamp level, one lvt VSG above VM, and the
-  skewed inverter's hvt pfet still conducts there at 70 C.
+* ff_hot: 123 to 161 nA, against 50. In a gap ENV droops about 0.8 mV/ns through the last diode's reverse
+  leakage, which pulls about 16 nA out of SIN through the coupling cap. That is more than VM's 2 Iu replica can
+  give, so VM and SIN sag about 100 mV and the fingers' excess runs through the clamp XK: 0.53 uA averaged over
+  2.6 to 2.95 us of the data-0 gap at 500 mV (hand run), against 79 nA in the skewed inverter.
 * tt ends: FC must fall from the clamp level to the skewed inverter's threshold at the 4 Iu load current.
 * ss_cold ends: the load cascode XLC leaves the load units about 20 mV, so the load carries about 12 nA
   instead of 20 nA and FC falls slowly.
