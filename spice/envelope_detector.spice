@@ -13,7 +13,7 @@ XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF hold, equal to the pump
 * junction that the kit does not model. The well is about 9 um2 with 12 um of edge, but ngspice stops with
 * "timestep too small" once any sidewall of this model is forward biased past 0.27 V, so the edge is folded
 * into the area at the same saturation current (12 um x jsw / js = 160 um2).
-XJ1 VSS n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=0
+XJ1 VSS n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=0 $ XD1's well
 
 * second pump stage
 XC3 RF n3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, with 200 fF at XC1 the ladder's output resistance no longer sets ENV at ss_cold
