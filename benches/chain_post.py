@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-COLUMNS = ("envelope", "strobe", "bit", "dclk", "xdemod.env", "xdemod.gap", "xdemod.dec", "xdemod.vint",
+COLUMNS = ("envelope", "strobe", "bit", "dclk", "xdemod.xdetector.env", "xdemod.gap", "xdemod.dec", "xdemod.vint",
            "xdemod.vbn", "xdemod.vbp", "iref")
 
 # Envelope level between carrier on (1) and a 90 % gap (0.1)
@@ -144,7 +144,7 @@ def figures(waves, pattern, vdd):
     gap_end_delay = None if None in returns else max(fall - end for fall, end in zip(returns, ends))
 
     # Read ENV over the 100 ns ahead of each gap
-    env = waves["xdemod.env"]
+    env = waves["xdemod.xdetector.env"]
     highs = [float(np.mean(env[(time >= start - 100e-9) & (time < start)])) for start in starts]
 
     # Measure how far each gap edge moves the bias lines

@@ -5,8 +5,8 @@
 xbias IREF RANGE VBP VBN VBL VCAS VDD VSS mirror_bank
 
 * envelope and gap detection
-xdetector RF ENV VBL VCAS VDD VSS envelope_detector
-xschmitt ENV GAP VDD VSS schmitt
+xdetector RF SIN STROBE VBL VCAS VDD VSS envelope_detector
+xschmitt SIN GAP VBP VBN VDD VSS schmitt
 
 * strobe, comparator enable and integrator reset
 xstrobe GAP VSS VSS VDD VDD STROBE sky130_fd_sc_hd__inv_1
@@ -31,7 +31,7 @@ xdelay4 DCLK3 VSS VSS VDD VDD DCLK sky130_fd_sc_hd__dlygate4sd3_1
 * wire load estimates
 * These stand for the routing between blocks until the core is drawn: about 0.1 fF/um of metal over a
 * 60 um core, with the bias lines longest. They are parasitic estimates, not design capacitors.
-Cw_env ENV VSS 2f
+Cw_sin SIN VSS 1f
 Cw_gap GAP VSS 1f
 Cw_strobe STROBE VSS 3f
 Cw_en EN VSS 3f

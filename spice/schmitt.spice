@@ -10,7 +10,7 @@ XCM VM VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, takes a gap's restore 
 * restore bias
 XPG VG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ PMOS unit
 XNG VG VG VM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode at Iu above VM
-XQG VGP VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode at Iu below VM
+XQG VGP VGP VM VM sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode at Iu below VM
 XSG VGP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
 
 * restore to VM
@@ -18,8 +18,8 @@ XSG VGP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2
 * and barely slows the fall at a gap's start.
 XRNA IN VG RX VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XNG, limits IN above VM
 XRNB IN VG RX VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XNG
-XRPA RX VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XQG, limits IN below VM
-XRPB RX VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XQG
+XRPA RX VGP VM VM sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XQG, limits IN below VM
+XRPB RX VGP VM VM sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XQG
 
 * gap restore
 * While GAP is high the restore is twice as strong, so IN is back near VM before a data-0 gap ends and
@@ -27,7 +27,7 @@ XRPB RX VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58
 XRSN IN OUT RW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch on the IN side, so the pair's inner nodes never load IN
 XRSP IN OUTB RW VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, minimum
 XRNC RW VG RY VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two XNG
-XRPC RY VGP VM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two XQG
+XRPC RY VGP VM VM sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two XQG
 
 * kick clamp
 * A fifth of XQG, so it drains IN to VSS only when IN stands far above VM, as after power-up, and

@@ -10,7 +10,7 @@ HERE = Path(__file__).resolve().parent
 VDD = 1.2
 PATTERN = "011001"
 SYMBOL, WIDTHS, EDGE = 2.5e-6, {"0": 0.5e-6, "1": 1.0e-6}, 50e-9
-COLUMNS = ("envelope", "strobe", "bit", "dclk", "xdemod.env", "xdemod.gap", "xdemod.dec", "xdemod.vint",
+COLUMNS = ("envelope", "strobe", "bit", "dclk", "xdemod.xdetector.env", "xdemod.gap", "xdemod.dec", "xdemod.vint",
            "xdemod.vbn", "xdemod.vbp", "iref")
 
 
@@ -69,7 +69,7 @@ def waves(pattern=PATTERN, gap_rise=40e-9, gap_fall=20e-9, bit_delays=None, dclk
         "strobe": steps(VDD if not dead else 0.0, strobe),
         "bit": steps(0.0, bit),
         "dclk": steps(0.0, dclk),
-        "xdemod.env": env,
+        "xdemod.xdetector.env": env,
         "xdemod.gap": steps(0.0, gap),
         "xdemod.dec": steps(0.0, decision),
         "xdemod.vint": [(0.0, 0.0), (stop, 0.0)],
