@@ -3,7 +3,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * bias
-* The pfets sit at negative voltages, so one VGS sweep serves all four kinds.
+* The pfets sit at negative voltages, so one VGS sweep serves all five kinds.
 Vgs g 0 0
 Vds d 0 0.6
 Egp gp 0 g 0 -1
@@ -51,6 +51,17 @@ Xplv6 dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58
 Xplv7 dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xplv8 dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
+* pfet_01v8_hvt, W 2 um
+Xphv1 dp gp 0 0 sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xphv2 dp gp 0 0 sky130_fd_pr__pfet_01v8_hvt w=2 l=0.35 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xphv3 dp gp 0 0 sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xphv4 dp gp 0 0 sky130_fd_pr__pfet_01v8_hvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xphv5 dp gp 0 0 sky130_fd_pr__pfet_01v8_hvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xphv6 dp gp 0 0 sky130_fd_pr__pfet_01v8_hvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xphv7 dp gp 0 0 sky130_fd_pr__pfet_01v8_hvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xphv8 dp gp 0 0 sky130_fd_pr__pfet_01v8_hvt w=2 l=16 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xphv9 dp gp 0 0 sky130_fd_pr__pfet_01v8_hvt w=2 l=20 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
 * operating point per device
 .save @m.xlvt1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xlvt1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xlvt1.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xlvt1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xlvt1.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xlvt1.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xlvt1.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xlvt1.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xlvt1.msky130_fd_pr__nfet_01v8_lvt[cgbo]
 .save @m.xlvt2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xlvt2.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xlvt2.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xlvt2.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xlvt2.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xlvt2.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xlvt2.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xlvt2.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xlvt2.msky130_fd_pr__nfet_01v8_lvt[cgbo]
@@ -86,6 +97,15 @@ Xplv8 dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 as=0.58 ad=0.58 ps=4.5
 .save @m.xplv6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xplv6.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xplv6.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xplv6.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xplv6.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xplv6.msky130_fd_pr__pfet_01v8_lvt[cgd] @m.xplv6.msky130_fd_pr__pfet_01v8_lvt[cgdo] @m.xplv6.msky130_fd_pr__pfet_01v8_lvt[cgso] @m.xplv6.msky130_fd_pr__pfet_01v8_lvt[cgbo]
 .save @m.xplv7.msky130_fd_pr__pfet_01v8_lvt[id] @m.xplv7.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xplv7.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xplv7.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xplv7.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xplv7.msky130_fd_pr__pfet_01v8_lvt[cgd] @m.xplv7.msky130_fd_pr__pfet_01v8_lvt[cgdo] @m.xplv7.msky130_fd_pr__pfet_01v8_lvt[cgso] @m.xplv7.msky130_fd_pr__pfet_01v8_lvt[cgbo]
 .save @m.xplv8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xplv8.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xplv8.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xplv8.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xplv8.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xplv8.msky130_fd_pr__pfet_01v8_lvt[cgd] @m.xplv8.msky130_fd_pr__pfet_01v8_lvt[cgdo] @m.xplv8.msky130_fd_pr__pfet_01v8_lvt[cgso] @m.xplv8.msky130_fd_pr__pfet_01v8_lvt[cgbo]
+.save @m.xphv1.msky130_fd_pr__pfet_01v8_hvt[id] @m.xphv1.msky130_fd_pr__pfet_01v8_hvt[gm] @m.xphv1.msky130_fd_pr__pfet_01v8_hvt[gds] @m.xphv1.msky130_fd_pr__pfet_01v8_hvt[vth] @m.xphv1.msky130_fd_pr__pfet_01v8_hvt[cgg] @m.xphv1.msky130_fd_pr__pfet_01v8_hvt[cgd] @m.xphv1.msky130_fd_pr__pfet_01v8_hvt[cgdo] @m.xphv1.msky130_fd_pr__pfet_01v8_hvt[cgso] @m.xphv1.msky130_fd_pr__pfet_01v8_hvt[cgbo]
+.save @m.xphv2.msky130_fd_pr__pfet_01v8_hvt[id] @m.xphv2.msky130_fd_pr__pfet_01v8_hvt[gm] @m.xphv2.msky130_fd_pr__pfet_01v8_hvt[gds] @m.xphv2.msky130_fd_pr__pfet_01v8_hvt[vth] @m.xphv2.msky130_fd_pr__pfet_01v8_hvt[cgg] @m.xphv2.msky130_fd_pr__pfet_01v8_hvt[cgd] @m.xphv2.msky130_fd_pr__pfet_01v8_hvt[cgdo] @m.xphv2.msky130_fd_pr__pfet_01v8_hvt[cgso] @m.xphv2.msky130_fd_pr__pfet_01v8_hvt[cgbo]
+.save @m.xphv3.msky130_fd_pr__pfet_01v8_hvt[id] @m.xphv3.msky130_fd_pr__pfet_01v8_hvt[gm] @m.xphv3.msky130_fd_pr__pfet_01v8_hvt[gds] @m.xphv3.msky130_fd_pr__pfet_01v8_hvt[vth] @m.xphv3.msky130_fd_pr__pfet_01v8_hvt[cgg] @m.xphv3.msky130_fd_pr__pfet_01v8_hvt[cgd] @m.xphv3.msky130_fd_pr__pfet_01v8_hvt[cgdo] @m.xphv3.msky130_fd_pr__pfet_01v8_hvt[cgso] @m.xphv3.msky130_fd_pr__pfet_01v8_hvt[cgbo]
+.save @m.xphv4.msky130_fd_pr__pfet_01v8_hvt[id] @m.xphv4.msky130_fd_pr__pfet_01v8_hvt[gm] @m.xphv4.msky130_fd_pr__pfet_01v8_hvt[gds] @m.xphv4.msky130_fd_pr__pfet_01v8_hvt[vth] @m.xphv4.msky130_fd_pr__pfet_01v8_hvt[cgg] @m.xphv4.msky130_fd_pr__pfet_01v8_hvt[cgd] @m.xphv4.msky130_fd_pr__pfet_01v8_hvt[cgdo] @m.xphv4.msky130_fd_pr__pfet_01v8_hvt[cgso] @m.xphv4.msky130_fd_pr__pfet_01v8_hvt[cgbo]
+.save @m.xphv5.msky130_fd_pr__pfet_01v8_hvt[id] @m.xphv5.msky130_fd_pr__pfet_01v8_hvt[gm] @m.xphv5.msky130_fd_pr__pfet_01v8_hvt[gds] @m.xphv5.msky130_fd_pr__pfet_01v8_hvt[vth] @m.xphv5.msky130_fd_pr__pfet_01v8_hvt[cgg] @m.xphv5.msky130_fd_pr__pfet_01v8_hvt[cgd] @m.xphv5.msky130_fd_pr__pfet_01v8_hvt[cgdo] @m.xphv5.msky130_fd_pr__pfet_01v8_hvt[cgso] @m.xphv5.msky130_fd_pr__pfet_01v8_hvt[cgbo]
+.save @m.xphv6.msky130_fd_pr__pfet_01v8_hvt[id] @m.xphv6.msky130_fd_pr__pfet_01v8_hvt[gm] @m.xphv6.msky130_fd_pr__pfet_01v8_hvt[gds] @m.xphv6.msky130_fd_pr__pfet_01v8_hvt[vth] @m.xphv6.msky130_fd_pr__pfet_01v8_hvt[cgg] @m.xphv6.msky130_fd_pr__pfet_01v8_hvt[cgd] @m.xphv6.msky130_fd_pr__pfet_01v8_hvt[cgdo] @m.xphv6.msky130_fd_pr__pfet_01v8_hvt[cgso] @m.xphv6.msky130_fd_pr__pfet_01v8_hvt[cgbo]
+.save @m.xphv7.msky130_fd_pr__pfet_01v8_hvt[id] @m.xphv7.msky130_fd_pr__pfet_01v8_hvt[gm] @m.xphv7.msky130_fd_pr__pfet_01v8_hvt[gds] @m.xphv7.msky130_fd_pr__pfet_01v8_hvt[vth] @m.xphv7.msky130_fd_pr__pfet_01v8_hvt[cgg] @m.xphv7.msky130_fd_pr__pfet_01v8_hvt[cgd] @m.xphv7.msky130_fd_pr__pfet_01v8_hvt[cgdo] @m.xphv7.msky130_fd_pr__pfet_01v8_hvt[cgso] @m.xphv7.msky130_fd_pr__pfet_01v8_hvt[cgbo]
+.save @m.xphv8.msky130_fd_pr__pfet_01v8_hvt[id] @m.xphv8.msky130_fd_pr__pfet_01v8_hvt[gm] @m.xphv8.msky130_fd_pr__pfet_01v8_hvt[gds] @m.xphv8.msky130_fd_pr__pfet_01v8_hvt[vth] @m.xphv8.msky130_fd_pr__pfet_01v8_hvt[cgg] @m.xphv8.msky130_fd_pr__pfet_01v8_hvt[cgd] @m.xphv8.msky130_fd_pr__pfet_01v8_hvt[cgdo] @m.xphv8.msky130_fd_pr__pfet_01v8_hvt[cgso] @m.xphv8.msky130_fd_pr__pfet_01v8_hvt[cgbo]
+.save @m.xphv9.msky130_fd_pr__pfet_01v8_hvt[id] @m.xphv9.msky130_fd_pr__pfet_01v8_hvt[gm] @m.xphv9.msky130_fd_pr__pfet_01v8_hvt[gds] @m.xphv9.msky130_fd_pr__pfet_01v8_hvt[vth] @m.xphv9.msky130_fd_pr__pfet_01v8_hvt[cgg] @m.xphv9.msky130_fd_pr__pfet_01v8_hvt[cgd] @m.xphv9.msky130_fd_pr__pfet_01v8_hvt[cgdo] @m.xphv9.msky130_fd_pr__pfet_01v8_hvt[cgso] @m.xphv9.msky130_fd_pr__pfet_01v8_hvt[cgbo]
 
 * sweep and dump
 .dc Vgs 0 1.2 0.01
