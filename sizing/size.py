@@ -60,30 +60,60 @@ DIVIDER_W = 0.42
 DIVIDER_L = 20
 DIVIDER_CURRENT_MAX = 2e-9
 
-# envelope detector and Schmitt
-ENV_FALL_RATE = 10e6
-ENV_CLAMP = 1.0
-ENV_EDGE_LEVEL = 0.5
-BLEED_UNITS = 4
+# envelope detector
+ENV_FALL_RATE = 3e6
+BLEED_UNITS = 8
 BLEED_L = 1
 BLEED_MASTER_W = 1
-CASCODE_W = 6
-CASCODE_L = 0.5
+TRICKLE_FRACTION = 0.2
+TRICKLE_L = 2
 VCAS_W = 0.42
 VCAS_L = 8
 DICKSON_W = 2
 DICKSON_L = 0.35
 DICKSON_GMID = 15
-CLAMP_W = 6
-CLAMP_L = 0.15
-SCHMITT_LOW = 0.35
-SCHMITT_HIGH = 0.5
-SCHMITT_POWER = 20e-9
-LOGIC_EDGE = 20e-9
+LAST_DIODE_W = 0.42
+PUMP_CAP = 200e-15
+LAST_PUMP_CAP = 50e-15
+COUPLING_CAP = 20e-15
+COUPLING_SHARE = 0.8
+ENV_WIRE_CAP = 2e-15
+GAP_DELAY = 100e-9
+END_DELAY = 80e-9
 CARRIER = 900e6
 
+# XD1's well (netlist comment) and the kit's ps2dn saturation currents
+# The model scales area to um2 and perimeter to um, so js and jsw are per um2 and per um.
+WELL_AREA = 9
+WELL_EDGE = 12
+PS2DN_JS = 6.1049e-17
+PS2DN_JSW = 8.1115e-16
+
+# Schmitt
+VM_BENCH = 0.45
+REPLICA_UNITS = 2
+LOAD_UNITS = 4
+FINGERS = 4
+FINGER_W = 0.42
+FINGER_L = 0.35
+HYSTERESIS_MIN = 30e-3
+RESTORE_W = 1
+RESTORE_L = 0.5
+RESTORE_TAU = 0.15e-6
+VM_MOVE = 10e-3
+BIAS_KICK = 3e-3
+CASCODE_L = 0.15
+KICK_W = 0.42
+KICK_L = 1
+INVERTER_L = 0.15
+SKEWED_W = 1.68
+OUTPUT_W = 0.84
+SCHMITT_CURRENT = 50e-9
+LOGIC_EDGE = 20e-9
+
 # Pelgrom threshold coefficients (V um), the kit's sw_mm_vth0 values
-AVT = {"pfet_01v8": 5.86e-3, "nfet_01v8_lvt": 5.46e-3, "nfet_01v8": 3.36e-3, "pfet_01v8_lvt": 10.89e-3}
+AVT = {"pfet_01v8": 5.86e-3, "nfet_01v8_lvt": 5.46e-3, "nfet_01v8": 3.36e-3, "pfet_01v8_lvt": 10.89e-3,
+       "pfet_01v8_hvt": 5.50e-3}
 
 # MIM plate density and the edge growth the kit adds to w and l at tt
 MIM_DENSITY = 2.0e-15
@@ -464,48 +494,125 @@ def size_comparator(lvt, nfet, pfet, plvt, vbn_unit):
     ])
 
 
-def env_node_cap(lvt, nfet, pfet, plvt):
-    # count gate capacitance on ENV at the edge level
+def place_junction(cell, name, model, area, perimeter):
+    """Record a junction diode by its area and perimeter and return its printed line."""
+    placed[cell, name] = (model, area, perimeter)
+    return f"{cell} {name}: {model} area={area:g} perim={perimeter:g}"
+
+
+def sin_node_cap(lvt, nfet, pfet, plvt, hvt):
+    # count the fingers' gates at VM and the drain overlaps on SIN
     # The tables hold no junction capacitance, so the sum is a lower bound.
     parts = [
-        plvt.point(DICKSON_L, "vgs", 0.0)["cgg_w"] * DICKSON_W,
-        2 * lvt.point(0.25, "vgs", ENV_EDGE_LEVEL)["cgg_w"] * W_MIN,
-        2 * pfet.point(0.22, "vgs", VDD_NOM - ENV_EDGE_LEVEL)["cgg_w"] * W_MIN,
-        lvt.point(CLAMP_L, "vgs", ENV_EDGE_LEVEL / 2)["cgg_w"] * CLAMP_W,
-        nfet.point(CASCODE_L, "vgs", 0.5)["cgd_w"] * CASCODE_W,
+        FINGERS * hvt.point(FINGER_L, "vgs", VDD_NOM - VM_BENCH)["cgg_w"] * FINGER_W,
+        2 * lvt.point(RESTORE_L, "vgs", 0.0)["cgd_w"] * RESTORE_W,
+        nfet.point(0.15, "vgs", 0.0)["cgd_w"] * W_MIN,
+        pfet.point(0.15, "vgs", 0.0)["cgd_w"] * W_MIN,
+        plvt.point(KICK_L, "vgs", 0.0)["cgd_w"] * KICK_W,
     ]
     return sum(parts) * 1e-15
 
 
-def size_detector(lvt, nfet, pfet, plvt):
+def env_node_cap(nfet, plvt, coupled):
+    # count the last diode's gate, the bleed drains, wiring and the coupling cap in series with SIN
+    parts = [
+        plvt.point(DICKSON_L, "vgs", 0.0)["cgg_w"] * LAST_DIODE_W * 1e-15,
+        nfet.point(BLEED_L, "vgs", 0.0)["cgd_w"] * BLEED_UNITS * BLEED_MASTER_W * 1e-15,
+        nfet.point(TRICKLE_L, "vgs", 0.0)["cgd_w"] * W_MIN * 1e-15,
+        ENV_WIRE_CAP,
+        coupled,
+    ]
+    return sum(parts)
+
+
+def static_band(hvt, fingers):
+    """Return the finger's VSG at VM and the two static thresholds' distances from VM."""
+    at_vm = hvt.point(FINGER_L, "id_w", REPLICA_UNITS * IU_FAST / FINGER_W)
+    one = hvt.point(FINGER_L, "id_w", LOAD_UNITS * IU_FAST / FINGER_W)
+    every = hvt.point(FINGER_L, "id_w", LOAD_UNITS * IU_FAST / fingers / FINGER_W)
+    return at_vm, one["vgs"] - at_vm["vgs"], at_vm["vgs"] - every["vgs"]
+
+
+def size_detector(lvt, nfet, pfet, plvt, hvt):
+    # share ENV's step with SIN through the coupling cap
+    sin = sin_node_cap(lvt, nfet, pfet, plvt, hvt)
+    coupling = sin * COUPLING_SHARE / (1 - COUPLING_SHARE)
+    side = mim_side(coupling)
+    netlist_side = 3.2
+    drawn = mim(netlist_side)
+    share = drawn / (drawn + sin)
+    show("edge coupling (cap_mim_m3_1)", [
+        f"target: SIN takes at least {COUPLING_SHARE:.0%} of ENV's step, SIN node {sin * 1e15:.2f} fF "
+        f"(finger gates at VM {VM_BENCH} V and drain overlaps, tables, junctions left out)",
+        f"C >= C(SIN) * {COUPLING_SHARE:g} / {1 - COUPLING_SHARE:.1g} = {coupling * 1e15:.1f} fF, "
+        f"w = l = {side:.2f} um",
+        versus("coupling cap", side, netlist_side,
+               f"the netlist takes {COUPLING_CAP * 1e15:g} fF (kit {drawn * 1e15:.1f} fF), several times SIN's own "
+               f"capacitance (netlist comment), and SIN's junctions and wiring are not in the sum"),
+        f"at w = l = {netlist_side} um: SIN takes {share:.0%} of ENV's step, ENV carries "
+        f"{drawn * sin / (drawn + sin) * 1e15:.2f} fF of it in series",
+        place("envelope_detector", ["XCC"], "cap_mim_m3_1", netlist_side, netlist_side),
+    ])
+
     # bleed current from the fall rate
-    node = env_node_cap(lvt, nfet, pfet, plvt)
-    bleed = node * ENV_FALL_RATE
-    units = math.ceil(bleed / IU_FAST - 1e-9)
+    node = env_node_cap(nfet, plvt, drawn * sin / (drawn + sin))
+    units = math.ceil(node * ENV_FALL_RATE / IU_FAST - 1e-9)
+    rate = BLEED_UNITS * IU_FAST / node
+    _, below, _ = static_band(hvt, FINGERS)
+    step = below / share
     master = nfet.point(BLEED_L, "id_w", IU_FAST / BLEED_MASTER_W)
-    vcas = nfet.point(VCAS_L, "id_w", IU_FAST / VCAS_W)
-    cascode = nfet.point(CASCODE_L, "id_w", BLEED_UNITS * IU_FAST / CASCODE_W)
-    show("bleed (nfet_01v8 at VBL, cascode at VCAS)", [
-        f"target: ENV falls {ENV_FALL_RATE * 1e-6:g} V/us, ENV node {node * 1e15:.1f} fF of gate capacitance "
-        f"at {ENV_EDGE_LEVEL} V (tables, junctions left out)",
-        f"I = C dV/dt = {bleed * 1e9:.0f} nA = {units} Iu, where {BLEED_UNITS} Iu gives "
-        f"{BLEED_UNITS * IU_FAST / node * 1e-6:.1f} V/us",
+    show("bleed (nfet_01v8 at VBL, switched at its source)", [
+        f"target: ENV falls at least {ENV_FALL_RATE * 1e-6:g} V/us, ENV node {node * 1e15:.2f} fF (last diode's "
+        f"gate, bleed drains, {ENV_WIRE_CAP * 1e15:g} fF wire, coupling in series with SIN)",
+        f"I = C dV/dt = {node * ENV_FALL_RATE * 1e9:.1f} nA = {units} Iu",
         versus("bleed", units * BLEED_MASTER_W, BLEED_UNITS * BLEED_MASTER_W,
-               f"{BLEED_UNITS} Iu, because a larger bleed pulls the carrier-on ENV level down (netlist comment)"),
+               f"{BLEED_UNITS} Iu from the detector bench (fast range), where GAP rises 81-94 ns after the gap "
+               f"start at tt and 400 mV, and ENV at ss_cold and 500 mV rose from 0.29 V with 12 Iu and 64 fF pumps "
+               f"to 0.40 V with {BLEED_UNITS} Iu and 200 fF pumps (front end B record)"),
+        f"at {BLEED_UNITS} Iu: {rate * 1e-6:.1f} V/us, so ENV moves SIN {below * 1e3:.0f} mV to the carrier-side "
+        f"threshold in {step / rate * 1e9:.0f} ns of the {GAP_DELAY * 1e9:g} ns gap delay",
         f"VBL master at Iu, L {BLEED_L} um, W {BLEED_MASTER_W} um: ID/W {master['id_w'] * 1e9:.2f} nA/um, "
         f"gm/ID {master['gmid']:.1f}, VGS {master['vgs']:.3f} V",
         place("mirror_bank", ["XMN5"], "nfet_01v8", BLEED_MASTER_W, BLEED_L),
-        f"bleed W = {BLEED_UNITS} x {BLEED_MASTER_W} um at L {BLEED_L} um, {BLEED_UNITS * IU_FAST * 1e9:g} nA fast",
+        f"bleed W = {BLEED_UNITS} x {BLEED_MASTER_W} um at L {BLEED_L} um, "
+        f"{BLEED_UNITS * IU_FAST * 1e9:g} nA fast",
         place("envelope_detector", ["XB1"], "nfet_01v8", BLEED_UNITS * BLEED_MASTER_W, BLEED_L),
-        f"VCAS diode at Iu, L {VCAS_L} um, W {VCAS_W} um: VGS {vcas['vgs']:.3f} V (netlist comment 0.50 V against "
-        f"0.42 V on VBL)",
+        place("mirror_bank", ["XMP5"], "pfet_01v8", PMOS_UNIT_AREA / PMOS_UNIT_L, PMOS_UNIT_L)
+        + " (PMOS unit feeding VBL)",
+    ])
+
+    # keep a trickle from VBL at minimum width, its length setting the fraction
+    lengths = nfet.lengths_from(BLEED_L)
+    currents = {length: nfet.point(length, "vgs", master["vgs"])["id_w"] * W_MIN for length in lengths}
+    chosen = min(lengths, key=lambda length: abs(math.log(currents[length] / (TRICKLE_FRACTION * IU_FAST))))
+    trickle = ", ".join(f"L {length:g} um {currents[length] * 1e9:.2f} nA" for length in lengths[:4])
+    switch = triode_resistance(nfet, SWITCH_L, W_MIN)
+    lines = [
+        f"target: about {TRICKLE_FRACTION:g} Iu left on in a gap, so ENV keeps falling away from its high level",
+        f"table at VGS {master['vgs']:.3f} V (VBL), W {W_MIN} um: {trickle}",
+        f"nearest to {TRICKLE_FRACTION * IU_FAST * 1e9:g} nA: L {chosen:g} um (table at W 2 um, the narrow bin may differ)",
+    ]
+    if chosen != TRICKLE_L:
+        reason = (f"the netlist takes L {TRICKLE_L:g} um, {currents[TRICKLE_L] * 1e9:.2f} nA or "
+                  f"Iu/{IU_FAST / currents[TRICKLE_L]:.1f} by the table, where its comment says about Iu/5")
+        differences.append(f"bleed trickle: equation L {chosen:g} um, netlist L {TRICKLE_L:g} um, {reason}")
+        lines.append(f"equation L {chosen:g} um, netlist L {TRICKLE_L:g} um: {reason}")
+    lines += [
+        place("envelope_detector", ["XT"], "nfet_01v8", W_MIN, TRICKLE_L),
+        f"STROBE switch at the bleed's source: Ron ~ 1/gm = {switch / 1e3:.0f} kOhm at W {W_MIN}, "
+        f"{switch * BLEED_UNITS * IU_FAST * 1e3:.2f} mV at {BLEED_UNITS} Iu",
+        place("envelope_detector", ["XS"], "nfet_01v8", W_MIN, SWITCH_L),
+    ]
+    show("bleed trickle and switch (nfet_01v8)", lines)
+
+    # place the VCAS branch, which no device uses now
+    vcas = nfet.point(VCAS_L, "id_w", IU_FAST / VCAS_W)
+    show("VCAS branch (nfet_01v8, pfet_01v8)", [
+        f"VCAS diode at Iu, L {VCAS_L} um, W {VCAS_W} um: VGS {vcas['vgs']:.3f} V; VCAS reaches the detector's "
+        f"port but no device in it, so the branch costs 1 Iu for nothing",
         place("mirror_bank", ["XMN6"], "nfet_01v8", VCAS_W, VCAS_L),
-        f"cascode at {BLEED_UNITS} Iu, L {CASCODE_L} um, W {CASCODE_W} um: VGS {cascode['vgs']:.3f} V, "
-        f"so the bleed keeps VCAS - VGS = {(vcas['vgs'] - cascode['vgs']) * 1e3:.0f} mV of VDS "
-        f"(netlist comment 70-85 mV, tt)",
-        place("envelope_detector", ["XB2"], "nfet_01v8", CASCODE_W, CASCODE_L),
-        place("mirror_bank", ["XMP5", "XMP9"], "pfet_01v8", PMOS_UNIT_AREA / PMOS_UNIT_L, PMOS_UNIT_L)
-        + " (PMOS units feeding VBL and VCAS)",
+        place("mirror_bank", ["XMP9"], "pfet_01v8", PMOS_UNIT_AREA / PMOS_UNIT_L, PMOS_UNIT_L)
+        + " (PMOS unit feeding VCAS)",
     ])
 
     # Dickson diodes carry the bleed in short bursts at the carrier peaks
@@ -514,70 +621,213 @@ def size_detector(lvt, nfet, pfet, plvt):
     equation_w = up(max(peak / diode["id_w"], W_MIN))
     at = plvt.point(DICKSON_L, "id_w", peak / DICKSON_W)
     transit = at["gmid"] * at["id_w"] / (2 * math.pi * at["cgg_w"] * 1e-15)
+    last = plvt.point(DICKSON_L, "id_w", peak / LAST_DIODE_W)
+    overlap = plvt.point(DICKSON_L, "vgs", 0.0)["cgd_w"] * 1e-15
     show("Dickson diodes (pfet_01v8_lvt, well on the cathode)", [
         f"target: bleed {BLEED_UNITS} Iu at duty {DICKSON_DUTY:g}, peak {peak * 1e9:.0f} nA",
         f"table at gm/ID {DICKSON_GMID}, L {DICKSON_L} um (minimum): ID/W {diode['id_w'] * 1e9:.1f} nA/um, "
         f"VSG {diode['vgs']:.3f} V, W = Ipeak / (ID/W) = {equation_w:.2f} um",
         versus("Dickson diodes", equation_w, DICKSON_W,
-               "set on the detector bench, w=2 gave 0.64 V ENV against 0.58 V for w=4 (tt, 400 mV, 30 nA bleed)"),
+               "set on the detector bench, w=2 gave 0.64 V ENV against 0.58 V for w=4 (tt, 400 mV, 30 nA bleed, "
+               "netlist comment)"),
         f"at W {DICKSON_W} um and the peak current: VSG {at['vgs']:.3f} V, gm/ID {at['gmid']:.1f}, "
         f"fT {transit * 1e-9:.2f} GHz ({transit / CARRIER:.1f} x carrier)",
-        place("envelope_detector", ["XD1", "XD2", "XD3", "XD4"], "pfet_01v8_lvt", DICKSON_W, DICKSON_L),
+        place("envelope_detector", ["XD1", "XD2", "XD3"], "pfet_01v8_lvt", DICKSON_W, DICKSON_L),
+        versus("last diode", equation_w, LAST_DIODE_W,
+               "narrow, because its source side couples n3's carrier swing into ENV; design A's prototype "
+               "carried 0.36 V peak to peak of ripple with w = 2 um (tt, 500 mV), the detector bench 15 mV "
+               "of ripple with w = 0.42 um (tt, 400 mV, fast range)"),
+        f"at W {LAST_DIODE_W} um: VSG {last['vgs']:.3f} V at the peak current, "
+        f"{(last['vgs'] - at['vgs']) * 1e3:.0f} mV more than the ladder's; gate overlap to n3 "
+        f"{overlap * LAST_DIODE_W * 1e15:.2f} fF against {node * 1e15:.1f} fF on ENV "
+        f"({overlap * LAST_DIODE_W / node:.1%} of n3's swing, overlap only)",
+        place("envelope_detector", ["XD4"], "pfet_01v8_lvt", LAST_DIODE_W, DICKSON_L),
     ])
 
-    # clamp current at its limit and at a weak carrier
-    limit = lvt.point(CLAMP_L, "vgs", ENV_CLAMP / 2)
-    weak = lvt.point(CLAMP_L, "vgs", 0.2)
-    show("ENV clamp (2 x nfet_01v8_lvt, diode connected)", [
-        f"target: ENV at most {ENV_CLAMP} V over two diodes, {ENV_CLAMP / 2} V each",
-        f"table at L {CLAMP_L} um: ID/W {limit['id_w'] * 1e6:.2f} uA/um at {ENV_CLAMP / 2} V, "
-        f"{weak['id_w'] * 1e9:.2f} nA/um at 0.2 V (ENV 0.4 V)",
-        f"W set on the detector bench: w=6 holds 500 mV at 0.78 V against 0.84 V for w=2 and costs 30 mV at "
-        f"400 mV (tt)",
-        f"at W {CLAMP_W} um: {limit['id_w'] * CLAMP_W * 1e6:.1f} uA at the limit, "
-        f"{weak['id_w'] * CLAMP_W * 1e9:.1f} nA at ENV 0.4 V",
-        place("envelope_detector", ["XK1", "XK2"], "nfet_01v8_lvt", CLAMP_W, CLAMP_L),
+    # fold the well's edge into its area at the same saturation current
+    edge_length = PS2DN_JSW / PS2DN_JS
+    area = math.ceil(WELL_AREA + WELL_EDGE * edge_length - 1e-9)
+    show("XD1 well junction (parasitic ps2dn diode)", [
+        f"target: XD1's well, {WELL_AREA} um2 with {WELL_EDGE} um of edge, as one area term, because ngspice "
+        f"stops on a forward-biased sidewall of this model",
+        f"kit js {PS2DN_JS:.4g} A/um2, jsw {PS2DN_JSW:.4g} A/um, so 1 um of edge = {edge_length:.2f} um2",
+        f"area = {WELL_AREA} + {WELL_EDGE} x {edge_length:.2f} = {WELL_AREA + WELL_EDGE * edge_length:.1f} um2, "
+        f"rounded up to {area}, perimeter 0",
+        place_junction("envelope_detector", "XJ1", "model__parasitic__diode_ps2dn", area, 0),
     ])
 
-    pump, last = 5.5, 3
-    show("detector capacitors (cap_mim_m3_1)", [
-        f"first pump and hold: {mim(pump) * 1e15:.0f} fF each at w = l = {pump} um, tens of fF keep the ladder quick to discharge in a gap",
-        place("envelope_detector", ["XC1", "XC2"], "cap_mim_m3_1", pump, pump),
-        f"second pump: {mim(last) * 1e15:.0f} fF at w = l = {last} um, small because ENV "
-        f"drags n3 once it falls below the n3 level",
-        place("envelope_detector", ["XC3"], "cap_mim_m3_1", last, last),
+    # size the pumps against the bleed's droop per carrier cycle
+    lines = []
+    for names_, capacitance, netlist_side, reason in (
+            (["XC1", "XC2"], PUMP_CAP, 10, "200 fF gave 0.49 V of ENV against 0.41 V for 64 fF (ss_cold, 500 mV, "
+                                            "30 nA, netlist comment)"),
+            (["XC3"], LAST_PUMP_CAP, 5, "with 200 fF at XC1 the ladder's output resistance no longer sets ENV "
+                                        "at ss_cold (netlist comment)")):
+        side = mim_side(capacitance)
+        lines += [
+            f"{', '.join(names_)}: {capacitance * 1e15:g} fF from the detector bench, {reason}; each carrier "
+            f"cycle the bleed takes {BLEED_UNITS * IU_FAST / CARRIER / capacitance * 1e3:.2f} mV from it",
+            f"w = l = sqrt(C / 2 fF/um2) - {MIM_GROWTH} = {side:.2f} um",
+            versus(f"pump {names_[0]}", side, netlist_side,
+                   f"the netlist rounds to a {netlist_side} um side ({mim(netlist_side) * 1e15:.0f} fF)"),
+            place("envelope_detector", names_, "cap_mim_m3_1", netlist_side, netlist_side),
+        ]
+    show("detector capacitors (cap_mim_m3_1)", lines)
+
+
+def size_schmitt(lvt, nfet, pfet, plvt, hvt):
+    # set VM and the static band from the finger and load ratios
+    at_vm, below, above = static_band(hvt, FINGERS)
+    counts = [count for count in range(2, 9) if sum(static_band(hvt, count)[1:]) >= HYSTERESIS_MIN]
+    offset = AVT["pfet_01v8_hvt"] * math.sqrt(2 / (FINGER_W * FINGER_L))
+    lines = [
+        f"target: static hysteresis at least {HYSTERESIS_MIN * 1e3:g} mV around VM, from one finger at VM "
+        f"({REPLICA_UNITS} Iu) against {LOAD_UNITS} Iu of load",
+        f"table at L {FINGER_L} um, {REPLICA_UNITS} Iu in W {FINGER_W} um: VSG {at_vm['vgs']:.3f} V, gm/ID "
+        f"{at_vm['gmid']:.1f}; VM = VDD - VSG = {VDD_NOM - at_vm['vgs']:.3f} V against {VM_BENCH} V on the detector "
+        f"bench (tt), because the table is swept at W 2 um and narrow pfets carry more current per micron",
+        f"carrier side: one finger at {LOAD_UNITS} Iu, SIN {below * 1e3:.0f} mV under VM; gap side: {FINGERS} fingers "
+        f"at {LOAD_UNITS} Iu, SIN {above * 1e3:.0f} mV over VM; band {(below + above) * 1e3:.0f} mV",
+        f"fewest fingers for {HYSTERESIS_MIN * 1e3:g} mV: {counts[0] if counts else 'none up to 8'}",
+    ]
+    if not counts or counts[0] != FINGERS:
+        reason = ("four from the detector bench, where six fingers and six load units slowed the gap start to "
+                  "110 ns at tt and 400 mV (fast range), and the Schmitt bench gives 98-164 mV of hysteresis "
+                  "over the three corners with four (front end B record)")
+        differences.append(f"Schmitt fingers: equation {counts[0] if counts else 'none'}, netlist {FINGERS}, {reason}")
+        lines.append(f"equation {counts[0] if counts else 'none'} fingers, netlist {FINGERS}: {reason}")
+    lines += [
+        f"replica to finger sigma Avt sqrt(2 / WL) = {offset * 1e3:.1f} mV at minimum area, "
+        f"3 sigma {3 * offset * 1e3:.0f} mV against the {below * 1e3:.0f} mV carrier side",
+        place("schmitt", ["XMR"], "pfet_01v8_hvt", FINGER_W, FINGER_L),
+        place("schmitt", names("XF", 1, FINGERS), "pfet_01v8_hvt", FINGER_W, FINGER_L),
+        "hysteresis switch: minimum, it passes the three gap-side fingers",
+        place("schmitt", ["XSW"], "pfet_01v8", W_MIN, SWITCH_L),
+    ]
+    show("Schmitt replica and fingers (pfet_01v8_hvt)", lines)
+
+    # count the mirror units and the static current
+    static = (REPLICA_UNITS + 1 + 1 + REPLICA_UNITS) * IU_FAST
+    show("Schmitt current sources (NMOS and PMOS units)", [
+        f"target: at most {SCHMITT_CURRENT * 1e9:g} nA in the fast range",
+        f"replica {REPLICA_UNITS} Iu, restore bias 1 Iu, load line 1 Iu, carrier-side finger {REPLICA_UNITS} Iu "
+        f"into the {LOAD_UNITS} Iu load: {static * 1e9:g} nA with the carrier on (the detector bench gives 45 nA "
+        f"for the front end at tt, 400 mV, fast range)",
+        place("schmitt", ["XSRA", "XSRB", "XSG", "XNL"], "nfet_01v8", VBN_UNIT_W, VBN_UNIT_L),
+        place("schmitt", names("XL", 1, LOAD_UNITS), "nfet_01v8", VBN_UNIT_W, VBN_UNIT_L),
+        place("schmitt", ["XPG", "XPL"], "pfet_01v8", PMOS_UNIT_AREA / PMOS_UNIT_L, PMOS_UNIT_L),
     ])
 
+    # restore SIN to VM through diodes at Iu
+    sin = sin_node_cap(lvt, nfet, pfet, plvt, hvt)
+    node = sin + mim(3.2)
+    n_diode = lvt.point(RESTORE_L, "id_w", IU_FAST / RESTORE_W)
+    p_diode = plvt.point(RESTORE_L, "id_w", IU_FAST / RESTORE_W)
+    # In weak inversion at VDS 0 each side conducts its saturation current over UT.
+    scale = 2 * UT * node / (RESTORE_TAU * IU_FAST)
+    equation_w = up(max(scale * RESTORE_W, W_MIN))
+    resistance = 2 * UT / (2 * IU_FAST)
+    kick = plvt.point(KICK_L, "vgs", p_diode["vgs"])["id_w"] * KICK_W
+    show("restore to VM (nfet_01v8_lvt, pfet_01v8_lvt)", [
+        f"target: SIN back to VM with a time constant at most {RESTORE_TAU * 1e6:g} us into "
+        f"{node * 1e15:.1f} fF (coupling cap and SIN)",
+        f"table at Iu in W {RESTORE_W} um, L {RESTORE_L} um: VGS {n_diode['vgs']:.3f} V (VG over VM), "
+        f"VSG {p_diode['vgs']:.3f} V (VGP under VM)",
+        place("schmitt", ["XNG"], "nfet_01v8_lvt", RESTORE_W, RESTORE_L),
+        place("schmitt", ["XQG"], "pfet_01v8_lvt", RESTORE_W, RESTORE_L),
+        f"a pair of width W per side passes W/{RESTORE_W:g} um Iu at most and 1/R = (W Iu / UT) / 2 near VM, "
+        f"so W >= 2 UT C / (tau Iu) = {equation_w:.2f} um",
+        versus("restore pair", equation_w, 2 * RESTORE_W,
+               "two copies of each diode, so the limit is 2 Iu (4 Iu while GAP is high); a 6 Iu gap-state "
+               "restore ate half of SIN's rise at a gap's end (detector bench, tt, 400 mV, front end B record)"),
+        f"at 2 x {RESTORE_W} um: R = {resistance / 1e6:.1f} Mohm, tau {resistance * node * 1e9:.0f} ns, slew "
+        f"{2 * IU_FAST / node * 1e-6:.2f} V/us; twice that while GAP is high",
+        place("schmitt", ["XRNA", "XRNB"], "nfet_01v8_lvt", RESTORE_W, RESTORE_L),
+        place("schmitt", ["XRPA", "XRPB"], "pfet_01v8_lvt", RESTORE_W, RESTORE_L),
+        "gap restore: one more pair of two diodes' width behind minimum switches on GAP and its complement",
+        place("schmitt", ["XRNC"], "nfet_01v8_lvt", 2 * RESTORE_W, RESTORE_L),
+        place("schmitt", ["XRPC"], "pfet_01v8_lvt", 2 * RESTORE_W, RESTORE_L),
+        place("schmitt", ["XRSN"], "nfet_01v8", W_MIN, SWITCH_L),
+        place("schmitt", ["XRSP"], "pfet_01v8", W_MIN, SWITCH_L),
+        f"kick clamp: W/L {KICK_W / KICK_L:.2f} against {RESTORE_W / RESTORE_L:g} for XQG, "
+        f"{kick * 1e9:.2f} nA at SIN = VM with VSB 0 (table); its body on VDD takes less",
+        place("schmitt", ["XRC"], "pfet_01v8_lvt", KICK_W, KICK_L),
+    ])
 
-def size_schmitt(lvt, pfet):
-    # read the stack currents at the bench thresholds
-    rising, falling = 0.59, 0.41
-    down = lvt.point(0.25, "vgs", rising)
-    pull = pfet.point(0.22, "vgs", VDD_NOM - falling)
-    input_cap = 2 * (lvt.point(0.25, "vgs", rising)["cgg_w"] + pfet.point(0.22, "vgs", VDD_NOM - rising)["cgg_w"])
-    rise_current = pull["id_w"] * W_MIN / 2
-    idle = pfet.point(0.22, "vgs", VDD_NOM - 0.64)["id_w"] * W_MIN / 2
-    show("Schmitt trigger (sizes from the Schmitt bench)", [
-        f"target: thresholds inside the clamped ENV swing, first plan {SCHMITT_LOW} and {SCHMITT_HIGH} V, "
-        f"bench {falling} and {rising} V (tt)",
-        f"pull-down stack: minimum area, every fF on IN slows the ENV fall; IN load {input_cap * W_MIN:.2f} fF "
-        f"(gates, table)",
-        f"table at VGS {rising} V, L 0.25 um: ID/W {down['id_w'] * 1e9:.1f} nA/um",
-        place("schmitt", ["XN1", "XN2"], "nfet_01v8_lvt", W_MIN, 0.25),
-        "pull-down keeper set on the bench: l=16 against l=8 moves the rising threshold from 0.61 to 0.59 V",
-        place("schmitt", ["XN3"], "nfet_01v8", W_MIN, 16),
-        "pull-up stack set on the bench: l=0.22 lifts the falling threshold to 0.41 V, l=0.18 gives 0.45 V at "
-        "twice the idle current",
-        f"table at VSG {VDD_NOM - falling:.2f} V, L 0.22 um: ID/W {pull['id_w'] * 1e9:.1f} nA/um, GAP rise at the "
-        f"threshold "
-        f"~ C 0.8 VDD / I = {GAP_NODE_CAP * 0.8 * VDD_NOM / rise_current * 1e9:.1f} ns into "
-        f"{GAP_NODE_CAP * 1e15:g} fF (target {LOGIC_EDGE * 1e9:g} ns)",
-        place("schmitt", ["XP1", "XP2"], "pfet_01v8", W_MIN, 0.22),
-        "pull-up keeper set on the bench: l=16 moved the falling threshold under 10 mV and slowed the GAP rise "
-        "by 30 %, so l=8",
-        place("schmitt", ["XP3"], "pfet_01v8", W_MIN, 8),
-        f"idle current with ENV at 0.64 V: {idle * 1e9:.2f} nA through the pull-up stack "
-        f"(budget {SCHMITT_POWER / VDD_NOM * 1e9:.1f} nA)",
+    # hold VM and VBNL against the restore charge and FC's edges
+    charge = node * (below + above)
+    vm_side = mim_side(charge / VM_MOVE)
+    cascode_overlap = lvt.point(CASCODE_L, "vgs", 0.0)["cgd_w"] * 1e-15 * 1
+    vbnl_side = mim_side(cascode_overlap * VDD_NOM / BIAS_KICK)
+    show("Schmitt hold capacitors (cap_mim_m3_1)", [
+        f"VM: SIN's return across the static band moves {charge * 1e15:.2f} fC, at most {VM_MOVE * 1e3:g} mV on VM "
+        f"needs {charge / VM_MOVE * 1e15:.0f} fF, w = l = {vm_side:.2f} um",
+        versus("VM hold", vm_side, 10,
+               "200 fF in the netlist; in the first build, without a hold, VM (about 7 Mohm) followed SIN down "
+               "and no GAP came (detector bench, tt, 400 mV, front end B record)"),
+        place("schmitt", ["XCM"], "cap_mim_m3_1", 10, 10),
+        f"VBNL: the cascode's gate overlap {cascode_overlap * 1e15:.2f} fF swings {VDD_NOM} V, at most "
+        f"{BIAS_KICK * 1e3:g} mV needs {cascode_overlap * VDD_NOM / BIAS_KICK * 1e15:.0f} fF, w = l = "
+        f"{vbnl_side:.2f} um",
+        versus("VBNL hold", vbnl_side, 7, f"rounded to a 7 um side ({mim(7) * 1e15:.0f} fF)"),
+        place("schmitt", ["XCL"], "cap_mim_m3_1", 7, 7),
+    ])
+
+    # keep the load units' drains off FC
+    unit = nfet.point(VBN_UNIT_L, "id_w", IU_FAST / VBN_UNIT_W)
+    cascode = lvt.point(CASCODE_L, "id_w", LOAD_UNITS * IU_FAST / 1)
+    drain = unit["vgs"] - cascode["vgs"]
+    show("load cascode (nfet_01v8_lvt)", [
+        "target: NT held above the units' saturation voltage while FC swings",
+        f"VBNL = VGS of a unit at Iu = {unit['vgs']:.3f} V; cascode at {LOAD_UNITS} Iu in W 1 um, L {CASCODE_L} um: "
+        f"VGS {cascode['vgs']:.3f} V, so NT = {drain * 1e3:.0f} mV at tt, VSB 0 "
+        f"({'ok' if drain >= 4 * UT else 'BELOW'} 4 UT; the netlist comment says near 0.2 V)",
+        "W set on the detector bench: four times wider let FC drag NT at a gap's start (tt, 400 mV, front end B "
+        "record)",
+        place("schmitt", ["XLC"], "nfet_01v8_lvt", 1, CASCODE_L),
+    ])
+
+    # place the clamp and the skewed inverter's trip
+    excess = FINGERS * REPLICA_UNITS * IU_FAST - LOAD_UNITS * IU_FAST
+    clamp = plvt.point(FINGER_L, "id_w", excess / W_MIN)
+    level = VM_BENCH + clamp["vgs"]
+    grid = np.linspace(0.2, 1.0, 801)
+    pull_down = np.array([nfet.point(INVERTER_L, "vgs", v)["id_w"] * W_MIN for v in grid])
+    pull_up = np.array([hvt.point(INVERTER_L, "vgs", VDD_NOM - v)["id_w"] * SKEWED_W for v in grid])
+    trip = grid[np.argmin(np.abs(np.log(pull_down / pull_up)))]
+    crowbar = hvt.point(INVERTER_L, "vgs", VDD_NOM - level)["id_w"] * SKEWED_W
+    fc_cap = (hvt.point(INVERTER_L, "vgs", VDD_NOM - level)["cgg_w"] * SKEWED_W
+              + nfet.point(INVERTER_L, "vgs", level)["cgg_w"] * W_MIN) * 1e-15
+    fall = fc_cap * (level - trip) / (LOAD_UNITS * IU_FAST)
+    show("FC clamp and skewed inverter (pfet_01v8_lvt, pfet_01v8_hvt, nfet_01v8)", [
+        f"clamp: the fingers' excess in a gap, {FINGERS} x {REPLICA_UNITS} Iu - {LOAD_UNITS} Iu = "
+        f"{excess * 1e9:g} nA, at L {FINGER_L} um, W {W_MIN} um: VSG {clamp['vgs']:.3f} V, so FC stops near "
+        f"{level:.2f} V (VM {VM_BENCH} V, VSB 0; its body on VDD puts FC higher)",
+        place("schmitt", ["XK"], "pfet_01v8_lvt", W_MIN, FINGER_L),
+        f"skewed inverter: hvt pull-up W {SKEWED_W} um against a minimum nfet, trip ~ {trip:.2f} V at tt (table "
+        f"currents at |VDS| 0.6 V), {'under' if trip < level else 'OVER'} the clamp level",
+        f"pull-up at the clamp level: {crowbar * 1e9:.2f} nA (tt); FC falls from the clamp to the trip at "
+        f"{LOAD_UNITS} Iu in {fall * 1e9:.0f} ns ({fc_cap * 1e15:.2f} fF of inverter gates) of the "
+        f"{END_DELAY * 1e9:g} ns end delay",
+        "hvt from the detector bench: with a regular pfet here (and regular-Vt fingers) it conducts at the clamp "
+        "level at 70 C, 321 nA at ff_hot and 500 mV (front end B record)",
+        place("schmitt", ["XI1P"], "pfet_01v8_hvt", SKEWED_W, INVERTER_L),
+        place("schmitt", ["XI1N"], "nfet_01v8", W_MIN, INVERTER_L),
+    ])
+
+    # drive GAP within the logic edge
+    drive = hvt.point(INVERTER_L, "vgs", VDD_MIN)["id_w"] * OUTPUT_W
+    sink = nfet.point(INVERTER_L, "vgs", VDD_MIN)["id_w"] * W_MIN
+    load = GAP_NODE_CAP + nfet.point(SWITCH_L, "vgs", 0.0)["cgg_w"] * W_MIN * 1e-15
+    leak = hvt.point(INVERTER_L, "vgs", 0.0)["id_w"] * OUTPUT_W
+    show("Schmitt output inverter (pfet_01v8_hvt, nfet_01v8)", [
+        f"target: GAP edges within {LOGIC_EDGE * 1e9:g} ns into {load * 1e15:.1f} fF (one inv_1 and XRSN's gate)",
+        f"table at |VGS| {VDD_MIN} V, L {INVERTER_L} um: rise ~ C 0.8 VDD / I = "
+        f"{load * 0.8 * VDD_MIN / drive * 1e9:.2f} ns (W {OUTPUT_W} um), fall "
+        f"{load * 0.8 * VDD_MIN / sink * 1e9:.2f} ns (W {W_MIN} um)",
+        f"hvt pull-up off: {leak * 1e15:.1f} fA at VSG 0 (tt)",
+        place("schmitt", ["XI2P"], "pfet_01v8_hvt", OUTPUT_W, INVERTER_L),
+        place("schmitt", ["XI2N"], "nfet_01v8", W_MIN, INVERTER_L),
     ])
 
 
@@ -602,13 +852,23 @@ def size_dclk(delays):
 
 def read_netlist(path):
     sizes = {}
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.startswith("X"):
             continue
         fields = line.split(" $ ")[0].split()
-        model = next(field for field in fields if field.startswith("sky130_fd_pr__"))
+        where = f"{path.name} line {number} ({fields[0]})"
+        models = [field for field in fields if field.startswith("sky130_fd_pr__")]
+        if len(models) != 1:
+            raise TableError(f"{where} names no single kit device")
+        model = models[0].removeprefix("sky130_fd_pr__")
+
+        # read a junction diode by its area and perimeter, every other device by w and l
+        keys = ("area", "perim") if model.startswith("model__parasitic__diode_") else ("w", "l")
         values = dict(field.split("=", 1) for field in fields if "=" in field)
-        sizes[fields[0]] = (model.removeprefix("sky130_fd_pr__"), float(values["w"]), float(values["l"]))
+        try:
+            sizes[fields[0]] = (model,) + tuple(float(values[key]) for key in keys)
+        except (KeyError, ValueError):
+            raise TableError(f"{where} has no number for {' or '.join(keys)}")
     return sizes
 
 
@@ -646,13 +906,14 @@ def main():
         nfet = Device(table_dir, "nfet_01v8")
         lvt = Device(table_dir, "nfet_01v8_lvt")
         plvt = Device(table_dir, "pfet_01v8_lvt")
+        hvt = Device(table_dir, "pfet_01v8_hvt")
         delays = read_delays(table_dir)
 
         vbn_unit = size_mirror(pfet, nfet)
         size_integrator(pfet, nfet)
         size_comparator(lvt, nfet, pfet, plvt, vbn_unit)
-        size_detector(lvt, nfet, pfet, plvt)
-        size_schmitt(lvt, pfet)
+        size_detector(lvt, nfet, pfet, plvt, hvt)
+        size_schmitt(lvt, nfet, pfet, plvt, hvt)
         size_dclk(delays)
         check_netlists()
     except TableError as error:

@@ -93,3 +93,14 @@ def test_lookup_outside_the_table_fails(tmp_path):
         device.point(8, "id_w", 1e-3)
     with pytest.raises(size.TableError):
         device.point(4, "vgs", 0.5)
+
+
+def test_netlist_reader_takes_a_junction_and_rejects_a_mosfet_without_w(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("XJ1 VSS n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=0 $ well\n"
+                    "XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58\n")
+    assert size.read_netlist(path) == {"XJ1": ("model__parasitic__diode_ps2dn", 169, 0),
+                                       "XM1": ("nfet_01v8", 1, 4)}
+    path.write_text("XM1 d g s b sky130_fd_pr__nfet_01v8 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58\n")
+    with pytest.raises(size.TableError, match="XM1"):
+        size.read_netlist(path)
