@@ -590,7 +590,8 @@ def size_detector(lvt, nfet, pfet, plvt, hvt):
     lines = [
         f"target: about {TRICKLE_FRACTION:g} Iu left on in a gap, so ENV keeps falling away from its high level",
         f"table at VGS {master['vgs']:.3f} V (VBL), W {W_MIN} um: {trickle}",
-        f"nearest to {TRICKLE_FRACTION * IU_FAST * 1e9:g} nA: L {chosen:g} um (table at W 2 um, the narrow bin may differ)",
+        f"nearest to {TRICKLE_FRACTION * IU_FAST * 1e9:g} nA: L {chosen:g} um "
+        f"(table at W 2 um, the narrow bin may differ)",
     ]
     if chosen != TRICKLE_L:
         reason = (f"the netlist takes L {TRICKLE_L:g} um, {currents[TRICKLE_L] * 1e9:.2f} nA or "
@@ -763,8 +764,9 @@ def size_schmitt(lvt, nfet, pfet, plvt, hvt):
         f"VM: SIN's return across the static band moves {charge * 1e15:.2f} fC, at most {VM_MOVE * 1e3:g} mV on VM "
         f"needs {charge / VM_MOVE * 1e15:.0f} fF, w = l = {vm_side:.2f} um",
         versus("VM hold", vm_side, 10,
-               "200 fF in the netlist; in the first build, without a hold, VM (about 7 Mohm) followed SIN down "
-               "and no GAP came (detector bench, tt, 400 mV, front end B record)"),
+               "200 fF in the netlist; the first build's restore ran into VM (about 7 Mohm), which followed SIN "
+               "down, and no GAP came, so the next build added the hold (detector bench, tt, 400 mV, front end B "
+               "record)"),
         place("schmitt", ["XCM"], "cap_mim_m3_1", 10, 10),
         f"VBNL: the cascode's gate overlap {cascode_overlap * 1e15:.2f} fF swings {VDD_NOM} V, at most "
         f"{BIAS_KICK * 1e3:g} mV needs {cascode_overlap * VDD_NOM / BIAS_KICK * 1e15:.0f} fF, w = l = "
@@ -807,8 +809,8 @@ def size_schmitt(lvt, nfet, pfet, plvt, hvt):
         f"skewed inverter: hvt pull-up W {SKEWED_W} um against a minimum nfet, trip ~ {trip:.2f} V at tt (table "
         f"currents at |VDS| 0.6 V), {'under' if trip < level else 'OVER'} the clamp level",
         f"pull-up at the clamp level: {crowbar * 1e9:.2f} nA (tt); FC falls from the clamp to the trip at "
-        f"{LOAD_UNITS} Iu in {fall * 1e9:.0f} ns ({fc_cap * 1e15:.2f} fF of inverter gates) of the "
-        f"{END_DELAY * 1e9:g} ns end delay",
+        f"{LOAD_UNITS} Iu in {fall * 1e9:.0f} ns ({fc_cap * 1e15:.2f} fF of inverter gates, junctions left out) of the "
+        f"{END_DELAY * 1e9:g} ns end delay, where the detector bench gives 77-82 ns at tt and 400 mV",
         "hvt from the detector bench: with a regular pfet here (and regular-Vt fingers) it conducts at the clamp "
         "level at 70 C, 321 nA at ff_hot and 500 mV (front end B record)",
         place("schmitt", ["XI1P"], "pfet_01v8_hvt", SKEWED_W, INVERTER_L),
