@@ -595,7 +595,7 @@ def size_detector(lvt, nfet, pfet, plvt, hvt):
     ]
     if chosen != TRICKLE_L:
         reason = (f"the netlist takes L {TRICKLE_L:g} um, {currents[TRICKLE_L] * 1e9:.2f} nA or "
-                  f"Iu/{IU_FAST / currents[TRICKLE_L]:.1f} by the table, where its comment says about Iu/5")
+                  f"Iu/{IU_FAST / currents[TRICKLE_L]:.1f} by the table, as its comment says")
         differences.append(f"bleed trickle: equation L {chosen:g} um, netlist L {TRICKLE_L:g} um, {reason}")
         lines.append(f"equation L {chosen:g} um, netlist L {TRICKLE_L:g} um: {reason}")
     lines += [
@@ -783,7 +783,7 @@ def size_schmitt(lvt, nfet, pfet, plvt, hvt):
         "target: NT held above the units' saturation voltage while FC swings",
         f"VBNL = VGS of a unit at Iu = {unit['vgs']:.3f} V; cascode at {LOAD_UNITS} Iu in W 1 um, L {CASCODE_L} um: "
         f"VGS {cascode['vgs']:.3f} V, so NT = {drain * 1e3:.0f} mV at tt, VSB 0 "
-        f"({'ok' if drain >= 4 * UT else 'BELOW'} 4 UT; the netlist comment says near 0.2 V)",
+        f"({'ok' if drain >= 4 * UT else 'BELOW'} 4 UT; as the netlist comment says)",
         "W set on the detector bench: four times wider let FC drag NT at a gap's start (tt, 400 mV, front end B "
         "record)",
         place("schmitt", ["XLC"], "nfet_01v8_lvt", 1, CASCODE_L),

@@ -25,7 +25,7 @@ XD4 ENV ENV n3 ENV sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=
 * STROBE opens XS in a gap, so ENV stops where GAP rises and climbs back by the same step at the gap's end.
 XS switched STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch at the source, so no node of its own dumps charge on ENV when it closes
 XB1 ENV VBL switched VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 Iu (40 nA fast)
-XT ENV VBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ trickle, about Iu/5 stays on in a gap
+XT ENV VBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ trickle, about Iu/3 by the sizing table stays on in a gap
 
 * edge coupling
 XCC ENV SIN sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, several times SIN's own capacitance

@@ -21,7 +21,7 @@ XCN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 fF holds VBN against tail s
 
 * VBL branch
 XMP5 VBL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=20 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ unit, 1 Iu
-XMN5 VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ bleed master at 1 Iu, the bleed is four times its W
+XMN5 VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ bleed master at 1 Iu, the bleed is eight times its W
 
 * VCAS branch
 XMP9 VCAS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=20 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ unit, 1 Iu

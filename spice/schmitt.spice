@@ -55,7 +55,7 @@ XL1 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2
 XL2 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
 XL3 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
 XL4 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
-XLC FC VBNL NT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode from VBNL, holds NT near 0.2 V so FC never drags the units' drains
+XLC FC VBNL NT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode from VBNL, keeps FC off the units' drains at the cost of their VDS (NT about 50 mV at tt by the sizing table)
 
 * skewed inverter
 XI1P OUTB FC VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94 $ high threshold and wide, off at the clamp level yet trips early as FC falls at the gap's end
