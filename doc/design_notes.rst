@@ -76,3 +76,38 @@ ss_cold, 500 mV, slow range (dclk_lead_ns -0.595, CI run of the first cut), so a
 previous bit. The delay table shows why: this cell is faster at ss than at tt (rise 1.05 ns at ss_cold against
 1.87 ns at tt, into an inv_1), so it does not track the flop's clock-to-Q (1.73 ns at ss_cold). Fix: four cells,
 which the sizing script finds to lead clock-to-Q by at least 2 ns at every corner.
+
+Front end: a held peak droops through a slow-range gap at ff_hot
+----------------------------------------------------------------
+
+Design A detected the gap when ENV fell a fixed step under PEAK, a copy of ENV held on 288 fF. At ff_hot the
+PEAK diode's reverse leakage lowered PEAK by 258 to 296 mV in a 1 us gap and by 727 mV in the slow range's 4 us
+data-1 gap, while ENV cannot fall under the last pump node. GAP then fell 1954 ns before the carrier returned
+(detector bench, ff_hot, 400 mV, slow range; doc/attempts/front_end_A.rst). A hold large enough for 4 us would
+need several pF. Fix: the gap is detected from ENV's edges instead (design B), which holds no reference level.
+
+Front end: the restore's p side starves at ss_cold
+--------------------------------------------------
+
+In design B, SIN is returned to VM through an lvt nfet and an lvt pfet in series, each gated one diode from VM.
+The pfet diode that sets VGP had its n-well on VDD, so at ss_cold (VM 0.36 V) it needed more VSG than VM offers,
+and the restore ran at a fraction of its 2 Iu. SIN was still 125 mV above VM at the first gap and GAP rose 200 ns
+after the gap start (detector bench, ss_cold, 500 mV). Fix: the VGP diode and the pfet limiters share one n-well
+tied to VM. The ss_cold gap starts fell to 104 and 72 ns.
+
+Front end: ngspice stops on the n-well junction's sidewall
+----------------------------------------------------------
+
+The first Dickson diode's n-well dips below VSS on every carrier trough, and the kit's ps2dn diode stands in for
+its junction to the substrate. With a perimeter given, ngspice stopped with "timestep too small" once that
+junction was forward biased past about 0.27 V. Fix: the perimeter is folded into the area at the same saturation
+current (169 um2, no perimeter), as the netlist says.
+
+Integrator: the drawn VINT wiring slows the ramp
+------------------------------------------------
+
+The drawn integrator and comparator add 7.4 fF of wiring to VINT (6.2 and 1.2 fF, extraction through
+signoff/core.toml), against the 2 fF that the sizing took for the whole net. On the extracted leaves the
+data-1 margin fell to 18.9 mV at ss_cold, fast range (margin bench, 30 samples). Fix: the MIM went from 18.6 to
+12 fF (w = l = 2.3 um), which gave 62.8 mV (data-1, ss_cold, fast range) and 101.8 mV (data-0, ff_hot at 1.15 V,
+slow range) on the extracted leaves (signoff sim of the margin rows, 30 samples).

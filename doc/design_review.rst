@@ -4,7 +4,9 @@ Design review
 Before design work the plan went through an independent review, which worked concrete failing cases through it
 by hand. Each finding below is such a case, with the fix taken into the plan and the test or run that covers it. Findings
 S1 to S3 come from a second reading of the plan. D1 and D2 were found while the first cut was built; their fixes
-changed the detector and the integrator, so they stand here for the next review.
+changed the detector and the integrator, so they stand here for the next review. F1 to F6 are the review of the
+second front end's plan and its rough prototype. G1 to G5 are the review of the front end that was chosen
+(design B, edge coupling), made from the specification and that front end's written plan alone.
 
 Figures name their run. "Chain" is benches/chain.sp in the CI run of ``signoff run signoff/demod.toml`` on the
 schematics, fast range unless stated. "Margin" is benches/margin.sp, either through ``signoff sim`` without
@@ -112,3 +114,70 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - A pfet diode ceiling holds VINT near 0.95 V (tt), keeping the source units out of triode; the MIM was
        trimmed from 24 to 18.6 fF for the ceiling's capacitance and the VINT wire estimate.
      - Chain at tt, 400 mV: bit_errors 1 before, 0 after.
+   * - F1
+     - The gap end waits for the ladder's slow recovery once the bleed has dragged it below the knee.
+     - blocks bit_valid and decode_500mv at ss_cold
+     - The bleed has a switch at its source, opened by STROBE while GAP is high, and a trickle of about Iu/3.
+     - Detector rows detector_gap0_end and detector_gap1_end: 67 and 66 ns at tt, 16 and 13 ns at ff_hot, 194
+       and 189 ns at ss_cold (500 mV, signoff sim, attempt 3). The ss_cold ends are open (see G2).
+   * - F2
+     - Design B parks the Schmitt's input inside its band, where the first cut's Schmitt drew 0.8 uW.
+     - front end power
+     - A current-fed Schmitt trigger around a VM replica, a load of 4 Iu on its own line and a clamp on its
+       inner node.
+     - Detector bench prints schmitt_rest_na with SIN at rest: 20.8 nA at tt, 30.3 nA at ff_hot (500 mV). The
+       front end's current in a gap at ff_hot is open (see G4).
+   * - F3
+     - ENV's mean sits under its peak by the last diode's coupled ripple.
+     - decode_500mv
+     - The last diode is w = 0.42 um. Design B reads edges, so the ripple only has to stay inside the
+       Schmitt's band.
+     - Detector bench prints sin_ripple_mv: 19 to 29 mV peak to peak at tt, 500 mV, over 30 mismatch samples,
+       against a band of about 84 mV.
+   * - F4
+     - A held peak droops faster than ENV falls at ff_hot.
+     - decode_500mv in the slow range at ff_hot
+     - Design A measured it (727 mV over a 4 us gap), so design B, which holds no peak, was chosen.
+     - Chain at ff_hot, 500 mV, slow range: bit_errors 0 (signoff sim).
+   * - F5
+     - A tailed stage on 20 nA slews too slowly.
+     - detector timing
+     - Front end budget 50 nA fast; design B couples ENV's edge straight onto SIN.
+     - Row detector_current: 43.1 nA at tt, 35.3 nA at ss_cold, 134.2 nA at ff_hot (500 mV, signoff sim). The
+       ff_hot figure is open.
+   * - F6
+     - The relative stage's input range does not reach ENV above VDD.
+     - decode_500mv at tt and ff_hot
+     - Design B has no stage on ENV's level: only ENV's edges pass XCC.
+     - Record row detector_550mv at ff_hot; chain at ff_hot, 550 mV, in the crossings.
+   * - G1
+     - The Schmitt's threshold sits 42 mV from VM, and the replica and the first finger (0.147 um2 each) differ
+       by about 20 mV sigma.
+     - silicon hazard to the decode rows; the width error reaches the margins
+     - Not fixed: a common-centroid replica and finger of about 2 um2 and a hysteresis made by switching the
+       load are the planned fix. Listed in signoff/pending.
+     - 30-sample mismatch run of the detector bench at tt, 500 mV: every gap detected, gap0_delay_ns 71.7 to
+       199.9, width errors with a sigma of 36 ns (data-0) and 33 ns (data-1).
+   * - G2
+     - At ss_cold the restore is several times weaker than planned.
+     - decode_500mv at ss_cold
+     - The p-side restore devices moved into an n-well on VM (doc/attempts/front_end_B_integration.rst).
+     - Detector rows at ss_cold, 500 mV: starts 104 and 72 ns, ends 194 and 189 ns. Chain at ss_cold, 500 mV,
+       fast range: bit_errors 0, t_valid_ns 229.5.
+   * - G3
+     - VM and VBNL ride up with VDD at power-up and settle slowly on their hold capacitors.
+     - silicon hazard at start-up
+     - Not changed. The power-up case of the crossings decodes the first gaps after the bias start-up time.
+     - make crossings, power-up case (doc/crossings.rst).
+   * - G4
+     - In the slow range at ff_hot nothing limits the fingers' current while ENV droops.
+     - power at ff_hot (no row)
+     - Not fixed. Listed in signoff/pending with the figure.
+     - Record row detector_slow_current; chain at ff_hot, 500 mV, slow range: power_nw 315.6 (signoff sim).
+   * - G5
+     - The diodes are pfet_01v8_lvt, the Schmitt trigger is current fed, and XD1's n-well is forward biased on
+       every trough.
+     - departure from the specification, silicon hazard
+     - Kept, with the measured reasons in doc/design_notes.rst and the README's table of departures. The
+       ps2dn diode stands in for the n-well junction, which no kit model carries.
+     - Chain at 400 mV, tt: bit_errors 0. The junction's figures at 550 mV wait for the drawn detector.
