@@ -581,6 +581,236 @@ def mirror_bank():
     return block
 
 
+def guard_ring(block, x0, y0, x1, y1, width=0.42):
+    """p+ substrate ring of the given width around the inner box, li over its contacts."""
+    for box in ((x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
+                (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)):
+        block.box("tap", *box)
+    # Put the cuts along the top and bottom on a fixed grid, so rings that share a side overlap cut for cut.
+    pitch = sum(CUTS["licon"])
+    first = math.ceil((x0 - width + 0.12) / pitch - 1e-6)
+    last = math.floor((x1 + width - 0.12 - CUTS["licon"][0]) / pitch + 1e-6)
+    for y in (y0 - width / 2, y1 + width / 2):
+        for index in range(first, last + 1):
+            x = index * pitch
+            block.box("licon", x, y - 0.085, x + 0.17, y + 0.085)
+    for box in ((x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)):
+        block.cuts("licon", box[0] + 0.12, box[1] + 0.12, box[2] - 0.12, box[3] - 0.12)
+    inset = 0.04
+    block.box("li", x0 - width + inset, y0 - width + inset, x1 + width - inset, y0 - inset)
+    block.box("li", x0 - width + inset, y1 + inset, x1 + width - inset, y1 + width - inset)
+    block.box("li", x0 - width + inset, y0 - width + inset, x0 - inset, y1 + width - inset)
+    block.box("li", x1 + inset, y0 - width + inset, x1 + width - inset, y1 + width - inset)
+    block.box("psdm", x0 - width - 0.125, y0 - width - 0.125, x1 + width + 0.125, y0 + 0.125)
+    block.box("psdm", x0 - width - 0.125, y1 - 0.125, x1 + width + 0.125, y1 + width + 0.125)
+    block.box("psdm", x0 - width - 0.125, y0 - 0.125, x0 + 0.125, y1 + 0.125)
+    block.box("psdm", x1 - 0.125, y0 - 0.125, x1 + width + 0.125, y1 + 0.125)
+    return (x0 - width, y0 - width, x1 + width, y1 + width)
+
+
+def well_diode(block, x, y, w, l=0.35):
+    """pfet_01v8_lvt diode, channel up from (x, y), in its own n-well with gate, drain and well tied, inside a
+    guard ring.
+
+    Returns the source li strip, the centre of the well tap (the cathode), the well box and the ring's outer box.
+    """
+    strips, gates = block.mos(x, y, w, l, kind="p", lvt=True)
+    source, drain = strips
+    gate = gates[0]
+    pad = (x + w + 0.4, (gate[1] + gate[3]) / 2)
+    block.box("poly", gate[2] - 0.01, gate[1], pad[0], gate[3])
+    block.poly_contact(*pad)
+    block.box("li", pad[0] - 0.165, pad[1], pad[0] + 0.165, drain[3])
+    block.box("li", drain[2] - 0.1, drain[1], pad[0] + 0.165, drain[3])
+    top = y + l + 2 * SD
+    body = block.ntap(x, top + 0.38, x + w, top + 0.8)
+    block.box("li", body[0], drain[1], body[2], body[3])
+    well = block.box("nwell", x - 0.21, y - 0.21, x + w + 0.21, top + 1.01)
+    ring = guard_ring(block, well[0] - 0.6, well[1] - 0.6, well[2] + 0.6, well[3] + 0.6)
+    return source, (x + w / 2, top + 0.59), well, ring
+
+
+def tap_strip(block, x0, y0, x1, y1):
+    """Substrate tap strip with its contacts and li, implant included."""
+    block.box("tap", x0, y0, x1, y1)
+    block.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    block.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+    return block.box("li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+
+
+def detector():
+    block = Block("envelope_detector")
+
+    # pump diodes under the hold capacitor, PEAK side to the right
+    # Each ring shares its side with the next one, so the shared strips carry identical contacts.
+    row_y = 7.0
+    pitch = 2.0 + 2 * 1.23 - 0.42
+    places = {"XD3": 14.6, "XD2": 14.6 + pitch, "XD1": 14.6 + 2 * pitch}
+    diodes = {name: well_diode(block, x, row_y, 2.0) for name, x in places.items()}
+    source_y = row_y + 0.155
+    shared = {pair: (diodes[pair[0]][3][2] + diodes[pair[1]][3][0]) / 2 for pair in (("XD3", "XD2"), ("XD2", "XD1"))}
+
+    # XD1 from VSS
+    source = diodes["XD1"][0]
+    ring = diodes["XD1"][3]
+    block.box("li", source[0] + 0.5, ring[1] + 0.1, source[2] - 0.5, source[3])
+
+    # n1 and n2 along the row, each from a cathode tap to the next source
+    for upper, lower, pair in (("XD1", "XD2", ("XD2", "XD1")), ("XD2", "XD3", ("XD3", "XD2"))):
+        tap = diodes[upper][1]
+        into = (places[lower] + 1.0, source_y)
+        middle = shared[pair]
+        block.via(*tap, "li", "met1")
+        block.via(*into, "li", "met1")
+        block.box("met1", middle - 0.115, tap[1] - 0.115, tap[0], tap[1] + 0.115)
+        block.box("met1", middle - 0.115, into[1] - 0.115, middle + 0.115, tap[1] + 0.115)
+        block.box("met1", into[0], into[1] - 0.115, middle + 0.115, into[1] + 0.115)
+
+    # capacitors
+    peak_cap = block.mim(14.7, 5.0, 10.0, 10.0)
+    pump_cap = block.mim(14.7, 16.8, 10.0, 10.0)
+    second_cap = block.mim(6.0, 22.0, 5.0, 5.0)
+    edge_cap = block.mim(1.2, 19.2, 3.2, 3.2)
+
+    # n1 up the right side to the pump capacitor's bottom plate
+    # The plate is reached from its side because a met3 tab between the two large plates would sit within 1.34 um
+    # of the hold capacitor.
+    n1 = diodes["XD1"][1]
+    side = (25.6, 17.5)
+    block.via(*n1, "li", "met2")
+    block.box("met2", n1[0], n1[1] - 0.15, side[0] + 0.15, n1[1] + 0.15)
+    block.box("met2", side[0] - 0.15, n1[1] - 0.15, side[0] + 0.15, side[1])
+    block.via(*side, "met2", "met3")
+    block.box("met3", pump_cap[0][2] - 0.1, side[1] - 0.25, side[0] + 0.25, side[1] + 0.25)
+
+    # n2 down and up to the hold capacitor's top plate
+    # The stack stays 1.7 um off the capacitor, since a free met3 pad must keep 1.2 um from any bottom plate.
+    middle = shared[("XD3", "XD2")]
+    stack_y = 5.0 - 1.7
+    block.box("met1", middle - 0.115, stack_y, middle + 0.115, source_y)
+    block.via(middle, stack_y, "met1", "met4")
+    block.box("met4", middle - 0.25, stack_y - 0.25, middle + 0.25, peak_cap[1][1] + 0.3)
+
+    # hold capacitor's bottom plate to the XD3 ring
+    ring = diodes["XD3"][3]
+    plate_x = ring[0] + 0.21
+    block.via(plate_x, 9.2, "li", "met3")
+    block.box("met3", plate_x - 0.25, 8.95, peak_cap[0][0] + 0.1, 9.45)
+
+    # n3 from XD3 to the second pump capacitor and XD4
+    n3 = diodes["XD3"][1]
+    riser = 10.5
+    block.via(*n3, "li", "met2")
+    block.box("met2", riser - 0.15, n3[1] - 0.15, n3[0], n3[1] + 0.15)
+    block.box("met2", riser - 0.15, n3[1] - 0.15, riser + 0.15, 21.3)
+    block.via(riser, 21.3, "met2", "met3")
+    block.box("met3", riser - 0.25, 21.05, riser + 0.25, second_cap[0][1] + 0.1)
+
+    # last diode, narrow so little carrier reaches ENV
+    last_x, last_y = 7.8, 12.2
+    source, env_tap, _, ring = well_diode(block, last_x, last_y, 0.42)
+    last_source = (last_x + 0.21, last_y + 0.155)
+    block.via(*last_source, "li", "met2")
+    block.box("met2", last_source[0], last_source[1] - 0.15, riser + 0.15, last_source[1] + 0.15)
+
+    # substrate tap row and column, VSS
+    row = tap_strip(block, 0.2, 9.58, diodes["XD3"][3][0], 10.0)
+    block.box("li", row[2] - 0.1, row[1], diodes["XD3"][3][0] + 0.2, row[3])
+    column = tap_strip(block, 0.2, 10.0, 0.62, 16.6)
+    block.box("li", column[0], row[1], column[2], column[3])
+    block.cuts("mcon", column[0], column[1] + 0.1, column[2], column[3] - 0.1)
+    block.box("met1", 0.2, column[1], 0.62, column[3])
+    block.label("met1", "VSS", 0.41, 12.0)
+    block.box("li", ring[0] + 0.13, row[1], ring[0] + 0.43, ring[1] + 0.2)
+
+    # bleed, two fingers about ENV
+    bleed, gates = block.mos(1.6, 12.0, 8.0, 1.0, nf=2, kind="n")
+    for gate in gates:
+        block.box("poly", 1.0, gate[1], gate[0] + 0.01, gate[3])
+    block.box("poly", 1.0, gates[0][1], 1.33, gates[1][3])
+    bias = (1.165, (bleed[1][1] + bleed[1][3]) / 2)
+    block.poly_contact(*bias)
+
+    # switch under the bleed, at its source
+    bottom, top, pad = switch(block, 2.0, 10.9)
+    block.box("nsdm", 2.0 - 0.125, 11.5, 2.42 + 0.125, 12.0)
+    block.box("li", top[0], top[1], top[2], bleed[0][3])
+    block.box("li", bottom[0], row[3] - 0.1, bottom[2], bottom[3])
+    switched_x = 1.9
+    for strip in (bleed[0], bleed[2]):
+        block.via(switched_x, (strip[1] + strip[3]) / 2, "li", "met1")
+    block.box("met1", switched_x - 0.115, (bleed[0][1] + bleed[0][3]) / 2,
+              switched_x + 0.115, (bleed[2][1] + bleed[2][3]) / 2)
+
+    # trickle across, above the bleed
+    trickle, poly = block.mos(1.6, 15.6, 0.42, 2.0, kind="n", across=True)
+    trickle_pad = ((poly[0][0] + poly[0][2]) / 2, 16.6)
+    block.box("poly", trickle_pad[0] - 0.165, poly[0][3] - 0.01, trickle_pad[0] + 0.165, trickle_pad[1])
+    block.poly_contact(*trickle_pad)
+    block.box("li", bias[0] - 0.165, bias[1], bias[0] + 0.165, trickle_pad[1] + 0.165)
+    block.box("li", bias[0] - 0.165, trickle_pad[1] - 0.165, trickle_pad[0], trickle_pad[1] + 0.165)
+    trickle_vss = ((trickle[0][0] + trickle[0][2]) / 2, 15.81)
+    block.via(*trickle_vss, "li", "met1")
+    block.box("met1", 0.2, trickle_vss[1] - 0.17, trickle_vss[0], trickle_vss[1] + 0.17)
+
+    # ENV: last diode, bleed and trickle drains, coupling capacitor's top plate
+    # Take the bleed's drain out past the end of its diffusion, so the ENV wire crosses none of the gates.
+    env_x = 5.95
+    env_stack = 17.0
+    drain_y = (bleed[1][1] + bleed[1][3]) / 2
+    block.box("li", bleed[1][2] - 0.1, bleed[1][1], env_x + 0.165, bleed[1][3])
+    block.via(*env_tap, "li", "met1")
+    block.via(env_x, drain_y, "li", "met1")
+    block.box("met1", env_x - 0.115, env_tap[1] - 0.115, env_tap[0], env_tap[1] + 0.115)
+    block.box("met1", env_x - 0.175, drain_y - 0.175, env_x + 0.175, env_stack)
+    trickle_drain = ((trickle[1][0] + trickle[1][2]) / 2, 15.81)
+    block.via(*trickle_drain, "li", "met1")
+    block.box("met1", trickle_drain[0], trickle_drain[1] - 0.115, env_x, trickle_drain[1] + 0.115)
+    block.via(env_x, env_stack, "met1", "met4")
+    block.box("met4", 3.8, env_stack - 0.25, env_x + 0.25, env_stack + 0.25)
+    block.box("met4", 3.8, env_stack - 0.25, 4.3, edge_cap[1][1] + 0.3)
+
+    # VBL from the lower edge to the bleed and trickle gates
+    vbl = (20.26, 0.45)
+    block.box("met3", vbl[0] - 0.15, 0.0, vbl[0] + 0.15, vbl[1] + 0.25)
+    block.via(*vbl, "met2", "met3")
+    block.box("met2", bias[0] - 0.15, vbl[1] - 0.15, vbl[0], vbl[1] + 0.15)
+    block.box("met2", bias[0] - 0.15, vbl[1], bias[0] + 0.15, bias[1])
+    block.via(*bias, "li", "met2")
+    block.label("met3", "VBL", vbl[0], 0.15)
+
+    # VCAS is not used inside
+    block.box("met3", 19.31, 0.0, 19.61, 0.85)
+    block.label("met3", "VCAS", 19.46, 0.15)
+
+    # STROBE from the left edge down to the switch
+    block.via(*pad, "li", "met4")
+    strobe_y = 16.53
+    block.box("met4", 0.0, strobe_y - 0.15, pad[0] + 0.15, strobe_y + 0.15)
+    block.box("met4", pad[0] - 0.15, pad[1], pad[0] + 0.15, strobe_y + 0.15)
+    block.label("met4", "STROBE", 0.1, strobe_y)
+
+    # SIN on the coupling capacitor's bottom plate
+    sin = (0.3, 20.8)
+    block.box("met3", 0.0, sin[1] - 0.25, edge_cap[0][0] + 0.1, sin[1] + 0.25)
+    block.via(*sin, "met3", "met4")
+    block.label("met4", "SIN", *sin)
+
+    # RF from the upper edge to both pump plates
+    rf = (13.03, 28.51)
+    block.box("met3", 12.78, 28.21, 13.28, 28.8)
+    block.via(*rf, "met3", "met4")
+    block.box("met4", second_cap[1][2] - 0.5, 28.25, pump_cap[1][0] + 0.5, 28.75)
+    block.box("met4", second_cap[1][2] - 0.5, second_cap[1][3] - 0.3, second_cap[1][2], 28.75)
+    block.box("met4", pump_cap[1][0], pump_cap[1][3] - 0.3, pump_cap[1][0] + 0.5, 28.75)
+    block.label("met3", "RF", 13.03, 28.6)
+
+    # VDD is not used inside
+    block.box("met2", 0.0, 24.3, 0.4, 24.7)
+    block.label("met2", "VDD", 0.2, 24.5)
+    return block
+
+
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_CELLS = {name: f"sky130_fd_sc_hd__{name}" for name in ("inv_1", "dfxtp_1", "dlygate4sd3_1", "tapvpwrvgnd_1")}
 ROW_WIDTH = {"inv_1": 1.38, "dfxtp_1": 7.36, "dlygate4sd3_1": 3.68, "tapvpwrvgnd_1": 0.46}
@@ -879,7 +1109,7 @@ xdelay4 DCLK3 VSS VSS VDD VDD DCLK sky130_fd_sc_hd__dlygate4sd3_1
 .ends demod_partial
 """
 
-CELLS = {"integrator": integrator, "comparator": comparator, "mirror_bank": mirror_bank}
+CELLS = {"integrator": integrator, "comparator": comparator, "mirror_bank": mirror_bank, "envelope_detector": detector}
 
 
 def main():
