@@ -1125,6 +1125,8 @@ def main():
     for name in args.cells:
         if name in leaves:
             write(out, name, leaves[name], [])
+    if "envelope_detector" in args.cells:
+        write_drawn_schematic(out, "envelope_detector")
     if not {"demod_partial", "demod"} & set(args.cells):
         return
 
@@ -1140,10 +1142,21 @@ def main():
     if "demod" in args.cells:
         missing = [name for name in FRONT_END if name not in leaves]
         if missing:
-            print(f"demod: not written until {' and '.join(missing)} are drawn")
+            print(f"demod: not written until {' and '.join(missing)} {'is' if len(missing) == 1 else 'are'} drawn")
         else:
             front_end = {name: leaves[name] for name in FRONT_END}
             write(out, "demod", core(leaves, kit, front_end), list(leaves.values()), kit.values())
+
+
+def write_drawn_schematic(out, name):
+    """Copy a block's schematic for LVS without its estimated wire loads, which the layout replaces."""
+    source = pathlib.Path(__file__).resolve().parent.parent / "spice" / f"{name}.spice"
+    lines = [line for line in source.read_text().splitlines(keepends=True)
+             if not line.startswith("Cw_") and line.strip() != "* wire load estimate"]
+    schematic = out.parent / "spice"
+    schematic.mkdir(parents=True, exist_ok=True)
+    (schematic / f"{name}.spice").write_text("".join(lines))
+    print(f"{name}: schematic for LVS in {schematic / f'{name}.spice'}")
 
 
 def write(out, name, block, children, kit=()):
