@@ -771,7 +771,7 @@ def detector():
     block.box("met4", 3.8, env_stack - 0.25, 4.3, edge_cap[1][1] + 0.3)
 
     # VBL from the lower edge to the bleed and trickle gates
-    vbl = (20.26, 0.45)
+    vbl = (20.265, 0.45)
     block.box("met3", vbl[0] - 0.15, 0.0, vbl[0] + 0.15, vbl[1] + 0.25)
     block.via(*vbl, "met2", "met3")
     block.box("met2", bias[0] - 0.15, vbl[1] - 0.15, vbl[0], vbl[1] + 0.15)
@@ -780,8 +780,8 @@ def detector():
     block.label("met3", "VBL", vbl[0], 0.15)
 
     # VCAS is not used inside
-    block.box("met3", 19.31, 0.0, 19.61, 0.85)
-    block.label("met3", "VCAS", 19.46, 0.15)
+    block.box("met3", 19.315, 0.0, 19.615, 0.85)
+    block.label("met3", "VCAS", 19.465, 0.15)
 
     # STROBE from the left edge down to the switch
     block.via(*pad, "li", "met4")
@@ -797,13 +797,13 @@ def detector():
     block.label("met4", "SIN", *sin)
 
     # RF from the upper edge to both pump plates
-    rf = (13.03, 28.51)
-    block.box("met3", 12.78, 28.21, 13.28, 28.8)
+    rf = (13.035, 28.51)
+    block.box("met3", 12.785, 28.21, 13.285, 28.8)
     block.via(*rf, "met3", "met4")
     block.box("met4", second_cap[1][2] - 0.5, 28.25, pump_cap[1][0] + 0.5, 28.75)
     block.box("met4", second_cap[1][2] - 0.5, second_cap[1][3] - 0.3, second_cap[1][2], 28.75)
     block.box("met4", pump_cap[1][0], pump_cap[1][3] - 0.3, pump_cap[1][0] + 0.5, 28.75)
-    block.label("met3", "RF", 13.03, 28.6)
+    block.label("met3", "RF", 13.035, 28.6)
 
     # VDD is not used inside
     block.box("met2", 0.0, 24.3, 0.4, 24.7)
