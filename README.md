@@ -96,15 +96,15 @@ sizing/tables, and `python3 sizing/size.py` prints the sizing chain that they fe
 
 ## Layout
 
-`make layout` runs layout/draw.py, which draws the mirror bank, the integrator and the comparator with gdstk and
-places them with the kit's row cells in the core's top cell. It writes one GDS a cell to build/gds, and the
-schematic of the partial top to build/spice. `signoff run signoff/core.toml` checks every drawn cell in DRC
-(Magic and KLayout) and LVS, extracts it, and plants the layout fault.
+`make layout` runs layout/draw.py, which draws the mirror bank, the integrator, the comparator and the envelope
+detector with gdstk and places the first three with the kit's row cells in the core's top cell. It writes one GDS
+a cell to build/gds, and to build/spice the schematic of the partial top and the detector's schematic without its
+estimated ENV wire load, which is the copy that LVS reads. `signoff run signoff/core.toml` checks every drawn cell
+in DRC (Magic and KLayout) and LVS, extracts it, and plants the layout fault.
 
-The front end is not drawn yet, so the top is built as demod_partial: the whole core without the envelope
-detector and the Schmitt trigger, with an area left for each. The top cell demod is written once both cells are
-in draw.py. Each is placed with its origin at the lower left corner of its area and must fit inside it. The core
-measures 58.4 x 60 um.
+The top is built as demod_partial: the whole core without the envelope detector and the Schmitt trigger, with an
+area left for each. The top cell demod is written once both cells are in draw.py. Each is placed with its origin
+at the lower left corner of its area and must fit inside it. The core measures 58.4 x 60 um.
 
 | cell or area | size (um) | lower left (um) | notes |
 |---|---|---|---|
@@ -113,11 +113,36 @@ measures 58.4 x 60 um.
 | row cells | 27.6 x 2.72 | (0.2, 47.12) | four delay cells, three inverters and the flop between three taps |
 | mirror_bank | 27.2 x 30.5 | (31.22, 0) | turned a quarter turn clockwise, its bias diodes facing left |
 | schmitt area | 30.5 x 9.7 | (0.2, 50.32) | GAP at its lower edge, ENV, VBP, VBN, VDD and VSS along its right edge |
+| envelope_detector | 26.04 x 28.8 | not placed | drawn for its area, its pins on the area's stubs |
 | envelope_detector area | 26.8 x 28.8 | (33.22, 31.19) | VBL and VCAS at its lower edge, ENV, STROBE, VBP, VBN, VDD and VSS along its left edge, RF at its upper edge |
 
 The row cells sit right under the Schmitt trigger's area because GAP is driven by a few nanoamperes and must stay
 short. EN, DIS and DEC run down the integrator's right side, away from its VBP gates and its VINT drains. VSS
 alone taps the substrate.
+
+### Envelope detector
+
+The hold capacitor XC2 lies over the three large pump diodes, because its bottom plate is VSS. Nothing is drawn
+under XC1 and XC3, whose bottom plates are the pump nodes n1 and n3 and swing with the carrier. Each pump diode
+sits in its own n-well, tied to its cathode, inside a p+ guard ring on VSS, and neighbouring rings share a side.
+RF reaches both pump plates on met4 from its pad at the upper edge. The bleed is drawn as two 4 um fingers on
+either side of one ENV drain, so ENV carries 0.62 um2 of drain junction where the schematic takes 2.32 um2.
+
+The extraction (signoff/core.toml, capacitance only) gives the detector's own wiring as follows.
+
+| net | wiring (fF) | largest parts |
+|---|---|---|
+| ENV | 4.0 | 2.0 to VSS, 1.1 to SIN (the coupling capacitor's fringe), 0.43 to VBL, 0.27 to the bleed's source |
+| SIN | 2.0 | 1.1 to ENV, 0.78 to VSS (the coupling capacitor's bottom plate) |
+
+The schematic's estimate for ENV is 2 fF, so the bleed's fall will be slower on the extracted netlist.
+
+The detector is clean in DRC but does not match in LVS, so it is not placed in demod_partial yet. XJ1, the ps2dn
+diode that stands in for the junction between XD1's n-well and the substrate, has no extracted counterpart.
+Magic's SKY130 tech file makes that device only under the photodiode marker and gives an n-well nothing but
+0.12 fF/um2 of area capacitance to the substrate. XD1's drawn well is 5.3 um2 with 9.2 um of edge, which the
+extraction turns into about 0.64 fF on n1, and the junction's forward conduction is lost. Every other device and
+net matches. The mismatch stands in signoff/pending.
 
 ## Open work
 
