@@ -641,7 +641,7 @@ def tap_strip(block, x0, y0, x1, y1):
 def detector():
     block = Block("envelope_detector")
 
-    # pump diodes under the hold capacitor, PEAK side to the right
+    # pump diodes under the hold capacitor, XD1 at the right
     # Each ring shares its side with the next one, so the shared strips carry identical contacts.
     row_y = 7.0
     pitch = 2.0 + 2 * 1.23 - 0.42
