@@ -46,14 +46,14 @@ Xcmp vint en vbn dec vdd_cmp 0 comparator
 Cvbl vbl 0 20f
 Cvcas vcas 0 20f
 
-* wire load estimates, as in the top level
-Cw_strobe strobe 0 3f
-Cw_en en 0 3f
-Cw_dis dis 0 2f
-Cw_vint vint 0 2f
-Cw_dec dec 0 2f
-Cw_vbp vbp 0 4f
-Cw_vbn vbn 0 4f
+* wire loads between blocks, as in the top level
+Cw_strobe strobe 0 7.0f
+Cw_en en 0 10.9f
+Cw_dis dis 0 9.3f
+Cw_vint vint 0 0.9f
+Cw_dec dec 0 8.4f
+Cw_vbp vbp 0 13.1f
+Cw_vbn vbn 0 9.9f
 
 .save v(vdd) v(stretch) v(vint) v(dec) v(strobe) v(dis) v(xcmp.vth) v(xcmp.nt) i(vsupply_bias) i(vsupply_int) i(vsupply_cmp)
 .tran {1n*s} {t2+w2+1u*s}

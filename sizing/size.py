@@ -31,8 +31,9 @@ SWITCH_L = 0.15
 # integrator
 INTEGRATOR_UNITS = 7
 SLOPE = 0.65e6
-VINT_NODE_CAP = 55.5e-15
-VINT_DEVICE_CAP = 36.5e-15
+VINT_NODE_CAP = 54.4e-15
+VINT_DEVICE_CAP = 34.5e-15
+VINT_BETWEEN_WIRING = 0.9e-15
 VINT_DRAWN_WIRING = 7.4e-15
 RESET_RESIDUE = 5e-3
 CEILING_L = 4
@@ -340,15 +341,16 @@ def size_mirror(pfet, nfet):
 def size_integrator(pfet, nfet):
     current = INTEGRATOR_UNITS * IU_FAST
     node = current / SLOPE
-    mim_cap = VINT_NODE_CAP - VINT_DEVICE_CAP - VINT_DRAWN_WIRING
+    mim_cap = VINT_NODE_CAP - VINT_DEVICE_CAP - VINT_BETWEEN_WIRING - VINT_DRAWN_WIRING
     side = mim_side(mim_cap)
     show("integrator MIM (cap_mim_m3_1)", [
         f"Iint = {INTEGRATOR_UNITS} Iu = {current * 1e9:.1f} nA, C(VINT) = Iint / slope = {node * 1e15:.1f} fF "
         f"at {SLOPE * 1e-6:g} V/us",
         f"chosen: VINT node {VINT_NODE_CAP * 1e15:.0f} fF ({current / VINT_NODE_CAP * 1e-6:.3f} V/us), of which "
-        f"{VINT_DEVICE_CAP * 1e15:.1f} fF is the comparator input, the ceiling diode and 2 fF of wire between "
-        f"blocks, and {VINT_DRAWN_WIRING * 1e15:.1f} fF the drawn wiring inside the integrator and comparator "
-        f"(signoff/core.toml extraction), so the MIM is {mim_cap * 1e15:.1f} fF",
+        f"{VINT_DEVICE_CAP * 1e15:.1f} fF is the comparator input and the ceiling diode, "
+        f"{VINT_DRAWN_WIRING * 1e15:.1f} fF the drawn wiring inside the integrator and comparator and "
+        f"{VINT_BETWEEN_WIRING * 1e15:.1f} fF the wire between them (signoff/core.toml extraction), so the MIM is "
+        f"{mim_cap * 1e15:.1f} fF",
         f"kit C = 2 fF/um2 * (w + {MIM_GROWTH})^2, so w = l = sqrt(C / 2 fF/um2) - {MIM_GROWTH} = {side:.2f} um "
         f"({mim(side) * 1e15:.1f} fF)",
         place("integrator", ["XC1"], "cap_mim_m3_1", side, side),

@@ -11,7 +11,7 @@ XMP6 VINT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=20 nf=1 as=0.87 ad=0.87 ps=6
 XMP7 VINT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=20 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ mirror unit
 
 * ramp capacitor
-XC1 VINT VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF, VINT totals about 56 fF with the comparator input, the ceiling diode, 7.4 fF of drawn wiring and 2 fF between blocks, 0.63 V/us at tt
+XC1 VINT VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF, VINT totals about 54 fF with the comparator input, the ceiling diode and 8.3 fF of drawn wiring, 0.64 V/us at tt
 
 * ceiling
 * A carrier-off spell leaves DIS low, so VINT would rise to VDD and drive the source units into triode; their gate
