@@ -85,8 +85,8 @@ CARRIER = 900e6
 
 # XD1's well (netlist comment) and the kit's ps2dn saturation currents
 # The model scales area to um2 and perimeter to um, so js and jsw are per um2 and per um.
-WELL_AREA = 9
-WELL_EDGE = 12
+WELL_AREA = 5.3
+WELL_EDGE = 9.2
 PS2DN_JS = 6.1049e-17
 PS2DN_JSW = 8.1115e-16
 

@@ -10,10 +10,10 @@ XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF hold, equal to the pump
 
 * well of XD1
 * n1 dips below VSS on every carrier trough. This deep n-well junction stands in for the n-well to substrate
-* junction that the kit does not model. The well is about 9 um2 with 12 um of edge, but ngspice stops with
+* junction that the kit does not model. The drawn well is 5.3 um2 with 9.2 um of edge, but ngspice stops with
 * "timestep too small" once any sidewall of this model is forward biased past 0.27 V, so the edge is folded
-* into the area at the same saturation current (12 um x jsw / js = 160 um2).
-XJ1 VSS n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=0 $ XD1's well
+* into the area at the same saturation current (9.2 um x jsw / js = 122 um2).
+XJ1 VSS n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=128 perim=0 $ XD1's well
 
 * second pump stage
 XC3 RF n3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, with 200 fF at XC1 the ladder's output resistance no longer sets ENV at ss_cold
@@ -30,6 +30,8 @@ XT ENV VBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd
 * edge coupling
 XCC ENV SIN sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, several times SIN's own capacitance
 
-* wire load estimate
-Cw_env ENV VSS 2f
+* ENV wiring
+* The drawn detector's extraction gives ENV 4.0 fF of wiring (signoff/core.toml), so the schematic carries that
+* much until the chain simulates the detector from its layout.
+Cw_env ENV VSS 4f
 .ends envelope_detector
