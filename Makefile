@@ -8,14 +8,15 @@ RANGE_fast := 0
 RANGE_slow := 1
 SIM_OUT := build/sim-typ
 
-.PHONY: help sim-typ corners test unit signoff tables layout model datasheet crossings clean
+.PHONY: help sim-typ corners test unit signoff tables gds layout model datasheet crossings clean
 
 help:
 	@echo "make sim-typ RANGE=fast|slow [AMP=0.4]   whole chain on transistors at typical"
 	@echo "make corners                             every corner, both ranges, and the mismatch run"
 	@echo "make test                                unit tests, then signoff run on every configuration"
 	@echo "make tables                              gm/ID and cell delay tables for the sizing script"
-	@echo "make layout                              GDS of the drawn blocks in build/gds"
+	@echo "make layout                              GDS of the drawn cells, then their DRC, LVS, extraction and rows"
+	@echo "make crossings                           block benches at the crossings and the chain's limit cases"
 
 # Check the arguments before any simulation starts
 sim-typ:
@@ -32,7 +33,7 @@ corners:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: gds
 	@set -e; for config in signoff/*.toml; do \
 		case "$$config" in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; signoff run "$$config"; \
@@ -43,8 +44,12 @@ test: unit signoff
 tables:
 	$(PYTHON) sizing/tables.py --out build/sizing
 
-layout:
+# Draw every cell, then check and extract the drawn core and simulate its rows
+gds:
 	$(PYTHON) layout/draw.py --out build/gds
+
+layout: gds
+	signoff run signoff/core.toml
 
 # Run each block's bench at the crossings, then the chain's limit cases; outside CI
 CROSSINGS := crossings/crossings.toml

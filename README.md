@@ -6,45 +6,56 @@ Every analog block runs in sub-threshold from a 5 nA reference, and the supply p
 static pin RANGE selects the fast range (data-0 gap 0.5 us, data-1 gap 1.0 us, symbol 2.5 us) or the slow range,
 in which every timing is four times longer.
 
-The design is a first cut on schematics. It decodes at 400 mV peak at typical, and at 500 mV at ff_hot and in
-the slow range at every corner. At 500 mV it still loses bits in the fast range at tt and ss_cold, because the envelope
-detector's gap detection is too slow and too level dependent (see Results and signoff/pending).
+The chain is on transistors with a second front end that detects each gap from the envelope's own edges. The
+mirror bank, the integrator, the comparator and the envelope detector are drawn; the first three are simulated
+from their extraction, with the wiring between blocks taken from the drawn core. It decodes every bit at 400 mV
+at typical and at 500 mV at every corner in both ranges, and it meets power, both margins, hysteresis and the
+bit-valid time. The front end still misses its own timing and current rows at ss_cold and ff_hot, and the Schmitt
+trigger and the core's top cell are not drawn yet (see Results and signoff/pending).
 
 ## How it works
 
 ```
- RF --[envelope_detector]-- ENV --[schmitt]-- GAP --[inv]-- STROBE --+--> flop CLK --[4 x dly]--> DCLK
-        ^ clamp, bleed (VBL, VCAS)                                   +--[inv]-- EN --+--> comparator EN
+ RF --[envelope_detector]-- SIN --[schmitt]-- GAP --[inv]-- STROBE --+--> flop CLK --[4 x dly]--> DCLK
+        ^ VBL, STROBE              ^ VBP, VBN                        +--[inv]-- EN --+--> comparator EN
  IREF --[mirror_bank]-- VBP VBN VBL VCAS                                             +--[inv]-- DIS --> integrator
           ^ RANGE        integrator -- VINT --[comparator]-- DEC --> flop D --> BIT
 ```
 
-While the carrier is on, the envelope detector holds ENV high, the Schmitt trigger holds GAP low and DIS holds
-the integrator capacitor at 0 V. In a gap the bleed pulls ENV below the Schmitt's falling threshold, GAP rises,
-the comparator tail switches on and the always-on PMOS source ramps VINT. A data-1 gap ramps VINT past the
-comparator's trip, so DEC rises. When the carrier returns, STROBE rises and the flop captures DEC as BIT. One
-inverter later the comparator is parked, and two later VINT is reset, so the capture always wins. DCLK is
-STROBE delayed by four kit delay cells, so a decoder clocked by it sees every bit after it has settled.
+While the carrier is on, the Dickson ladder holds ENV at its high level against an 8 Iu bleed, and SIN, which
+ENV drives through a 20 fF MIM capacitor, rests at VM, the centre of the Schmitt trigger's band. GAP is low,
+STROBE high and DIS holds the integrator capacitor at 0 V. When a gap starts, the bleed pulls ENV down and SIN
+follows it. Once SIN is about 42 mV under VM, GAP rises and STROBE opens the bleed's switch, so ENV stops near
+that point (a trickle stays on). The comparator tail switches on and the always-on PMOS source ramps VINT, and a
+data-1 gap ramps VINT past the comparator's trip, so DEC rises. Inside the gap the Schmitt trigger returns SIN
+to VM, where its hysteresis holds GAP. When the carrier returns, ENV climbs back by about the step it fell, SIN
+rises past the upper threshold, GAP falls and STROBE rises, and the flop captures DEC as BIT. One inverter later
+the comparator is parked, and two later VINT is reset, so the capture always wins. DCLK is STROBE delayed by four
+kit delay cells, so a decoder clocked by it sees every bit after it has settled.
+
+Because only ENV's edges reach SIN, the front end works whatever ENV's level, which moves from 0.4 V (ss_cold,
+500 mV) to 1.2 V (ff_hot, 500 mV). The Schmitt trigger is current fed from the mirror bank, so it draws a few Iu
+with SIN parked inside its band.
 
 Every current is a multiple of the unit current Iu that the mirror bank derives from IREF: 5 nA in the fast range
 and 1.25 nA in the slow range, where the master has four units. The integrator takes 7 Iu, the comparator
-tail 12 Iu while EN is high, the bleed 4 Iu.
+tail 12 Iu while EN is high, the bleed 8 Iu while the carrier is on, and the Schmitt trigger about 5 Iu.
 
 | block | file | what it contains |
 |---|---|---|
 | mirror_bank | spice/mirror_bank.spice | PMOS master of 60 um2 units fed by IREF, range switches, VBN, VBL and VCAS branches |
-| envelope_detector | spice/envelope_detector.spice | two-stage Dickson ladder of pfet_01v8_lvt diodes, MIM pumps, nfet clamp, cascoded bleed |
-| schmitt | spice/schmitt.spice | inverting six-transistor Schmitt trigger |
-| integrator | spice/integrator.spice | seven PMOS source units, 18.6 fF MIM, reset switch, VINT ceiling |
+| envelope_detector | spice/envelope_detector.spice | two-stage Dickson ladder of pfet_01v8_lvt diodes with 200 fF pumps, a narrow last diode, the STROBE-switched bleed with a trickle, the 20 fF coupling MIM to SIN, the ps2dn diode standing in for XD1's n-well junction |
+| schmitt | spice/schmitt.spice | current-fed Schmitt trigger around a VM replica: restore of SIN to VM, four input fingers, a load on its own line, a clamp, a skewed inverter and an output inverter |
+| integrator | spice/integrator.spice | seven PMOS source units, 12 fF MIM, reset switch, VINT ceiling |
 | comparator | spice/comparator.spice | lvt pair OTA with a switched tail, pfet_01v8_lvt VTH divider, three output inverters |
-| demod | spice/demod.spice | the top: the five blocks, kit inverters, flop and four delay cells, wire-load estimates |
+| demod | spice/demod.spice | the top: the five blocks, kit inverters, flop and four delay cells, the wiring between blocks from the drawn core |
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | RF | in | carrier from the antenna, 300 to 500 mV peak through 50 ohm |
-| IREF | in | 5 nA reference current sunk by the tag's reference |
+| IREF | in | 5 nA reference current sunk by the tag's reference, which must keep sinking it with the pin at 0.14 V (ss_cold, 1.15 V, 0 C; 0.25 V at tt) |
 | RANGE | in | static range select, 0 fast, VDD slow |
 | BIT | out | held data bit, valid after each gap |
 | STROBE | out | rises at each gap end, clocks the capture flop |
@@ -77,22 +88,42 @@ and falls 231.2 ns after its end, DEC settles 304.6 ns before the capture, ENV s
 7.4 mV when the comparator tail switches on. A fast-range chain run takes 159 to 179 s of CPU on one thread and a
 slow-range run 607 to 701 s (sim_cpu_s). The whole `make test` took 801 s on 8 cores.
 
+## Departures from the specification
+
+Each departure has its measured reason in doc/design_notes.rst and its review finding in doc/design_review.rst.
+
+| specification | this design | figure behind it |
+|---|---|---|
+| Dickson diodes of nfet_01v8_lvt, bodies on their sources in deep n-well | pfet_01v8_lvt diodes, each n-well on its cathode | ENV never above 0.19 V at 300 to 500 mV with the nfet diodes (hand-run detector bench, tt and both extremes, first cut) |
+| ENV into an inverting six-transistor Schmitt trigger with thresholds inside the envelope swing | ENV's edges coupled through a 20 fF MIM to SIN, into a current-fed Schmitt trigger around VM | the first cut lost 3 bits at tt and 5 at ss_cold at 500 mV, fast range (CI run of the first cut); its GAP rose 342 ns after the gap start at tt, 500 mV, and never at ss_cold, 400 mV (detector bench) |
+| comparator VTH from long-channel pfets | pfet_01v8_lvt diodes | pfet_01v8 diodes pass 0.4 pA at tt, so VTH would settle in seconds |
+| OTA with one output inverter | VTH on the mirror-diode side and three output inverters | with VINT on the diode side the trip landed 130 mV above VTH (margin bench, tt, fast range) |
+| integrator of a PMOS source, a MIM and a discharge switch | the same with a pfet diode ceiling on VINT | without it a carrier-off spell left VINT at VDD, kicked VBP by 20 mV, and the first data-0 read as 1 (chain, tt, 400 mV) |
+
 ## Using it
 
-You need ngspice, the SKY130 PDK under PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest, and the
-sign-off command `signoff`, which judges every row of the specification. `.ci/run` installs the Python packages.
+You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under PDK_ROOT, Python 3 with numpy, scipy,
+matplotlib, pytest and gdstk, and the sign-off command `signoff`, which judges every row of the specification.
+`.ci/run` installs the Python packages.
 
 ```
 make sim-typ RANGE=fast          # the whole chain on transistors at typical, 400 mV; prints the bits read
 make sim-typ RANGE=slow AMP=0.5  # the slow range at 500 mV, about four times longer
-make test                        # unit tests, then signoff run on every configuration in signoff/
+make layout                      # GDS of the drawn cells, then their DRC, LVS, extraction and rows
+make test                        # unit tests, the GDS, then signoff run on every configuration in signoff/
+make crossings                   # block benches at the crossings and the chain's limit cases, outside CI
 ```
 
 `make test` is the project's test command and the one CI runs. The last line of `signoff run` is its verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+signoff/demod.toml holds the specification's rows (through the locked limits) and the project's own rows on the
+chain, the margin bench and the detector bench; signoff/core.toml holds the drawn cells' DRC, LVS and extraction.
 
 `make corners` runs the specification rows alone. `make tables` regenerates the gm/ID and cell delay tables in
 sizing/tables, and `python3 sizing/size.py` prints the sizing chain that they feed.
+
+After power-up the bias needs START_UP_PLACEHOLDER to settle within 1 mV, because 5 nA must charge the several pF
+of gate on VBP. The first gap is decoded after that time; see doc/crossings.rst.
 
 ## Layout
 
