@@ -10,7 +10,7 @@ import gdstk
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
@@ -811,6 +811,351 @@ def detector():
     return block
 
 
+def contact(block, x, y):
+    """mcon on li with a narrow met1 pad, for strips too close for the square pad."""
+    block.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    block.box("met1", x - 0.13, y - 0.185, x + 0.13, y + 0.185)
+
+
+def via12(block, x, y):
+    """via with met1 and met2 pads the width of a 0.26 um wire."""
+    block.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    block.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    block.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def run(block, layer, start, end):
+    """Straight 0.26 um wire between two points on one axis."""
+    (x0, y0), (x1, y1) = start, end
+    assert x0 == x1 or y0 == y1, (layer, start, end)
+    block.box(layer, min(x0, x1) - 0.13, min(y0, y1) - 0.13, max(x0, x1) + 0.13, max(y0, y1) + 0.13)
+
+
+def gate_pad(block, gate, x, y):
+    """Poly contact at (x, y) joined to a gate by a stem along the gate and a bar across to the pad."""
+    x0, y0, x1, y1 = gate
+    block.box("poly", x0, min(y0, y), x1, max(y1, y))
+    block.box("poly", min(x0, x - 0.165), y - 0.165, max(x1, x + 0.165), y + 0.165)
+    block.poly_contact(x, y)
+
+
+def centre(box):
+    return (box[0] + box[2]) / 2
+
+
+def schmitt():
+    block = Block("schmitt")
+    low, high = 1.5, 3.75    # bottoms of the NMOS and PMOS rows
+
+    # substrate tap along the bottom
+    ground = block.ptap(0.3, 0.2, 21.0, 0.62)
+
+    # VDD well, long PMOS units and the PMOS row
+    block.box("nwell", 0.1, 3.2, 21.1, 13.6)
+    supply = block.ntap(0.4, 5.8, 20.92, 6.22)
+
+    # bias sources XPG (VG) and XPL (VBNL), one gate sheet on VBP
+    lower, _ = block.mos(0.3, 6.6, 3.0, 20.0, kind="p", across=True)
+    upper, _ = block.mos(0.3, 10.4, 3.0, 20.0, kind="p", across=True)
+    block.box("poly", 0.61, 6.47, 20.61, 13.53)
+    block.poly_contact(19.0, 10.0)
+    block.via(19.0, 10.0, "li", "met2")
+    run(block, "met2", (19.0, 10.0), (30.37, 10.0))
+    block.label("met2", "VBP", 30.3, 10.0)
+    block.box("li", 20.68, 6.18, 20.85, 13.42)
+
+    # input fingers and replica, a dummy at each end
+    fingers = ["dummy", "XF1", "XF2", "XMR", "XF3", "XF4", "dummy"]
+    drains = {}
+    for index, name in enumerate(fingers):
+        x = 0.9 + 1.5 * index
+        strips, gates = block.mos(x, high, 0.42, 0.35, kind="p", across=True)
+        pad = (centre(gates[0]), high - 0.36)
+        gate_pad(block, gates[0], *pad)
+        block.box("li", x + 0.07, high + 0.42, x + 0.24, supply[1] + 0.05)
+        if name == "dummy":
+            block.box("li", x + 0.07, pad[1] - 0.165, pad[0] + 0.165, pad[1] + 0.165)
+            block.box("li", x + 0.07, pad[1] - 0.165, x + 0.24, high)
+            block.box("li", x + 0.73, high + 0.42, x + 0.9, supply[1] + 0.05)
+        elif name == "XMR":
+            block.box("li", pad[0] - 0.165, pad[1] - 0.165, x + 0.9, pad[1] + 0.165)
+            block.box("li", x + 0.73, pad[1] - 0.165, x + 0.9, high)
+        else:
+            block.box("li", pad[0] - 0.085, 2.865, pad[0] + 0.085, pad[1])
+        drains[name] = (x + 0.815, high + 0.21)
+        contact(block, *drains[name])
+    block.box("li", 2.8, 2.865, 8.97, 3.035)
+    block.box("hvtp", 0.72, high - 0.18, 11.05, high + 0.6)
+    block.box("psdm", 0.775, high - 0.125, 19.995, high + 1.805)
+
+    # hysteresis switch XSW, clamp XK and kick clamp XRC
+    sw, gates = block.mos(11.6, high, 0.42, 0.15, kind="p", across=True)
+    sw_pad = (centre(gates[0]), high - 0.36)
+    gate_pad(block, gates[0], *sw_pad)
+    clamp, gates = block.mos(12.75, high, 0.42, 0.35, kind="p", lvt=True, across=True)
+    clamp_pad = (centre(gates[0]), high - 0.36)
+    gate_pad(block, gates[0], *clamp_pad)
+    kick, gates = block.mos(14.1, high, 0.42, 1.0, kind="p", lvt=True, across=True)
+    kick_pad = (centre(gates[0]), high - 0.36)
+    gate_pad(block, gates[0], *kick_pad)
+    block.box("li", 12.13, 3.875, 12.99, 4.045)
+    block.box("li", 13.48, 3.875, 14.34, 4.045)
+    contact(block, 11.755, 3.96)
+    contact(block, 12.56, 3.96)
+    contact(block, 13.9, 3.96)
+    contact(block, 15.565, 3.96)
+    for pad in (sw_pad, clamp_pad, kick_pad):
+        contact(block, *pad)
+
+    # NMOS row: replica diode XNG, restore pair XRNA and XRNB, gap restore XRNC
+    diode_strips, gates = block.mos(4.1, low, 1.0, 0.5, kind="n", lvt=True, across=True)
+    diode_pad = (centre(gates[0]), low - 0.36)
+    gate_pad(block, gates[0], *diode_pad)
+    block.box("li", diode_pad[0] - 0.165, diode_pad[1] - 0.165, 5.15, diode_pad[1] + 0.165)
+    block.box("li", 4.98, diode_pad[1] - 0.165, 5.15, low)
+    pair, gates = block.mos(5.8, low, 2.0, 0.5, nf=2, kind="n", lvt=True, across=True)
+    pair_pads = [(centre(gate), low - 0.36) for gate in gates]
+    for gate, pad in zip(gates, pair_pads):
+        gate_pad(block, gate, *pad)
+    wide, gates = block.mos(8.6, low, 2.0, 0.5, kind="n", lvt=True)
+    wide_pad = (10.96, (gates[0][1] + gates[0][3]) / 2)
+    block.box("poly", gates[0][2] - 0.01, gates[0][1], wide_pad[0], gates[0][3])
+    block.poly_contact(*wide_pad)
+    block.box("li", wide_pad[0] - 0.085, 1.055, wide_pad[0] + 0.085, wide_pad[1])
+    block.box("li", diode_pad[0], 1.055, wide_pad[0] + 0.085, 1.225)
+    block.box("nsdm", 3.975, low - 0.125, 10.725, 2.745)
+
+    # inverters and the gap restore switches in columns, NMOS under PMOS
+    columns = {}
+    for name, x, wp in (("XI1", 16.4, 1.68), ("XI2", 17.7, 0.84), ("XRS", 19.1, 0.42)):
+        nmos, ngate = block.mos(x, low, 0.42, 0.15, kind="n", across=True)
+        pmos, pgate = block.mos(x, high, wp, 0.15, kind="p", across=True)
+        columns[name] = (nmos, pmos, ngate[0], pgate[0])
+        if name == "XRS":
+            gate_pad(block, ngate[0], centre(ngate[0]), low - 0.36)
+            gate_pad(block, pgate[0], centre(pgate[0]), high + 0.42 + 0.36)
+            for index in (0, 1):
+                block.box("li", nmos[index][0], low + 0.42, nmos[index][2], high)
+            continue
+        block.box("poly", x + 0.31, low + 0.42, x + 0.46, high)
+        gate_pad(block, (x + 0.31, low + 0.42, x + 0.46, high), x + 0.1, 2.83)
+        block.box("li", nmos[1][0], low + 0.42, nmos[1][2], high)
+        block.box("li", nmos[0][0], ground[3] - 0.05, nmos[0][2], low)
+        block.box("li", pmos[0][0], high + wp, pmos[0][2], supply[1] + 0.05)
+    block.box("hvtp", 16.22, high - 0.18, 18.65, high + 1.86)
+    block.box("nsdm", 16.275, low - 0.125, 21.295, low + 1.125)
+
+    # OUTB from the first inverter to the second, up to XRSP and along to XSW
+    block.box("li", 16.93, 2.745, 17.965, 2.915)
+    contact(block, 17.3, 2.83)
+    run(block, "met1", (17.3, 2.1), (17.3, 4.9))
+    run(block, "met1", (17.3, 4.9), (19.485, 4.9))
+    run(block, "met1", (19.485, 4.53), (19.485, 4.9))
+    contact(block, 19.485, 4.53)
+    run(block, "met1", (sw_pad[0], 2.1), sw_pad)
+    for x in (sw_pad[0], 17.3):
+        via12(block, x, 2.1)
+    run(block, "met2", (sw_pad[0], 2.1), (17.3, 2.1))
+
+    # OUT from the second inverter to XRSN's gate and down to the pin
+    block.box("li", 18.23, 1.055, 18.4, low)
+    block.box("li", 18.23, 1.055, 19.65, 1.225)
+    contact(block, 18.75, 1.14)
+    run(block, "met1", (18.75, 0.13), (18.75, 1.14))
+    block.label("met1", "OUT", 18.75, 0.2)
+
+    # load cascode XLC
+    cascode, gates = block.mos(20.4, low, 1.0, 0.15, kind="n", lvt=True, across=True)
+    cascode_pad = (centre(gates[0]), 3.1)
+    gate_pad(block, gates[0], *cascode_pad)
+    block.box("lvtn", 20.35, 1.19, 21.05, 2.81)
+
+    # FC: XF1, XSW and XK, first inverter's gate, XLC
+    run(block, "met1", (3.215, 2.55), drains["XF1"])
+    run(block, "met1", (12.56, 2.55), (12.56, 3.96))
+    contact(block, 16.5, 2.83)
+    run(block, "met1", (16.5, 2.55), (16.5, 2.83))
+    contact(block, 21.015, 2.3)
+    block.box("met1", 20.885, 2.115, 21.145, 2.71)
+    for x in (3.215, 12.56, 16.5, 21.015):
+        via12(block, x, 2.55)
+    run(block, "met2", (3.215, 2.55), (21.015, 2.55))
+
+    # PD: XF2 to XF4 and XSW
+    for x in (4.715, 7.715, 9.215, 11.755):
+        run(block, "met1", (x, 3.96), (x, 4.5))
+        via12(block, x, 4.5)
+    run(block, "met2", (4.715, 4.5), (11.755, 4.5))
+
+    # IN: finger gates, restore pair, kick clamp, switch pair, pin
+    for x in (5.955, 7.575):
+        contact(block, x, 2.0)
+        contact(block, x, 2.95)
+        run(block, "met1", (x, 2.0), (x, 2.95))
+    run(block, "met1", (5.955, 1.65), (5.955, 2.0))
+    run(block, "met1", (15.565, 1.65), (15.565, 3.96))
+    contact(block, 19.255, 1.7)
+    for x in (5.955, 15.565, 19.255):
+        via12(block, x, 1.65)
+    run(block, "met2", (5.955, 1.65), (30.37, 1.65))
+    block.label("met2", "IN", 30.3, 1.65)
+
+    # VG: XPG's drain down to the restore gates
+    contact(block, 0.455, 7.0)
+    run(block, "met1", (0.455, 0.75), (0.455, 7.0))
+    run(block, "met1", (0.455, 0.75), (5.6, 0.75))
+    run(block, "met1", (5.6, 0.75), (5.6, 1.14))
+    contact(block, 5.6, 1.14)
+
+    # RX and RW
+    contact(block, 6.765, 1.7)
+    run(block, "met1", (6.765, 1.2), (6.765, 1.7))
+    via12(block, 6.765, 1.2)
+    contact(block, 8.9, 1.655)
+    run(block, "met1", (8.9, 1.655), (8.9, 3.0))
+    contact(block, 19.715, 3.0)
+    for x in (8.9, 19.715):
+        via12(block, x, 3.0)
+    run(block, "met2", (8.9, 3.0), (19.715, 3.0))
+
+    # RY
+    contact(block, 10.3, 2.465)
+    run(block, "met1", (10.3, 0.75), (10.3, 2.465))
+    via12(block, 10.3, 0.75)
+
+    # VSS from the clamps down to the tap
+    contact(block, 13.9, 0.41)
+    run(block, "met1", (13.9, 0.41), (13.9, 3.96))
+
+    # VM restore group in its own well, all gates on VGP
+    block.box("nwell", 22.5, 1.2, 28.1, 5.6)
+    group, gates = block.mos(22.9, 2.0, 3.0, 0.5, nf=3, kind="p", lvt=True, across=True)
+    wide_p, wide_gate = block.mos(26.3, 2.0, 2.0, 0.5, kind="p", lvt=True, across=True)
+    block.box("poly", gates[0][0], 1.475, wide_gate[0][2], 1.87)
+    block.poly_contact(23.46, 1.64)
+    block.box("li", 22.97, 1.475, 23.625, 1.805)
+    block.box("li", 22.97, 1.475, 23.14, 2.0)
+    well_tap = block.ntap(22.7, 4.8, 27.7, 5.22)
+    for x, bottom in ((23.865, 3.0), (25.485, 3.0), (27.265, 4.0)):
+        block.box("li", x - 0.085, bottom, x + 0.085, well_tap[1] + 0.05)
+    for x, y in ((24.675, 1.2), (26.455, 0.75)):
+        block.box("li", x - 0.085, y, x + 0.085, 2.0)
+        block.box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        contact(block, x, y)
+        via12(block, x, y)
+    run(block, "met2", (6.765, 1.2), (24.675, 1.2))
+    run(block, "met2", (10.3, 0.75), (26.455, 0.75))
+
+    # VGP: kick clamp gate, XQG's drain, XSG's drain
+    contact(block, 23.055, 2.5)
+    run(block, "met1", (23.055, 2.5), (23.055, 4.5))
+    run(block, "met1", (kick_pad[0], kick_pad[1]), (kick_pad[0], 4.5))
+    run(block, "met1", (21.0, 4.5), (21.0, 9.2))
+    for x in (kick_pad[0], 21.0, 23.055):
+        via12(block, x, 4.5)
+    run(block, "met2", (kick_pad[0], 4.5), (23.055, 4.5))
+
+    # bias sinks: XSRA and XSRB, XSG and XNL, XL1 to XL4, sources in the middle
+    rows = {}
+    for name, y in (("R1", 7.1), ("R2", 8.7), ("R3", 10.3), ("R4", 11.9)):
+        rows[name], _ = block.mos(21.44, y, 2.0, 4.0, nf=2, kind="n", across=True)
+    left = (21.75, 25.75)
+    right = (26.06, 30.06)
+    block.box("poly", left[0], 6.575, left[1], 9.83)
+    block.box("poly", right[0], 6.575, right[1], 8.23)
+    block.box("poly", left[0], 6.575, right[1], 6.97)
+    block.box("poly", left[0], 10.17, left[1], 13.425)
+    block.box("poly", right[0], 8.57, right[1], 13.425)
+    block.box("poly", left[0], 13.03, right[1], 13.425)
+    block.box("nsdm", 21.315, 6.975, 30.495, 13.025)
+    block.box("li", 25.82, 7.08, 25.99, 12.92)
+    block.box("li", 21.51, 11.3, 21.68, 11.9)
+    block.box("li", 30.13, 11.3, 30.3, 11.9)
+
+    # VBN under the sinks
+    block.poly_contact(29.7, 6.74)
+    contact(block, 29.7, 6.74)
+    run(block, "met1", (29.7, 6.74), (30.37, 6.74))
+    block.label("met1", "VBN", 30.3, 6.74)
+
+    # XNL's drain to its gate between R2 and R3
+    block.poly_contact(29.7, 10.0)
+    block.box("li", 29.7, 9.915, 30.3, 10.085)
+    block.box("li", 30.13, 9.7, 30.3, 10.085)
+
+    # VM across R1, up from the restore group's well tap
+    for x in (21.595, 30.215):
+        contact(block, x, 7.6)
+        via12(block, x, 7.6)
+    run(block, "met2", (21.595, 7.6), (30.215, 7.6))
+    block.via(22.95, 5.01, "li", "met2")
+    block.via(27.2, 5.01, "li", "met1")
+    run(block, "met1", (27.2, 5.01), (27.2, 7.6))
+    via12(block, 27.2, 7.6)
+
+    # VM along the rows: XNG, XMR, XK's gate, the restore group
+    run(block, "met1", (4.255, 1.66), (4.255, 5.0))
+    for x, y in ((6.215, 3.96), (13.235, clamp_pad[1])):
+        run(block, "met1", (x, y), (x, 5.0))
+    for x in (4.255, 6.215, 13.235):
+        via12(block, x, 5.0)
+    run(block, "met2", (4.255, 5.0), (22.95, 5.0))
+
+    # VGP to R2, NT from XLC to R3 and across R4
+    contact(block, 21.595, 9.2)
+    run(block, "met1", (21.0, 9.2), (21.595, 9.2))
+    contact(block, 20.555, 1.8)
+    run(block, "met1", (20.15, 1.8), (20.555, 1.8))
+    run(block, "met1", (20.15, 1.8), (20.15, 10.8))
+    run(block, "met1", (20.15, 10.8), (21.595, 10.8))
+    contact(block, 21.595, 10.8)
+    for x in (21.595, 30.215):
+        contact(block, x, 12.4)
+        via12(block, x, 12.4)
+    run(block, "met2", (21.595, 12.4), (30.215, 12.4))
+
+    # VSS: sink sources and the bottom tap to one met3 riser on the right edge
+    contact(block, 25.905, 9.2)
+    run(block, "met1", (25.905, 9.2), (30.25, 9.2))
+    block.via(30.25, 9.2, "met1", "met3")
+    block.box("met1", 20.37, 0.14, 20.63, 0.58)
+    block.box("mcon", 20.415, 0.325, 20.585, 0.495)
+    block.box("via", 20.425, 0.225, 20.575, 0.375)
+    block.box("met2", 20.27, 0.14, 20.66, 0.46)
+    run(block, "met2", (20.5, 0.3), (30.25, 0.3))
+    block.via(30.25, 0.3, "met2", "met3")
+    block.box("met3", 30.1, 0.3, 30.4, 9.2)
+    block.label("met3", "VSS", 30.25, 4.0)
+
+    # VDD out along the right edge
+    block.via(19.6, 6.01, "li", "met2")
+    run(block, "met2", (19.6, 6.1), (30.37, 6.1))
+    block.label("met2", "VDD", 30.3, 6.1)
+
+    # VBNL: XPL, the sink gates, XLC's gate and XCL's top plate
+    block.via(0.455, 13.2, "li", "met2")
+    block.poly_contact(22.2, 13.26)
+    block.box("li", 21.485, 13.095, 22.2, 13.425)
+    block.via(21.65, 13.26, "li", "met4")
+    run(block, "met2", (0.455, 13.2), (21.65, 13.2))
+    block.via(*cascode_pad, "li", "met4")
+    block.box("met4", 20.535, cascode_pad[1], 21.035, 13.51)
+    block.box("met4", 19.3, 12.76, 21.9, 13.51)
+
+    # VM capacitor over the fingers and XPL, bottom plate to VDD
+    # The plate stays 1.34 um above the VM stack at XNG, as close as the MIM rules allow.
+    plate, top = block.mim(0.5, 3.3, 10.0, 10.0)
+    block.box("met3", plate[2] - 0.1, 5.6, 11.5, 6.2)
+    block.via(11.2, 5.95, "li", "met3")
+    block.via(4.255, 1.66, "li", "met4")
+    block.box("met4", 4.005, 1.66, 4.505, top[1] + 0.1)
+
+    # VBNL capacitor over XPG and XPL, bottom plate strapped to the VSS riser
+    plate, top = block.mim(12.9, 6.2, 7.0, 7.0)
+    block.box("met3", plate[2] - 0.1, 7.9, 30.4, 8.4)
+    return block
+
+
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_CELLS = {name: f"sky130_fd_sc_hd__{name}" for name in ("inv_1", "dfxtp_1", "dlygate4sd3_1", "tapvpwrvgnd_1")}
 ROW_WIDTH = {"inv_1": 1.38, "dfxtp_1": 7.36, "dlygate4sd3_1": 3.68, "tapvpwrvgnd_1": 0.46}
@@ -1109,7 +1454,8 @@ xdelay4 DCLK3 VSS VSS VDD VDD DCLK sky130_fd_sc_hd__dlygate4sd3_1
 .ends demod_partial
 """
 
-CELLS = {"integrator": integrator, "comparator": comparator, "mirror_bank": mirror_bank, "envelope_detector": detector}
+CELLS = {"integrator": integrator, "comparator": comparator, "mirror_bank": mirror_bank, "envelope_detector": detector,
+         "schmitt": schmitt}
 
 
 def main():

@@ -113,12 +113,27 @@ at the lower left corner of its area and must fit inside it. The core measures 5
 | row cells | 27.6 x 2.72 | (0.2, 47.12) | four delay cells, three inverters and the flop between three taps |
 | mirror_bank | 27.2 x 30.5 | (31.22, 0) | turned a quarter turn clockwise, its bias diodes facing left |
 | schmitt area | 30.5 x 9.7 | (0.2, 50.32) | GAP at its lower edge, ENV, VBP, VBN, VDD and VSS along its right edge |
+| schmitt | 30.4 x 13.6 | not placed | 3.9 um taller than its area, OUT at its lower edge, IN, VBP, VBN, VDD and VSS at its right edge |
 | envelope_detector | 26.04 x 28.8 | not placed | drawn for its area, its pins on the area's stubs |
 | envelope_detector area | 26.8 x 28.8 | (33.22, 31.19) | VBL and VCAS at its lower edge, ENV, STROBE, VBP, VBN, VDD and VSS along its left edge, RF at its upper edge |
 
 The row cells sit right under the Schmitt trigger's area because GAP is driven by a few nanoamperes and must stay
 short. EN, DIS and DEC run down the integrator's right side, away from its VBP gates and its VINT drains. VSS
 alone taps the substrate.
+
+### Schmitt trigger
+
+The Schmitt trigger does not fit its area. Its two bias sources (XPG and XPL, 3 um wide and 20 um long) take 7 um
+of height side by side, and the plate of XCM alone is 10.3 um square, so the cell is 30.4 x 13.6 um against an
+area of 30.5 x 9.7 um. Placed at the area's corner it would raise the core to about 64 um.
+
+The bias sources lie across the top with the replica row under them in the same well. The replica XMR sits in the
+middle of XF1 to XF4, one finger on each side of it in the same orientation, with a dummy at each end whose
+terminals all go to VDD. The bias sinks sit at the right as four rows of two 4 um fingers with VSS in the middle of
+every row, XSRA and XSRB in the bottom row, then XSG with XNL, then XL1 to XL4, so XNL and the load units share the
+right column's gate sheet. XQG, XRPA, XRPB and XRPC share a well tied to VM under the sinks. The inverters and the
+gap switches XRSN and XRSP stand in columns, NMOS under PMOS. XCM lies over the replica row and XPL with its bottom
+plate on VDD, and XCL over XPG with its bottom plate on VSS. The cell is clean in DRC and LVS in signoff/core.toml.
 
 ### Envelope detector
 
