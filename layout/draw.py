@@ -848,7 +848,8 @@ def schmitt():
     low, high = 1.5, 3.75    # bottoms of the NMOS and PMOS rows
 
     # substrate tap along the bottom
-    ground = block.ptap(0.3, 0.2, 21.0, 0.62)
+    # The tap stands 0.3 um in from the lower edge, so that its implant keeps its spacing from the row cells below.
+    ground = block.ptap(0.3, 0.3, 21.0, 0.72)
 
     # VDD well, long PMOS units and the PMOS row
     block.box("nwell", 0.1, 3.2, 21.1, 13.6)
@@ -962,7 +963,8 @@ def schmitt():
     block.box("li", 18.23, 1.055, 19.65, 1.225)
     contact(block, 18.75, 1.14)
     run(block, "met1", (18.75, 0.13), (18.75, 1.14))
-    block.label("met1", "OUT", 18.75, 0.2)
+    run(block, "met1", (16.125, 0.13), (18.75, 0.13))
+    block.label("met1", "OUT", 16.125, 0.13)
 
     # load cascode XLC
     cascode, gates = block.mos(20.4, low, 1.0, 0.15, kind="n", lvt=True, across=True)
@@ -1024,8 +1026,8 @@ def schmitt():
     via12(block, 10.3, 0.75)
 
     # VSS from the clamps down to the tap
-    contact(block, 13.9, 0.41)
-    run(block, "met1", (13.9, 0.41), (13.9, 3.96))
+    contact(block, 13.9, 0.51)
+    run(block, "met1", (13.9, 0.51), (13.9, 3.96))
 
     # VM restore group in its own well, all gates on VGP
     block.box("nwell", 22.5, 1.2, 28.1, 5.6)
@@ -1075,8 +1077,9 @@ def schmitt():
     # VBN under the sinks
     block.poly_contact(29.7, 6.74)
     contact(block, 29.7, 6.74)
-    run(block, "met1", (29.7, 6.74), (30.37, 6.74))
-    block.label("met1", "VBN", 30.3, 6.74)
+    via12(block, 29.7, 6.74)
+    run(block, "met2", (29.7, 6.74), (30.37, 6.74))
+    block.label("met2", "VBN", 30.3, 6.74)
 
     # XNL's drain to its gate between R2 and R3
     block.poly_contact(29.7, 10.0)
@@ -1116,16 +1119,18 @@ def schmitt():
 
     # VSS: sink sources and the bottom tap to one met3 riser on the right edge
     contact(block, 25.905, 9.2)
-    run(block, "met1", (25.905, 9.2), (30.25, 9.2))
+    run(block, "met1", (25.905, 9.2), (30.37, 9.2))
     block.via(30.25, 9.2, "met1", "met3")
-    block.box("met1", 20.37, 0.14, 20.63, 0.58)
-    block.box("mcon", 20.415, 0.325, 20.585, 0.495)
+    block.box("met1", 20.37, 0.14, 20.63, 0.68)
+    block.box("mcon", 20.415, 0.425, 20.585, 0.595)
     block.box("via", 20.425, 0.225, 20.575, 0.375)
     block.box("met2", 20.27, 0.14, 20.66, 0.46)
-    run(block, "met2", (20.5, 0.3), (30.25, 0.3))
-    block.via(30.25, 0.3, "met2", "met3")
-    block.box("met3", 30.1, 0.3, 30.4, 9.2)
-    block.label("met3", "VSS", 30.25, 4.0)
+    run(block, "met2", (20.5, 0.3), (29.95, 0.3))
+    run(block, "met2", (29.95, 0.3), (29.95, 1.15))
+    block.via(29.95, 1.15, "met2", "met3")
+    block.box("met3", 29.7, 0.9, 30.4, 1.4)
+    block.box("met3", 30.1, 1.15, 30.4, 9.2)
+    block.label("met1", "VSS", 30.3, 9.2)
 
     # VDD out along the right edge
     block.via(19.6, 6.01, "li", "met2")
@@ -1275,6 +1280,10 @@ def core(leaves, kit, front_end=None):
     schmitt_bottom = snap(row_y + 3.2)
     ceiling = 59.7
 
+    def schmitt_pin(net):
+        x, y = front_end["schmitt"].pins[net]
+        return snap(x0 + x), snap(schmitt_bottom + y)
+
     # join VINT
     vint_low = comparator.at(*comparator_block.pins["VINT"])
     vint_high = integrator.at(*integrator_block.pins["VINT"])
@@ -1292,7 +1301,8 @@ def core(leaves, kit, front_end=None):
     top.path(["met4"], (vbn_comparator[0], channel_y), (vbn_mirror[0], channel_y), vbn_mirror)
     top.via(tracks[2], channel_y, "met3", "met4")
     top.wire("met3", (tracks[2], channel_y), (tracks[2], ceiling))
-    top.label("met3", "VBN", tracks[2], ceiling - 0.2)
+    if not front_end:
+        top.label("met3", "VBN", tracks[2], ceiling - 0.2)
 
     # run VBP to the corridor and integrator
     vbp_mirror = mirror.at(*mirror_block.pins["VBP"])
@@ -1300,15 +1310,18 @@ def core(leaves, kit, front_end=None):
     top.via(*vbp_mirror, "met1", "met4")
     top.wire("met4", vbp_mirror, (tracks[1], vbp_mirror[1]))
     top.via(tracks[1], vbp_mirror[1], "met3", "met4")
-    top.wire("met3", (tracks[1], vbp_mirror[1]), (tracks[1], ceiling))
+    vbp_top = schmitt_pin("VBP")[1] if front_end else ceiling
+    top.wire("met3", (tracks[1], vbp_mirror[1]), (tracks[1], vbp_top))
     top.via(*vbp_integrator, "met1", "met4")
     top.wire("met4", vbp_integrator, (tracks[1], vbp_integrator[1]))
     top.via(tracks[1], vbp_integrator[1], "met3", "met4")
-    top.label("met3", "VBP", tracks[1], ceiling - 0.2)
+    if not front_end:
+        top.label("met3", "VBP", tracks[1], ceiling - 0.2)
 
     # leave ENV between the areas
     top.wire("met3", (tracks[0], schmitt_bottom + 1.0), (tracks[0], schmitt_bottom + 3.0))
-    top.label("met3", "ENV", tracks[0], schmitt_bottom + 2.8)
+    if not front_end:
+        top.label("met3", "ENV", tracks[0], schmitt_bottom + 2.8)
 
     # bring VBL and VCAS up
     # The risers keep the MIM spacing from the mirror's capacitor.
@@ -1319,7 +1332,8 @@ def core(leaves, kit, front_end=None):
         top.wire("met4", start, (riser, start[1]))
         top.via(riser, start[1], "met3", "met4")
         top.wire("met3", (riser, start[1]), (riser, detector_bottom))
-        top.label("met3", net, riser, detector_bottom - 0.2)
+        if not front_end:
+            top.label("met3", net, riser, detector_bottom - 0.2)
 
     # chain the delay cells
     for first, second in (("delay1", "delay2"), ("delay2", "delay3"), ("delay3", "delay4")):
@@ -1351,8 +1365,12 @@ def core(leaves, kit, front_end=None):
     gap = (gap_pin[0], gap_pin[1] + 0.405)
     top.box("met1", gap[0] - 0.175, gap_pin[1], gap[0] + 0.175, gap[1])
     top.via(*gap, "met1", "met3")
-    top.wire("met3", gap, (gap[0], schmitt_bottom))
-    top.label("met3", "GAP", gap[0], schmitt_bottom - 0.2)
+    if front_end:
+        top.wire("met3", gap, (gap[0], schmitt_bottom + 0.13))
+        top.via(gap[0], schmitt_bottom + 0.13, "met1", "met3")
+    else:
+        top.wire("met3", gap, (gap[0], schmitt_bottom))
+        top.label("met3", "GAP", gap[0], schmitt_bottom - 0.2)
 
     # route EN, DIS and DEC down the integrator's right side
     # The risers stay off the integrator's VBP gate sheet and VINT drain strip, which they would couple to.
@@ -1414,7 +1432,8 @@ def core(leaves, kit, front_end=None):
     mirror_vdd = mirror.at(*mirror_block.pins["VDD"])
     supply_y = snap(mirror_top + 0.3)
     top.via(*mirror_vdd, "met1", "met2")
-    top.path(["met2"], mirror_vdd, (mirror_vdd[0], supply_y), (tracks[2], supply_y), (tracks[2], ceiling))
+    vdd_top = schmitt_pin("VDD")[1] if front_end else ceiling
+    top.path(["met2"], mirror_vdd, (mirror_vdd[0], supply_y), (tracks[2], supply_y), (tracks[2], vdd_top))
     integrator_vdd = integrator.at(*integrator_block.pins["VDD"])[1]
     top.via(integrator_right - 0.8, integrator_vdd, "met1", "met2")
     top.wire("met2", (integrator_right - 0.8, integrator_vdd), (tracks[2], integrator_vdd))
@@ -1425,16 +1444,43 @@ def core(leaves, kit, front_end=None):
     top.via(*comparator_vdd, "met1", "met4")
     top.via(mirror_vdd[0], comparator_vdd[1], "met1", "met4")
     top.wire("met4", comparator_vdd, (mirror_vdd[0], comparator_vdd[1]))
-    top.label("met2", "VDD", tracks[2], ceiling - 0.2)
+    top.label("met2", "VDD", tracks[2], vdd_top - 0.2)
 
-    # place the front end
+    # show the front-end areas
     areas = {"schmitt": (x0, schmitt_bottom, integrator_right, 60.0),
              "envelope_detector": (detector_left, detector_bottom, 60.0, 60.0)}
     for cell_name, (left, bottom, right, upper) in areas.items():
-        if front_end:
-            Placed(top, front_end[cell_name].cell, (left, bottom))
         print(f"  {cell_name} area: {right - left:.2f} x {upper - bottom:.2f} um from ({left:.2f}, {bottom:.2f}), "
               f"nets {' '.join(FRONT_END[cell_name])}")
+    if not front_end:
+        return top
+
+    # place the envelope detector and join SIN, VSS and VDD across the corridor
+    detector_block = front_end["envelope_detector"]
+    detector = Placed(top, detector_block.cell, (detector_left, detector_bottom))
+    sin = detector.at(*detector_block.pins["SIN"])
+    top.wire("met4", sin, (tracks[0], sin[1]))
+    top.via(tracks[0], sin[1], "met3", "met4")
+    detector_vss = detector.at(*detector_block.pins["VSS"])
+    top.box("met1", mirror_vss - 0.19, detector_vss[1] - 0.17, detector_vss[0], detector_vss[1] + 0.17)
+    detector_vdd = detector.at(*detector_block.pins["VDD"])
+    top.wire("met2", (tracks[2], detector_vdd[1]), detector_vdd)
+
+    # place the Schmitt trigger at its area's corner, taller than the area
+    # IN joins the SIN stub above the detector's via, so that no two vias stack.
+    Placed(top, front_end["schmitt"].cell, (x0, schmitt_bottom))
+    schmitt_in = schmitt_pin("IN")
+    stub = (tracks[0], schmitt_bottom + 2.6)
+    top.path(["met2"], schmitt_in, (tracks[0], schmitt_in[1]), stub)
+    top.via(*stub, "met2", "met3")
+    for net, track in (("VBP", tracks[1]), ("VBN", tracks[2])):
+        start = schmitt_pin(net)
+        top.wire("met2", start, (track, start[1]))
+        top.via(track, start[1], "met2", "met3")
+    start = schmitt_pin("VDD")
+    top.wire("met2", start, (tracks[2], start[1]))
+    start = schmitt_pin("VSS")
+    top.wire("met1", start, (mirror_vss, start[1]))
     return top
 
 
@@ -1492,6 +1538,7 @@ def main():
         else:
             front_end = {name: leaves[name] for name in FRONT_END}
             write(out, "demod", core(leaves, kit, front_end), list(leaves.values()), kit.values())
+            write_drawn_schematic(out, "demod")
 
 
 def write_drawn_schematic(out, name):

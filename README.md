@@ -103,7 +103,7 @@ estimated ENV wire load, which is the copy that LVS reads. `signoff run signoff/
 in DRC (Magic and KLayout) and LVS, extracts it, and plants the layout fault.
 
 The top is built as demod_partial: the whole core without the envelope detector and the Schmitt trigger, with an
-area left for each. The top cell demod is written once both cells are in draw.py. Each is placed with its origin
+area left for each. The top cell demod places both, and signoff/core.toml checks it against a copy of spice/demod.spice without its estimated wire loads. Each is placed with its origin
 at the lower left corner of its area and must fit inside it. The core measures 58.4 x 60 um.
 
 | cell or area | size (um) | lower left (um) | notes |
@@ -113,8 +113,8 @@ at the lower left corner of its area and must fit inside it. The core measures 5
 | row cells | 27.6 x 2.72 | (0.2, 47.12) | four delay cells, three inverters and the flop between three taps |
 | mirror_bank | 27.2 x 30.5 | (31.22, 0) | turned a quarter turn clockwise, its bias diodes facing left |
 | schmitt area | 30.5 x 9.7 | (0.2, 50.32) | GAP at its lower edge, ENV, VBP, VBN, VDD and VSS along its right edge |
-| schmitt | 30.4 x 13.6 | not placed | 3.9 um taller than its area, OUT at its lower edge, IN, VBP, VBN, VDD and VSS at its right edge |
-| envelope_detector | 26.04 x 28.8 | not placed | drawn for its area, its pins on the area's stubs |
+| schmitt | 30.4 x 13.6 | (0.2, 50.32) | 3.9 um taller than its area, OUT at its lower edge, IN, VBP, VBN, VDD and VSS at its right edge |
+| envelope_detector | 26.04 x 28.8 | (33.22, 31.19) | drawn for its area, its pins on the area's stubs |
 | envelope_detector area | 26.8 x 28.8 | (33.22, 31.19) | VBL and VCAS at its lower edge, ENV, STROBE, VBP, VBN, VDD and VSS along its left edge, RF at its upper edge |
 
 The row cells sit right under the Schmitt trigger's area because GAP is driven by a few nanoamperes and must stay
@@ -125,7 +125,7 @@ alone taps the substrate.
 
 The Schmitt trigger does not fit its area. Its two bias sources (XPG and XPL, 3 um wide and 20 um long) take 7 um
 of height side by side, and the plate of XCM alone is 10.3 um square, so the cell is 30.4 x 13.6 um against an
-area of 30.5 x 9.7 um. Placed at the area's corner it would raise the core to about 64 um.
+area of 30.5 x 9.7 um. It is placed at the area's corner and raises the core to 59.24 x 63.92 um, over the 60 x 60 um goal.
 
 The bias sources lie across the top with the replica row under them in the same well. The replica XMR sits in the
 middle of XF1 to XF4, one finger on each side of it in the same orientation, with a dummy at each end whose
