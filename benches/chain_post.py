@@ -34,6 +34,14 @@ def read_waves(path):
     if not header or header[0] != "time":
         raise WaveError(f"{path}: first line is not a header of vector names")
     names = [re.sub(r"^v\((.*)\)$", r"\1", name).lower() for name in header[1:]]
+
+    # map flat names back to the hierarchy
+    # An extracted top is flat, so signoff probes xdemod.xdetector.env as xdemod.xdetector_env.
+    for index, name in enumerate(names):
+        first, _, rest = name.partition(".")
+        nested = first + "." + rest.replace("_", ".") if rest else name
+        if name not in COLUMNS and nested in COLUMNS:
+            names[index] = nested
     missing = [name for name in COLUMNS if name not in names]
     if missing:
         raise WaveError(f"{path}: no column for {', '.join(missing)}")

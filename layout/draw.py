@@ -1290,6 +1290,8 @@ def core(leaves, kit, front_end=None):
     top.via(*vint_low, "met1", "met2")
     top.via(*vint_high, "met1", "met2")
     top.wire("met2", vint_low, vint_high)
+    if front_end:
+        top.label("met2", "VINT", *vint_low)
 
     # run VBN across the channel and up
     # VBN takes the corridor track farthest from the EN, DIS and DEC risers, since VBP is far stiffer.
@@ -1301,8 +1303,7 @@ def core(leaves, kit, front_end=None):
     top.path(["met4"], (vbn_comparator[0], channel_y), (vbn_mirror[0], channel_y), vbn_mirror)
     top.via(tracks[2], channel_y, "met3", "met4")
     top.wire("met3", (tracks[2], channel_y), (tracks[2], ceiling))
-    if not front_end:
-        top.label("met3", "VBN", tracks[2], ceiling - 0.2)
+    top.label("met3", "VBN", tracks[2], ceiling - 0.2)
 
     # run VBP to the corridor and integrator
     vbp_mirror = mirror.at(*mirror_block.pins["VBP"])
@@ -1315,13 +1316,11 @@ def core(leaves, kit, front_end=None):
     top.via(*vbp_integrator, "met1", "met4")
     top.wire("met4", vbp_integrator, (tracks[1], vbp_integrator[1]))
     top.via(tracks[1], vbp_integrator[1], "met3", "met4")
-    if not front_end:
-        top.label("met3", "VBP", tracks[1], ceiling - 0.2)
+    top.label("met3", "VBP", tracks[1], ceiling - 0.2)
 
     # leave ENV between the areas
     top.wire("met3", (tracks[0], schmitt_bottom + 1.0), (tracks[0], schmitt_bottom + 3.0))
-    if not front_end:
-        top.label("met3", "ENV", tracks[0], schmitt_bottom + 2.8)
+    top.label("met3", "SIN" if front_end else "ENV", tracks[0], schmitt_bottom + 2.8)
 
     # bring VBL and VCAS up
     # The risers keep the MIM spacing from the mirror's capacitor.
@@ -1332,8 +1331,7 @@ def core(leaves, kit, front_end=None):
         top.wire("met4", start, (riser, start[1]))
         top.via(riser, start[1], "met3", "met4")
         top.wire("met3", (riser, start[1]), (riser, detector_bottom))
-        if not front_end:
-            top.label("met3", net, riser, detector_bottom - 0.2)
+        top.label("met3", net, riser, detector_bottom - 0.2)
 
     # chain the delay cells
     for first, second in (("delay1", "delay2"), ("delay2", "delay3"), ("delay3", "delay4")):
@@ -1370,7 +1368,7 @@ def core(leaves, kit, front_end=None):
         top.via(gap[0], schmitt_bottom + 0.13, "met1", "met3")
     else:
         top.wire("met3", gap, (gap[0], schmitt_bottom))
-        top.label("met3", "GAP", gap[0], schmitt_bottom - 0.2)
+    top.label("met3", "GAP", gap[0], schmitt_bottom - 0.2)
 
     # route EN, DIS and DEC down the integrator's right side
     # The risers stay off the integrator's VBP gate sheet and VINT drain strip, which they would couple to.
@@ -1385,12 +1383,16 @@ def core(leaves, kit, front_end=None):
     over = row_y + 2.95
     below = snap(en[1] + 4.3)
     top.path(["met3", "met4"], enable, (enable[0], over), (side[2], over), (side[2], below), (en[0], below), en)
+    if front_end:
+        top.label("met3", "EN", side[2], snap((over + below) / 2))
 
     reset = pin("reset", "Y")
     dis = integrator.at(*integrator_block.pins["DIS"])
     top.via(*reset, "met1", "met4")
     top.via(*dis, "met1", "met4")
     top.path(["met4", "met3"], reset, (side[1], reset[1]), (side[1], dis[1]), dis)
+    if front_end:
+        top.label("met3", "DIS", side[1], snap((reset[1] + dis[1]) / 2))
 
     # DEC leaves on met1 because the comparator's VSS return runs on met2 over its pin.
     dec = comparator.at(*comparator_block.pins["DEC"])
@@ -1399,6 +1401,8 @@ def core(leaves, kit, front_end=None):
     data = pin("flop", "D")
     top.via(*data, "met1", "met3")
     top.path(["met3"], (side[0], dec[1]), (side[0], data[1]), data)
+    if front_end:
+        top.label("met3", "DEC", side[0], snap((dec[1] + data[1]) / 2))
 
     # label BIT
     bit = pin("flop", "Q")
@@ -1481,6 +1485,13 @@ def core(leaves, kit, front_end=None):
     top.wire("met2", start, (tracks[2], start[1]))
     start = schmitt_pin("VSS")
     top.wire("met1", start, (mirror_vss, start[1]))
+
+    # name the detector's ENV for the chain bench's probe
+    # The bench probes ENV inside the detector, so a patch of the top's met4 over the detector's ENV strap carries
+    # the flat name that the extraction gives it once LVS matches.
+    env = detector.at(4.3, 17.0)
+    top.box("met4", env[0] - 0.2, env[1] - 0.2, env[0] + 0.2, env[1] + 0.2)
+    top.label("met4", "xdetector_env", *env)
     return top
 
 

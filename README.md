@@ -135,6 +135,11 @@ right column's gate sheet. XQG, XRPA, XRPB and XRPC share a well tied to VM unde
 gap switches XRSN and XRSP stand in columns, NMOS under PMOS. XCM lies over the replica row and XPL with its bottom
 plate on VDD, and XCL over XPG with its bottom plate on VSS. The cell is clean in DRC and LVS in signoff/core.toml.
 
+The top labels its inner nets (SIN, GAP, EN, DIS, DEC, VINT, VBP, VBN, VBL and VCAS, and xdetector_env on a met4 patch
+over the detector's ENV strap). Its LVS does not match while XJ1 is open, so the extraction keeps Magic's names for
+every unlabelled net, and the chain bench probes these nets by name. signoff/core.toml runs the 400 mV typical decode
+(decode_400mv_typ_core) on the extracted flat core.
+
 ### Envelope detector
 
 The hold capacitor XC2 lies over the three large pump diodes, because its bottom plate is VSS. Nothing is drawn
