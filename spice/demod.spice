@@ -29,19 +29,20 @@ xdelay3 DCLK2 VSS VSS VDD VDD DCLK3 sky130_fd_sc_hd__dlygate4sd3_1
 xdelay4 DCLK3 VSS VSS VDD VDD DCLK sky130_fd_sc_hd__dlygate4sd3_1
 
 * wire loads between blocks
-* Taken from the extraction of the drawn partial core (signoff extract signoff/core.toml demod_partial), less each
-* drawn leaf's own wiring, which its extraction already holds. SIN has no drawn partner yet, so it keeps an
-* estimate. The kit cells' own wiring is included, because their SPICE models carry none.
-Cw_sin SIN VSS 1f
-Cw_gap GAP VSS 0.8f
+* Taken from the extraction of the drawn core (signoff/core.toml, cell demod), less each drawn leaf's own wiring,
+* which its extraction already holds. SIN and GAP also carry the wiring inside the detector and the Schmitt
+* trigger, which are still simulated from their schematics here. The kit cells' own wiring is included, because
+* their SPICE models carry none.
+Cw_sin SIN VSS 10.8f
+Cw_gap GAP VSS 2.6f
 Cw_strobe STROBE VSS 7.0f
-Cw_en EN VSS 10.9f
+Cw_en EN VSS 11.0f
 Cw_dis DIS VSS 9.3f
 Cw_vint VINT VSS 0.9f
 Cw_dec DEC VSS 8.4f
 Cw_bit BIT VSS 0.7f
-Cw_vbp VBP VSS 13.1f
-Cw_vbn VBN VSS 9.9f
-Cw_vbl VBL VSS 5.1f
+Cw_vbp VBP VSS 13.6f
+Cw_vbn VBN VSS 10.5f
+Cw_vbl VBL VSS 5.9f
 Cw_vcas VCAS VSS 6.1f
 .ends demod

@@ -105,3 +105,11 @@ def test_good_run_prints_every_figure(tmp_path, capsys):
     assert "bit_errors = 0" in printed
     assert "t_valid_ns = 45" in printed
     assert "sim_cpu_s = failed" in printed
+
+
+def test_flat_name_of_an_extracted_top_is_read(tmp_path):
+    text = (CASES / "chain_good.dat").read_text().replace("v(xdemod.xdetector.env)", "v(xdemod.xdetector_env)")
+    (tmp_path / "chain.dat").write_text(text)
+    waves = chain_post.read_waves(tmp_path / "chain.dat")
+    assert "xdemod.xdetector.env" in waves
+    assert chain_post.figures(waves, PATTERN, VDD)[1]["env_high_mv"] == pytest.approx(900.0, abs=1.0)
