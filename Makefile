@@ -16,6 +16,7 @@ help:
 	@echo "make test                                unit tests, then signoff run on every configuration"
 	@echo "make tables                              gm/ID and cell delay tables for the sizing script"
 	@echo "make layout                              GDS of the drawn blocks in build/gds"
+	@echo "make crossings                           block benches at the crossings and the chain's limit cases, hours"
 
 # Check the arguments before any simulation starts
 sim-typ:
@@ -50,21 +51,46 @@ layout:
 CROSSINGS := crossings/crossings.toml
 CROSSINGS_OUT := build/crossings
 BLOCK_CORNERS := ss_cold_hv,ff_hot_lv,sf,fs,ss_cap_low,ff_cap_high
+BLOCK_BENCHES := schmitt margin detector
 
-crossings:
+# At most CROSSINGS_JOBS ngspice runs at once; the power-up case starts last and takes about 1.5 hours
+CROSSINGS_JOBS ?= 3
+CHAIN_CASES ?= chain_550mv carrier_off range_change power_up
+
+# Wait for the bias to settle within 1 mV at tt (bias_startup) before the first gap
+TWAIT := 500u
+
+CASE_chain_550mv := chain --corner ff_hot --at amp=0.55 --at range=0
+CASE_carrier_off := carrier_off --corner tt --at amp=0.5 --at range=0
+CASE_range_change := range_change --corner tt --at amp=0.5
+CASE_power_up := power_up --corner tt --at amp=0.5 --at range=0 --at twait=$(TWAIT)
+CASE_TARGETS := $(addprefix crossing-,$(CHAIN_CASES))
+
+.PHONY: crossing-blocks $(CASE_TARGETS)
+
+crossings: layout
+	@mkdir -p $(CROSSINGS_OUT)
+	@status=0; $(MAKE) --no-print-directory crossing-blocks || status=1; \
+		echo "crossings: chain limit cases $(CHAIN_CASES), each a long run"; \
+		$(MAKE) --no-print-directory -k -j $(CROSSINGS_JOBS) $(CASE_TARGETS) || status=1; \
+		exit $$status
+
+crossing-blocks:
 	@mkdir -p $(CROSSINGS_OUT)
 	@echo "crossings: block benches at $(BLOCK_CORNERS)"
-	@for bench in schmitt margin detector; do \
-		signoff sim $(CROSSINGS) $$bench --corner $(BLOCK_CORNERS) --out $(CROSSINGS_OUT)/$$bench \
-			> $(CROSSINGS_OUT)/$$bench.log 2>&1 || echo "crossings: $$bench failed to run" >&2; \
-		grep '^row\|^$$bench' $(CROSSINGS_OUT)/$$bench.log || true; \
-	done
-	@echo "crossings: chain limit cases, each a long run"
-	signoff sim $(CROSSINGS) chain --corner ff_hot --at amp=0.55 --at range=0 --out $(CROSSINGS_OUT)/chain_550mv > $(CROSSINGS_OUT)/chain_550mv.log 2>&1 & \
-	signoff sim $(CROSSINGS) carrier_off --corner tt --at amp=0.5 --at range=0 --out $(CROSSINGS_OUT)/carrier_off > $(CROSSINGS_OUT)/carrier_off.log 2>&1 & \
-	signoff sim $(CROSSINGS) range_change --corner tt --at amp=0.5 --out $(CROSSINGS_OUT)/range_change > $(CROSSINGS_OUT)/range_change.log 2>&1 & \
-	wait
-	@for case in chain_550mv carrier_off range_change; do echo "crossings: $$case"; grep -v '^Not a sign-off' $(CROSSINGS_OUT)/$$case.log; done
+	@status=0; for bench in $(BLOCK_BENCHES); do \
+		echo "crossings: $$bench"; \
+		signoff sim $(CROSSINGS) $$bench --corner $(BLOCK_CORNERS) -j 2 --out $(CROSSINGS_OUT)/$$bench \
+			> $(CROSSINGS_OUT)/$$bench.log 2>&1 || { echo "crossings: $$bench missed a row or failed to run, see $(CROSSINGS_OUT)/$$bench.log" >&2; status=1; }; \
+		grep "^row \|^$$bench " $(CROSSINGS_OUT)/$$bench.log || true; \
+	done; exit $$status
+
+$(CASE_TARGETS): crossing-%:
+	@mkdir -p $(CROSSINGS_OUT)
+	@echo "crossings: $* started"
+	@signoff sim $(CROSSINGS) $(CASE_$*) -j 1 --out $(CROSSINGS_OUT)/$* > $(CROSSINGS_OUT)/$*.log 2>&1; \
+		status=$$?; echo "crossings: $*"; grep -v '^Not a sign-off' $(CROSSINGS_OUT)/$*.log; \
+		[ $$status -eq 0 ] || echo "crossings: $* missed a row or failed to run, see $(CROSSINGS_OUT)/$*.log" >&2; exit $$status
 
 model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
