@@ -129,17 +129,17 @@ gap's end) is at most 500 ns. The gap delays are printed beside the detector row
 rise after a gap starts and 80 ns for its fall after a gap ends, which hold for the fast range only. Each delay
 is the worst over the case's gaps.
 
-============  ===================================  ======  ======  ======  =======  =====  =====
-case          run                                  sent    read    bit     t_valid  gap    gap
-                                                                   errors           delay  end
-============  ===================================  ======  ======  ======  =======  =====  =====
-chain_550mv   chain, ff_hot, 550 mV, fast range    011001  011001  0       14.5     66.5   13.7
-carrier_off   carrier_off, tt, 500 mV, fast range  101     101     0       67.5     122.0  65.1
-range_change  range_change, tt, 500 mV, fast       0101    0111    1       66.5     122.2  151.0
+============  ===================================  ======  =======  ======  =======  =====  =====
+case          run                                  sent    read     bit     t_valid  gap    gap
+                                                                    errors           delay  end
+============  ===================================  ======  =======  ======  =======  =====  =====
+chain_550mv   chain, ff_hot, 550 mV, fast range    011001  011001   0       14.5     66.5   13.7
+carrier_off   carrier_off, tt, 500 mV, fast range  101     101      0       67.5     122.0  65.1
+range_change  range_change, tt, 500 mV, fast       0101    0111     1       66.5     122.2  151.0
               range then slow
 power_up      power_up, tt, 500 mV, fast range,    01      running
               first gap 500 us after VDD rises
-============  ===================================  ======  ======  ======  =======  =====  =====
+============  ===================================  ======  =======  ======  =======  =====  =====
 
 Times are in ns. The cases print these figures too:
 
