@@ -20,7 +20,8 @@ ff_cap_high  ff       1.25   70    high
 ===========  =======  =====  ====  =================
 
 The chain's limit cases run at tt and ff_hot. crossings/crossings.toml holds the corners, the benches and the rows
-that the block benches are held to, which are the same rows and limits as in signoff/demod.toml.
+that the block benches are held to, which are the rows and limits that signoff/demod.toml holds them to at
+the locked corners.
 
 Running the crossings
 ---------------------
@@ -124,8 +125,9 @@ Chain limit cases
 -----------------
 
 Each case runs the whole demodulator (spice/demod.spice) with the carrier through 50 ohm and a decoder flop on
-BIT, and benches/chain_post.py reads the bits at DCLK. The bit error row is 0 and t_valid (BIT settled after the
-gap's end) is at most 500 ns. The gap delays are printed beside the detector rows' limits, 100 ns for GAP's
+BIT, and benches/chain_post.py reads the bits at DCLK. Every case is held to 0 bit errors and, except
+range_change, whose slow gaps the limit does not cover, to a t_valid (BIT settled after the gap's end) of at
+most 500 ns. The gap delays are printed beside the detector rows' limits, 100 ns for GAP's
 rise after a gap starts and 80 ns for its fall after a gap ends, which hold for the fast range only. Each delay
 is the worst over the case's gaps.
 
@@ -187,7 +189,7 @@ Misses
   written out). In the gap SIN falls 87 mV under VM and the restore pulls it back while ENV is still low. The
   Schmitt bench puts the band's centre 162 mV under VM at fs, against -69 to +21 mV at the other crossings.
 * Detector, ss_cold_hv and ss_cap_low at 500 mV: GAP falls 183 to 206 ns after each gap ends against 80 ns,
-  so the widths are 112 to 128 ns long against 30 ns. ss_cold_hv at 400 mV shows 498 ns for the data-0 gap.
+  so GAP is 112 to 128 ns too wide against 30 ns. ss_cold_hv at 400 mV shows 498 ns for the data-0 gap.
 * Detector, ff_hot_lv and ff_cap_high: the front end draws 103.7 to 131.7 nA against 50 nA, the ff_hot miss
   that doc/attempts/front_end_B.rst traces to ENV's droop in a gap pulling SIN and VM down. GAP rises 50 to
   89 ns late but falls within 21 ns of the gap's end, so it is 36 to 91 ns short against 30 ns.
@@ -210,5 +212,5 @@ Not run
   pfet_01v8_lvt diodes use no deep n-well. Their n-well to substrate junction, which dips below VSS on
   each carrier trough, has no model in the kit, so chain_550mv does not cover it either.
 * Mismatch was run on the margin bench alone. The Schmitt and detector figures are single runs.
-* The detector bench ran in the fast range only, and the chain limit cases at the corners named in their
-  rows only. The power-up case ran at tt only.
+* The detector bench ran in the fast range only. Each chain limit case ran at the one corner in its table
+  row, so the power-up case and the carrier-off ran at tt alone.
