@@ -143,7 +143,8 @@ power_up      power_up, tt, 500 mV, fast range,    01      running
               first gap 500 us after VDD rises
 ============  ===================================  ======  =======  ======  =======  =====  =====
 
-Times are in ns. The cases print these figures too:
+Times are in ns. The power-up case had not ended after 80 minutes of one core when this page was written, so
+its figures are not in yet. The other cases print these figures too:
 
 * chain_550mv: ENV sits at 1357 mV, above VDD. The supply power is 460.6 nW (no power row holds at ff_hot),
   DEC settles 211.3 ns before the capture, DCLK rises 3.0 ns after BIT, and VBN moves 21.1 mV at a gap
