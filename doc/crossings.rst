@@ -210,8 +210,9 @@ Not run
 -------
 
 * The parasitic npn run at 500 and 550 mV at ff_hot (review finding R7) was not made, because the ladder's
-  pfet_01v8_lvt diodes use no deep n-well. Their n-well to substrate junction, which dips below VSS on
-  each carrier trough, has no model in the kit, so chain_550mv does not cover it either.
+  pfet_01v8_lvt diodes use no deep n-well. Only XD1's n-well dips below VSS on each carrier trough. The kit
+  has no model for an n-well's junction to the substrate, so the netlist carries the ps2dn diode XJ1 as its
+  stand-in, and chain_550mv runs with it.
 * Mismatch was run on the margin bench alone. The Schmitt and detector figures are single runs.
 * The detector bench ran in the fast range only. Each chain limit case ran at the one corner in its table
   row, so the power-up case and the carrier-off ran at tt alone.

@@ -60,8 +60,9 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - erodes margin_data1
      - The bleed has its own gate line VBL behind a cascode at VCAS, each from its own branch. VBN still moves
        when EN switches the comparator tail on.
-     - Chain prints vbias_kick_mv: 7.4 mV at tt, 400 mV, and 24.3 mV at ff_hot, 500 mV, against 3 mV planned. The 30 us carrier-off run
-       waits for ``make crossings``.
+     - Row vbp_kick: VBP moves at most 0.79 mV on any edge (500 mV, both ranges, CI run). VBN still moves
+       12 to 21 mV when EN switches the comparator tail on (record). The 30 us carrier-off case decodes every
+       bit (make crossings).
    * - R7
      - Body ties of nfet diodes in deep n-well form a parasitic npn at 500 mV, ff_hot.
      - silicon hazard
@@ -100,8 +101,10 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - Once blocks are drawn, a leaf's extraction holds none of the wiring between blocks, so the corner rows
        lose it.
      - would hide a margin_data1 miss
-     - Not built yet. The rule stands in signoff/pending under inter_block_wiring.
-     - None yet.
+     - The wiring between blocks comes from the drawn core's extraction (signoff/core.toml, cell demod), less
+       each leaf's own, into spice/demod.spice, benches/margin.sp and benches/detector.sp.
+     - Margin rows on the extracted leaves with those loads: 115.7 mV (data-0, ss_cold, slow range) and
+       69.6 mV (data-1, ss_cold, fast range), mean less 3 sigma (CI run).
    * - D1
      - nfet_01v8_lvt Dickson diodes give ENV under 0.2 V at 300-500 mV.
      - blocks every decode row
@@ -118,38 +121,39 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - The gap end waits for the ladder's slow recovery once the bleed has dragged it below the knee.
      - blocks bit_valid and decode_500mv at ss_cold
      - The bleed has a switch at its source, opened by STROBE while GAP is high, and a trickle of about Iu/3.
-     - Detector rows detector_gap0_end and detector_gap1_end: 67 and 66 ns at tt, 16 and 13 ns at ff_hot, 194
-       and 189 ns at ss_cold (500 mV, signoff sim, attempt 3). The ss_cold ends are open (see G2).
+     - Detector rows detector_gap0_end and detector_gap1_end at 500 mV: 75 and 75 ns at tt, 21 and 19 ns at
+       ff_hot, 216 and 212 ns at ss_cold (CI run). The ss_cold ends are open (see G2).
    * - F2
      - Design B parks the Schmitt's input inside its band, where the first cut's Schmitt drew 0.8 uW.
      - front end power
      - A current-fed Schmitt trigger around a VM replica, a load of 4 Iu on its own line and a clamp on its
        inner node.
-     - Detector bench prints schmitt_rest_na with SIN at rest: 20.8 nA at tt, 30.3 nA at ff_hot (500 mV). The
-       front end's current in a gap at ff_hot is open (see G4).
+     - Detector bench prints schmitt_rest_na with SIN at rest: 17.8 nA at tt, 29.0 nA at ff_hot (500 mV, CI
+       run). The front end's current in a gap at ff_hot is open (see G4).
    * - F3
      - ENV's mean sits under its peak by the last diode's coupled ripple.
      - decode_500mv
      - The last diode is w = 0.42 um. Design B reads edges, so the ripple only has to stay inside the
        Schmitt's band.
-     - Detector bench prints sin_ripple_mv: 19 to 29 mV peak to peak at tt, 500 mV, over 30 mismatch samples,
-       against a band of about 84 mV.
+     - Detector bench prints sin_ripple_mv: 17.7 mV peak to peak at tt, 14.4 mV at ss_cold and 10.9 mV at
+       ff_hot (500 mV, CI run), against a band of about 84 mV.
    * - F4
      - A held peak droops faster than ENV falls at ff_hot.
      - decode_500mv in the slow range at ff_hot
      - Design A measured it (727 mV over a 4 us gap), so design B, which holds no peak, was chosen.
-     - Chain at ff_hot, 500 mV, slow range: bit_errors 0 (signoff sim).
+     - Chain at ff_hot, 500 mV, slow range: bit_errors 0 (CI run).
    * - F5
      - A tailed stage on 20 nA slews too slowly.
      - detector timing
      - Front end budget 50 nA fast; design B couples ENV's edge straight onto SIN.
-     - Row detector_current: 43.1 nA at tt, 35.3 nA at ss_cold, 134.2 nA at ff_hot (500 mV, signoff sim). The
+     - Row detector_current at 500 mV: 39.9 nA at tt, 34.2 nA at ss_cold, 129.8 nA at ff_hot (CI run). The
        ff_hot figure is open.
    * - F6
      - The relative stage's input range does not reach ENV above VDD.
      - decode_500mv at tt and ff_hot
      - Design B has no stage on ENV's level: only ENV's edges pass XCC.
-     - Record row detector_550mv at ff_hot; chain at ff_hot, 550 mV, in the crossings.
+     - Record row detector_550mv: GAP rises 83.6 ns after the data-1 gap starts at ff_hot and 550 mV (CI run),
+       with ENV at 1.38 V. Chain at ff_hot and 550 mV: bit_errors 0 (make crossings).
    * - G1
      - The Schmitt's threshold sits 42 mV from VM, and the replica and the first finger (0.147 um2 each) differ
        by about 20 mV sigma.
@@ -162,8 +166,8 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - At ss_cold the restore is several times weaker than planned.
      - decode_500mv at ss_cold
      - The p-side restore devices moved into an n-well on VM (doc/attempts/front_end_B_integration.rst).
-     - Detector rows at ss_cold, 500 mV: starts 104 and 72 ns, ends 194 and 189 ns. Chain at ss_cold, 500 mV,
-       fast range: bit_errors 0, t_valid_ns 229.5.
+     - Detector rows at ss_cold, 500 mV: starts 168 and 114 ns, ends 216 and 212 ns, with the drawn wiring on
+       SIN (CI run). Chain at ss_cold, 500 mV, fast range: bit_errors 0, t_valid_ns 272.5 (CI run).
    * - G3
      - VM and VBNL ride up with VDD at power-up and settle slowly on their hold capacitors.
      - silicon hazard at start-up
@@ -173,11 +177,12 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - In the slow range at ff_hot nothing limits the fingers' current while ENV droops.
      - power at ff_hot (no row)
      - Not fixed. Listed in signoff/pending with the figure.
-     - Record row detector_slow_current; chain at ff_hot, 500 mV, slow range: power_nw 315.6 (signoff sim).
+     - Record row detector_slow_current: 115.0 nA at ff_hot and 500 mV, slow range (CI run).
    * - G5
      - The diodes are pfet_01v8_lvt, the Schmitt trigger is current fed, and XD1's n-well is forward biased on
        every trough.
      - departure from the specification, silicon hazard
      - Kept, with the measured reasons in doc/design_notes.rst and the README's table of departures. The
        ps2dn diode stands in for the n-well junction, which no kit model carries.
-     - Chain at 400 mV, tt: bit_errors 0. The junction's figures at 550 mV wait for the drawn detector.
+     - Chain at ff_hot and 550 mV with XJ1 in the netlist: bit_errors 0 (make crossings). The drawn
+       detector's extraction carries no such diode (signoff/pending, core:lvs:envelope_detector).

@@ -55,7 +55,7 @@ tail 12 Iu while EN is high, the bleed 8 Iu while the carrier is on, and the Sch
 | pin | direction | function |
 |---|---|---|
 | RF | in | carrier from the antenna, 300 to 500 mV peak through 50 ohm |
-| IREF | in | 5 nA reference current sunk by the tag's reference, which must keep sinking it with the pin at 0.14 V (ss_cold, 1.15 V, 0 C; 0.25 V at tt) |
+| IREF | in | 5 nA reference current sunk by the tag's reference, which must keep sinking it with the pin at 0.14 V (ss_cold, 1.15 V, 0 C; 0.25 V at tt; chain bench, iref_mv) |
 | RANGE | in | static range select, 0 fast, VDD slow |
 | BIT | out | held data bit, valid after each gap |
 | STROBE | out | rises at each gap end, clocks the capture flop |
@@ -64,29 +64,48 @@ tail 12 Iu while EN is high, the bleed 8 Iu while the carrier is on, and the Sch
 
 ## Results
 
-Every figure below comes from `signoff run signoff/demod.toml` as CI runs it, on the schematics with estimated
-wire loads (no block is drawn yet). Margins are the mean less 3 sigma of 30 mismatch samples. signoff/pending
-lists every row not met.
+Every figure below comes from the CI run of `make test`: `signoff run signoff/demod.toml` and `signoff run
+signoff/core.toml`. In demod.toml the mirror bank, the integrator and the comparator are simulated from their
+extraction (capacitance only), the envelope detector and the Schmitt trigger from their schematics with the drawn
+core's wiring on their nets, and the kit cells from the kit's netlists. core.toml simulates the whole core from
+its flat extraction. Margins are the mean less 3 sigma of 30 mismatch samples. signoff/pending lists every row
+not met.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| decode at 400 mV, typical, fast range | 0 bit errors | 0 | chain, tt |
-| decode at 500 mV, every corner, both ranges | 0 bit errors | 5 (unmet) | chain, ss_cold, fast; 3 at tt fast, 0 in the slow range and at ff_hot |
-| power at 1.2 V, 27 C, fast range | at most 250 nW | 167.9 nW | chain, tt, 400 mV (141.7 nW at 500 mV) |
-| bit valid after a fast-range gap | at most 500 ns | no value at ss_cold (unmet) | chain, 500 mV; 45.5 ns at tt, 34.5 ns at ff_hot |
-| margin, data-0 | at least 30 mV | 101.9 mV | margin, ss_cold, slow range |
-| margin, data-1 | at least 30 mV | 76.9 mV | margin, ss_cold, fast range |
-| Schmitt hysteresis | at least 30 mV | 72.5 mV | schmitt, ff_hot (174.3 mV at tt, 293.2 mV at ss_cold) |
-| decode at 300 mV (stretch) | 0 bit errors | 6 (unmet) | chain, every corner |
+| decode at 400 mV, typical, fast range | 0 bit errors | 0 | chain, tt, on the extracted core (core.toml) and in demod.toml |
+| decode at 500 mV, every corner, both ranges | 0 bit errors | 0 | chain, six runs |
+| power at 1.2 V, 27 C, fast range | at most 250 nW | 212.7 nW | chain, tt, 500 mV (210.1 nW at 400 mV; 244.2 nW on the extracted core at 400 mV) |
+| bit valid after a fast-range gap | at most 500 ns | 272.5 ns | chain, ss_cold, 500 mV (84.5 ns at tt, 21.5 ns at ff_hot) |
+| margin, data-0 | at least 30 mV | 115.7 mV | margin, ss_cold, slow range |
+| margin, data-1 | at least 30 mV | 69.6 mV | margin, ss_cold, fast range |
+| Schmitt hysteresis | at least 30 mV | 96.3 mV | schmitt, ff_hot (on the schematic) |
+| decode at 300 mV (stretch) | 0 bit errors | 6 (unmet) | chain, ss_cold, both ranges; 5 at ff_hot fast; 0 at tt in both ranges and at ff_hot slow |
 | model agreement, bit error rate, decoder rows | | not built | signoff/pending |
 
-The project's own rows for fast process with low MIM at 1.15 V (ff_hot with vdd 1.15) give 71.4 mV (data-0,
-slow range) and 134.8 mV (data-1, fast range).
+The project's own rows:
 
-The chain bench also prints record figures. At tt, 400 mV, fast range: GAP rises 227.5 ns after the gap start
-and falls 231.2 ns after its end, DEC settles 304.6 ns before the capture, ENV sits at 629.6 mV, and VBN moves
-7.4 mV when the comparator tail switches on. A fast-range chain run takes 159 to 179 s of CPU on one thread and a
-slow-range run 607 to 701 s (sim_cpu_s). The whole `make test` took 801 s on 8 cores.
+| row | limit | worst figure | where |
+|---|---|---|---|
+| data-0 margin, ff, low MIM, 1.15 V | at least 30 mV | 95.8 mV | margin, ff_hot at 1.15 V, slow range |
+| data-1 margin, ff, low MIM, 1.15 V | at least 30 mV | 111.4 mV | margin, ff_hot at 1.15 V, fast range |
+| decision settled before the capture, fast | at least 100 ns | 174.9 ns | chain, ff_hot, 500 mV |
+| decision settled before the capture, slow | at least 400 ns | 881.3 ns | chain, tt, 500 mV |
+| VBP's move on a gap or EN edge | at most 3 mV | 0.79 mV | chain, ff_hot, 500 mV, slow range |
+| GAP rise after a gap starts | at most 100 ns | 218 ns (unmet) | detector, tt, 500 mV; no gap at ss_cold and 400 mV |
+| GAP fall after a gap ends | at most 80 ns | 216 ns (unmet) | detector, ss_cold, 500 mV |
+| GAP width error | within 30 ns of zero | -217 to +98 ns (unmet) | detector, ss_cold |
+| front end current | at most 50 nA | 132.9 nA (unmet) | detector, ff_hot, 400 mV (39.9 nA at tt, 34.2 nA at ss_cold) |
+
+The drawn core passes DRC in Magic and KLayout for every cell and matches in LVS except for XJ1, the diode that
+stands in for the first Dickson diode's n-well junction to the substrate, which Magic does not extract. The core
+measures 59.24 x 63.92 um against a goal of 60 x 60 um.
+
+The chain bench also prints record figures. At tt, 400 mV, fast range, GAP rises 279 ns after the gap start and
+falls 92 ns after its end, DEC settles 163 ns before the capture, ENV sits at 564 mV, and VBN moves 16.5 mV
+when the comparator tail switches on. The IREF pin sits at 141 mV at ss_cold and 252 mV at tt (iref_mv). A
+fast-range chain run takes 211 to 284 s of CPU on one thread and a slow-range run 818 to 925 s (sim_cpu_s). The
+crossings and the chain's limit cases are in doc/crossings.rst.
 
 ## Departures from the specification
 
@@ -122,20 +141,18 @@ chain, the margin bench and the detector bench; signoff/core.toml holds the draw
 `make corners` runs the specification rows alone. `make tables` regenerates the gm/ID and cell delay tables in
 sizing/tables, and `python3 sizing/size.py` prints the sizing chain that they feed.
 
-After power-up the bias needs START_UP_PLACEHOLDER to settle within 1 mV, because 5 nA must charge the several pF
+After power-up the bias needs about 0.5 ms to settle within 1 mV (493 us at tt, 515 us at ss_cold_hv, bias_startup bench in make crossings), because 5 nA must charge the several pF
 of gate on VBP. The first gap is decoded after that time; see doc/crossings.rst.
 
 ## Layout
 
-`make layout` runs layout/draw.py, which draws the mirror bank, the integrator, the comparator and the envelope
-detector with gdstk and places the first three with the kit's row cells in the core's top cell. It writes one GDS
-a cell to build/gds, and to build/spice the schematic of the partial top and the detector's schematic without its
-estimated ENV wire load, which is the copy that LVS reads. `signoff run signoff/core.toml` checks every drawn cell
-in DRC (Magic and KLayout) and LVS, extracts it, and plants the layout fault.
-
-The top is built as demod_partial: the whole core without the envelope detector and the Schmitt trigger, with an
-area left for each. The top cell demod places both, and signoff/core.toml checks it against a copy of spice/demod.spice without its estimated wire loads. Each is placed with its origin
-at the lower left corner of its area and must fit inside it. The core measures 58.4 x 60 um.
+`make layout` runs layout/draw.py, which draws every block with gdstk and places them with the kit's inverters,
+flop, delay cells and taps in the core's top cell demod. It writes one GDS a cell to build/gds, and to build/spice
+the copies of the detector's and the top's schematics without their estimated wire loads, which are the copies
+that LVS reads, since signoff refuses ideal elements. Then `signoff run signoff/core.toml` checks every cell in
+DRC (Magic and KLayout) and LVS, extracts it, plants the layout fault, and runs the 400 mV typical decode on the
+extracted flat core. draw.py still writes demod_partial, the core without its front end, which the first floorplan
+was checked with; no configuration reads it now.
 
 | cell or area | size (um) | lower left (um) | notes |
 |---|---|---|---|
@@ -145,7 +162,7 @@ at the lower left corner of its area and must fit inside it. The core measures 5
 | mirror_bank | 27.2 x 30.5 | (31.22, 0) | turned a quarter turn clockwise, its bias diodes facing left |
 | schmitt area | 30.5 x 9.7 | (0.2, 50.32) | GAP at its lower edge, ENV, VBP, VBN, VDD and VSS along its right edge |
 | schmitt | 30.4 x 13.6 | (0.2, 50.32) | 3.9 um taller than its area, OUT at its lower edge, IN, VBP, VBN, VDD and VSS at its right edge |
-| envelope_detector | 26.04 x 28.8 | (33.22, 31.19) | drawn for its area, its pins on the area's stubs |
+| envelope_detector | 26.04 x 28.8 | (33.22, 31.19) | its pins on the area's stubs |
 | envelope_detector area | 26.8 x 28.8 | (33.22, 31.19) | VBL and VCAS at its lower edge, ENV, STROBE, VBP, VBN, VDD and VSS along its left edge, RF at its upper edge |
 
 The row cells sit right under the Schmitt trigger's area because GAP is driven by a few nanoamperes and must stay
@@ -186,19 +203,26 @@ The extraction (signoff/core.toml, capacitance only) gives the detector's own wi
 | ENV | 4.0 | 2.0 to VSS, 1.1 to SIN (the coupling capacitor's fringe), 0.43 to VBL, 0.27 to the bleed's source |
 | SIN | 2.0 | 1.1 to ENV, 0.78 to VSS (the coupling capacitor's bottom plate) |
 
-The schematic's estimate for ENV is 2 fF, so the bleed's fall will be slower on the extracted netlist.
+The schematic carries the extracted 4.0 fF on ENV, and the top level carries SIN's and GAP's drawn wiring, because
+demod.toml still simulates the detector and the Schmitt trigger from their schematics.
 
-The detector is clean in DRC but does not match in LVS, so it is not placed in demod_partial yet. XJ1, the ps2dn
-diode that stands in for the junction between XD1's n-well and the substrate, has no extracted counterpart.
-Magic's SKY130 tech file makes that device only under the photodiode marker and gives an n-well nothing but
-0.12 fF/um2 of area capacitance to the substrate. XD1's drawn well is 5.3 um2 with 9.2 um of edge, which the
-extraction turns into about 0.64 fF on n1, and the junction's forward conduction is lost. Every other device and
-net matches. The mismatch stands in signoff/pending.
+XJ1, the ps2dn diode that stands in for the junction between XD1's n-well and the substrate, has no extracted
+counterpart, so the detector and the top miss it in LVS. Magic's SKY130 tech file makes that device only under
+the photodiode marker and gives an n-well nothing but 0.12 fF/um2 of area capacitance to the substrate. XD1's
+drawn well is 5.3 um2 with 9.2 um of edge, which the extraction turns into about 0.64 fF on n1, and the junction's
+forward conduction is lost. Every other device and net matches. The mismatch stands in signoff/pending.
 
 ## Open work
 
-signoff/pending lists every unmet row and every part not built yet: the drawn core and its extraction, the
-behavioural model, the PWM decoder and its flow, the planted faults, the crossings runs, and the make targets
-layout, model, datasheet and crossings. doc/design_review.rst keeps the review findings with the runs that
-cover them, doc/design_notes.rst the design failures met so far, and doc/attempts the attempts at the rows
-still missed.
+signoff/pending lists every row not met and every part not built yet. The front end's own timing and current
+rows stay missed after three recorded attempts (doc/attempts), with their best figures: the Schmitt trigger's
+input carries 10.8 fF of drawn wiring against a 20 fF coupling capacitor, its load cascode starves the load at
+ss_cold, and ENV's droop at ff_hot drives its input fingers hard. The threshold mismatch of the Schmitt trigger
+(review finding G1) and the core's area are open too. The behavioural model, the PWM decoder with its flow, the
+second circuit fault, the logic fault and the datasheet are not built. doc/design_review.rst keeps the review
+findings with the runs that cover them, doc/design_notes.rst the design failures met so far, and doc/crossings.rst
+the crossings and limit cases.
+
+The 300 mV stretch row is limited by the ladder: at ss_cold each pfet_01v8_lvt diode takes most of the
+amplitude, so ENV stays at a few mV (5 mV, detector bench), and at ff_hot in the fast range the front end misses
+the data-0 gaps and marks the data-1 gap 263 ns late (detector bench, CI run).
