@@ -35,7 +35,7 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - VTH at VDD/3 from three pfet_01v8_lvt diodes, lvt pair of W/L 20. Still open: at ss_cold the tail has
        44.6 mV (hand-run margin deck, fast range), under the 4 UT that saturation needs, and the margin
        bench's dynamic trip absorbs the loss (49.3 mV in the first ss_cold sample of the CI run).
-     - Margin prints tail_vds_mv. The crossing of slow and cold at 1.25 V waits for ``make crossings``.
+     - Margin prints tail_vds_mv. At the crossing of slow and cold at 1.25 V the data-1 margin is 43.0 mV with 61 to 86 mV of tail VDS (make crossings, doc/crossings.rst).
    * - R3
      - Mirror mismatch near 11 %, and a MIM corner of 16 %, leave data-1 at -50 mV after 3 sigma.
      - blocks margin rows
@@ -69,7 +69,8 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - Replaced by D1: the ladder now uses pfet_01v8_lvt diodes with their n-wells on the cathodes, so no
        deep n-well is used. The first diode's n-well still dips below VSS on each carrier trough, which
        forward biases its well-to-substrate junction; the models carry no such junction.
-     - Not run yet: the limit run at 500 and 550 mV, ff_hot, waits for ``make crossings`` and the layout.
+     - Chain at ff_hot and 550 mV, with XJ1 standing in for XD1's well junction: bit_errors 0 (make crossings).
+       The npn run does not apply, since no deep n-well is used.
    * - R8
      - The decoder would read a frame's last bit before it exists.
      - blocks decoder_bench
