@@ -6,12 +6,12 @@ Every analog block runs in sub-threshold from a 5 nA reference, and the supply p
 static pin RANGE selects the fast range (data-0 gap 0.5 us, data-1 gap 1.0 us, symbol 2.5 us) or the slow range,
 in which every timing is four times longer.
 
-The chain is on transistors with a second front end that detects each gap from the envelope's own edges. The
-mirror bank, the integrator, the comparator and the envelope detector are drawn; the first three are simulated
-from their extraction, with the wiring between blocks taken from the drawn core. It decodes every bit at 400 mV
-at typical and at 500 mV at every corner in both ranges, and it meets power, both margins, hysteresis and the
-bit-valid time. The front end still misses its own timing and current rows at ss_cold and ff_hot, and the Schmitt
-trigger and the core's top cell are not drawn yet (see Results and signoff/pending).
+The chain is on transistors with a second front end that detects each gap from the envelope's own edges. Every
+block and the core's top cell are drawn. The mirror bank, the integrator and the comparator are simulated from
+their extraction, and the wiring between blocks is taken from the drawn core. It decodes every bit at 400 mV at
+typical (on the extracted core too) and at 500 mV at every corner in both ranges, and it meets power, both
+margins, hysteresis and the bit-valid time. The front end still misses its own timing and current rows, and the
+core is 3.9 um taller than its goal (see Results and signoff/pending).
 
 ## How it works
 
