@@ -154,6 +154,10 @@ DRC (Magic and KLayout) and LVS, extracts it, plants the layout fault, and runs 
 extracted flat core. draw.py still writes demod_partial, the core without its front end, which the first floorplan
 was checked with; no configuration reads it now.
 
+![core layout](doc/core_layout.png)
+
+The plot is made by `python3 layout/plot.py` from build/gds/demod.gds. The core is 59.24 x 63.92 um (3787 um2).
+
 | cell or area | size (um) | lower left (um) | notes |
 |---|---|---|---|
 | comparator | 22.45 x 18.55 | (0.2, 0.2) | flipped, its VINT pin under the integrator's |
