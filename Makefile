@@ -57,7 +57,7 @@ CROSSINGS_OUT := build/crossings
 BLOCK_CORNERS := ss_cold_hv,ff_hot_lv,sf,fs,ss_cap_low,ff_cap_high
 BLOCK_BENCHES := schmitt margin detector
 
-# At most CROSSINGS_JOBS ngspice runs at once; the power-up case starts last and takes about 1.5 hours
+# At most CROSSINGS_JOBS ngspice runs at once; the power-up case starts last and takes about 2 hours
 CROSSINGS_JOBS ?= 3
 CHAIN_CASES ?= chain_550mv carrier_off range_change power_up
 

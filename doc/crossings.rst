@@ -32,9 +32,11 @@ You run everything with::
 
 It remakes the GDS, runs the Schmitt, margin and detector benches at the crossing corners on two cores each,
 and then starts the chain's limit cases, at most ``CROSSINGS_JOBS`` (default 3) at a time, with the power-up
-case last. The block benches take about 20 minutes, the first three chain cases 3 to 8 minutes of one core
-each, and the power-up case about 1.5 hours. Each bench or case writes its log to build/crossings/NAME.log and
-its runs to build/crossings/NAME/. A single case can be run alone, for example ``make crossing-carrier_off``.
+case last. The block benches take about 20 minutes and the first three chain cases 3 to 8 minutes of one core
+each. The power-up case takes about 2 hours, since the chain runs take 12 to 16 s of CPU a simulated
+microsecond (sim_cpu_s of the CI run) and this case simulates 505 us. Each bench or case writes its log to
+build/crossings/NAME.log and its runs to build/crossings/NAME/. A single case can be run alone, for example
+``make crossing-carrier_off``.
 The target exits non-zero when a row is missed or a run fails, and the log says which.
 
 The mirror bank, the integrator and the comparator are simulated from their extraction (capacitance only).
@@ -139,12 +141,12 @@ chain_550mv   chain, ff_hot, 550 mV, fast range    011001  011001   0       14.5
 carrier_off   carrier_off, tt, 500 mV, fast range  101     101      0       67.5     122.0  65.1
 range_change  range_change, tt, 500 mV, fast       0101    0111     1       66.5     122.2  151.0
               range then slow
-power_up      power_up, tt, 500 mV, fast range,    01      running
+power_up      power_up, tt, 500 mV, fast range,    01      stopped
               first gap 500 us after VDD rises
 ============  ===================================  ======  =======  ======  =======  =====  =====
 
-Times are in ns. The power-up case had not ended after 80 minutes of one core when this page was written, so
-its figures are not in yet. The other cases print these figures too:
+Times are in ns. The power-up case was stopped after about 90 minutes of one core, before it ended, so it has
+no figures; it is still open. The other cases print these figures too:
 
 * chain_550mv: ENV sits at 1357 mV, above VDD. The supply power is 460.6 nW (no power row holds at ff_hot),
   DEC settles 211.3 ns before the capture, DCLK rises 3.0 ns after BIT, and VBN moves 21.1 mV at a gap

@@ -172,8 +172,10 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
    * - G3
      - VM and VBNL ride up with VDD at power-up and settle slowly on their hold capacitors.
      - silicon hazard at start-up
-     - Not changed. The power-up case of the crossings decodes the first gaps after the bias start-up time.
-     - make crossings, power-up case (doc/crossings.rst).
+     - Not changed. The bias start-up time is given in the README, and the power-up case of the crossings is
+       meant to decode the first gaps after it.
+     - bias_startup bench: 493 us at tt (make crossings). The power-up chain case was stopped before it ended
+       and is still open.
    * - G4
      - In the slow range at ff_hot nothing limits the fingers' current while ENV droops.
      - power at ff_hot (no row)

@@ -142,7 +142,8 @@ chain, the margin bench and the detector bench; signoff/core.toml holds the draw
 sizing/tables, and `python3 sizing/size.py` prints the sizing chain that they feed.
 
 After power-up the bias needs about 0.5 ms to settle within 1 mV (493 us at tt, 515 us at ss_cold_hv, bias_startup bench in make crossings), because 5 nA must charge the several pF
-of gate on VBP. The first gap is decoded after that time; see doc/crossings.rst.
+of gate on VBP. A decoder should ignore the gaps before that time. The chain case that decodes the first gaps
+after start-up on transistors was stopped before it ended, so it is still open (doc/crossings.rst).
 
 ## Layout
 
