@@ -56,7 +56,7 @@ tail 12 Iu while EN is high, the bleed 8 Iu while the carrier is on, and the Sch
 |---|---|---|
 | RF | in | carrier from the antenna, 300 to 500 mV peak through 50 ohm |
 | IREF | in | 5 nA reference current sunk by the tag's reference, which must keep sinking it with the pin at 0.14 V (ss_cold, 1.15 V, 0 C; 0.25 V at tt; chain bench, iref_mv) |
-| RANGE | in | static range select, 0 fast, VDD slow |
+| RANGE | in | static range select, 0 fast, VDD slow; after a change the bias needs about 100 us, and a slow data-0 read 10.5 us after the change came out as 1 (range_change case, make crossings) |
 | BIT | out | held data bit, valid after each gap |
 | STROBE | out | rises at each gap end, clocks the capture flop |
 | DCLK | out | STROBE delayed past the flop's clock-to-Q, for the decoder |
