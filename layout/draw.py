@@ -1518,7 +1518,7 @@ CELLS = {"integrator": integrator, "comparator": comparator, "mirror_bank": mirr
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds")
-    parser.add_argument("cells", nargs="*", default=list(CELLS) + ["demod_partial", "demod"])
+    parser.add_argument("cells", nargs="*", default=list(CELLS) + ["demod"])
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -1543,20 +1543,16 @@ def main():
         (schematic / "demod_partial.spice").write_text(PARTIAL_SCHEMATIC)
         print(f"demod_partial: schematic in {schematic / 'demod_partial.spice'}")
     if "demod" in args.cells:
-        missing = [name for name in FRONT_END if name not in leaves]
-        if missing:
-            print(f"demod: not written until {' and '.join(missing)} {'is' if len(missing) == 1 else 'are'} drawn")
-        else:
-            front_end = {name: leaves[name] for name in FRONT_END}
-            write(out, "demod", core(leaves, kit, front_end), list(leaves.values()), kit.values())
-            write_drawn_schematic(out, "demod")
+        front_end = {name: leaves[name] for name in FRONT_END}
+        write(out, "demod", core(leaves, kit, front_end), list(leaves.values()), kit.values())
+        write_drawn_schematic(out, "demod")
 
 
 def write_drawn_schematic(out, name):
     """Copy a block's schematic for LVS without its estimated wire loads, which the layout replaces."""
     source = pathlib.Path(__file__).resolve().parent.parent / "spice" / f"{name}.spice"
     lines = [line for line in source.read_text().splitlines(keepends=True)
-             if not line.startswith("Cw_") and line.strip() != "* wire load estimate"]
+             if not line.startswith("Cw_")]
     schematic = out.parent / "spice"
     schematic.mkdir(parents=True, exist_ok=True)
     (schematic / f"{name}.spice").write_text("".join(lines))

@@ -152,8 +152,8 @@ flop, delay cells and taps in the core's top cell demod. It writes one GDS a cel
 the copies of the detector's and the top's schematics without their estimated wire loads, which are the copies
 that LVS reads, since signoff refuses ideal elements. Then `signoff run signoff/core.toml` checks every cell in
 DRC (Magic and KLayout) and LVS, extracts it, plants the layout fault, and runs the 400 mV typical decode on the
-extracted flat core. draw.py still writes demod_partial, the core without its front end, which the first floorplan
-was checked with; no configuration reads it now.
+extracted flat core. `python3 layout/draw.py demod_partial` still writes the core without its front end, which the first
+floorplan was checked with; no configuration reads it, so make leaves it out.
 
 ![core layout](doc/core_layout.png)
 
