@@ -111,3 +111,28 @@ signoff/core.toml), against the 2 fF that the sizing took for the whole net. On 
 data-1 margin fell to 18.9 mV at ss_cold, fast range (margin bench, 30 samples). Fix: the MIM went from 18.6 to
 12 fF (w = l = 2.3 um), which gave 62.8 mV (data-1, ss_cold, fast range) and 101.8 mV (data-0, ff_hot at 1.15 V,
 slow range) on the extracted leaves (signoff sim of the margin rows, 30 samples).
+
+Front end: the drawn wiring on SIN slows the gap start
+------------------------------------------------------
+
+The drawn Schmitt trigger holds 7.6 fF of wiring on its input, and the detector and the corridor add 3.2 fF more
+(signoff/core.toml extraction of the core), against the 1 fF that SIN's estimate took. With 10.8 fF on SIN the
+20 fF coupling capacitor passes less of ENV's step, and GAP rose 218 ns after the data-0 gap start at tt and
+500 mV (detector bench, CI run) against about 115 ns with the estimate (signoff sim, same bench). The chain still
+decodes every bit. Fix: none yet, since the front end's three attempts are used. The top level and the benches
+now carry the extracted figure, and the rows stand open in signoff/pending.
+
+Layout: the Schmitt trigger does not fit its area
+-------------------------------------------------
+
+The floorplan left the Schmitt trigger 30.5 x 9.7 um, but its two bias sources (3 um wide, 20 um long) take 7 um
+of height and its 200 fF hold plate is 10.3 um square, so the cell came out 30.4 x 13.6 um and the core
+59.24 x 63.92 um (signoff/core.toml). Fix: none yet. The core needs a new floorplan, and the area goal stands open.
+
+Bias: a RANGE change needs about 100 us
+---------------------------------------
+
+After RANGE rises, VBP moves from 253.7 to 335.2 mV through the master diode's small conductance and several pF
+of gate, and it needs about 100 us to settle within 1 mV. A slow data-0 gap 10.5 us after the change read as 1
+(range_change case, tt, 500 mV, make crossings). Fix: none in the circuit. RANGE is a static pin, and the README's
+pin table gives the settling time.
