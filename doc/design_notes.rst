@@ -136,3 +136,15 @@ After RANGE rises, VBP moves from 253.7 to 335.2 mV through the master diode's s
 of gate, and it needs about 100 us to settle within 1 mV. A slow data-0 gap 10.5 us after the change read as 1
 (range_change case, tt, 500 mV, make crossings). Fix: none in the circuit. RANGE is a static pin, and the README's
 pin table gives the settling time.
+
+Front end: a threshold fixed against VSS cannot follow ENV
+----------------------------------------------------------
+
+The first cut fed ENV into an inverting six-transistor Schmitt trigger whose thresholds were fixed against VSS.
+ENV's high level moved from 0.53 V at ss_cold to 1.0 V at tt (500 mV), and below a knee the bleed had to drag the
+pump capacitors, so GAP rose 342 ns after the gap start at tt and 500 mV and never at ss_cold and 400 mV
+(detector bench, first cut), and the chain lost 3 bits at tt and 5 at ss_cold at 500 mV (CI run of the first
+cut). With its input parked inside its band at ff_hot, that Schmitt trigger drew 0.8 uW. Fix: ENV's edges are
+coupled through a 20 fF MIM to SIN, the bleed is switched off in a gap, and a current-fed Schmitt trigger around a
+VM replica holds the state (doc/attempts/front_end_B.rst); the chain then decodes every bit at 500 mV at every
+corner in both ranges (CI run).
