@@ -45,8 +45,12 @@ tables:
 	$(PYTHON) sizing/tables.py --out build/sizing
 
 # Draw every cell, then check and extract the drawn core and simulate its rows
+# Magic makes no device of an n-well's junction to the substrate, so the detector's extraction gets the junction
+# that draw.py measures from XD1's well.
 gds:
 	$(PYTHON) layout/draw.py --out build/gds
+	signoff extract signoff/core.toml envelope_detector
+	$(PYTHON) layout/wells.py envelope_detector
 
 layout: gds
 	signoff run signoff/core.toml

@@ -40,9 +40,9 @@ Xenable strobe 0 0 vlogic vlogic enable sky130_fd_sc_hd__inv_1
 Xflop strobe 0 0 0 vlogic vlogic bit sky130_fd_sc_hd__dfxtp_1
 Xdelay strobe 0 0 vlogic vlogic dclk1 sky130_fd_sc_hd__dlygate4sd3_1
 
-* wiring from the drawn core, as in the top level
-Cw_sin sin 0 10.8f
-Cw_gap gap 0 2.6f
+* wiring between the drawn blocks, as in the top level
+Cw_sin sin 0 1.2f
+Cw_gap gap 0 1.1f
 Cw_strobe strobe 0 7.0f
 
 * GAP held inside each measuring window, so a gap never detected gives no crossing

@@ -39,6 +39,7 @@ class Block:
         self.cell = gdstk.Cell(name)
         self.ports = set()
         self.pins = {}
+        self.junctions = []
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -649,6 +650,9 @@ def detector():
     diodes = {name: well_diode(block, x, row_y, 2.0) for name, x in places.items()}
     source_y = row_y + 0.155
     shared = {pair: (diodes[pair[0]][3][2] + diodes[pair[1]][3][0]) / 2 for pair in (("XD3", "XD2"), ("XD2", "XD1"))}
+
+    # XD1's well dips below VSS, so its junction to the substrate is listed for the extraction
+    block.junctions.append(("XJ1", "VSS", "n1", diodes["XD1"][2]))
 
     # XD1 from VSS
     source = diodes["XD1"][0]
@@ -1530,6 +1534,7 @@ def main():
             write(out, name, leaves[name], [])
     if "envelope_detector" in args.cells:
         write_drawn_schematic(out, "envelope_detector")
+        write_junctions(out, leaves["envelope_detector"])
     if not {"demod_partial", "demod"} & set(args.cells):
         return
 
@@ -1549,14 +1554,41 @@ def main():
 
 
 def write_drawn_schematic(out, name):
-    """Copy a block's schematic for LVS without its estimated wire loads, which the layout replaces."""
+    """Copy a block's schematic for LVS without its estimated wire loads and well junctions, which the drawn
+    layout holds as wiring and wells rather than devices. A second copy keeps the junctions."""
     source = pathlib.Path(__file__).resolve().parent.parent / "spice" / f"{name}.spice"
-    lines = [line for line in source.read_text().splitlines(keepends=True)
-             if not line.startswith("Cw_")]
+    lines = [line for line in source.read_text().splitlines(keepends=True) if not line.startswith("Cw_")]
     schematic = out.parent / "spice"
     schematic.mkdir(parents=True, exist_ok=True)
-    (schematic / f"{name}.spice").write_text("".join(lines))
+    (schematic / f"{name}.spice").write_text("".join(line for line in lines if not line.startswith("XJ")))
     print(f"{name}: schematic for LVS in {schematic / f'{name}.spice'}")
+    if any(line.startswith("XJ") for line in lines):
+        (schematic / f"{name}_wells.spice").write_text("".join(lines))
+        print(f"{name}: schematic with its well junctions in {schematic / f'{name}_wells.spice'}")
+
+
+# Saturation currents of the kit's ps2dn junction per area and per edge, as its model gives them
+JUNCTION_JS = 6.1049e-17
+JUNCTION_JSW = 8.1115e-16
+
+
+def write_junctions(out, block):
+    """Write each listed well's junction to the substrate, sized from the drawn well, for the extraction.
+
+    ngspice stops with 'timestep too small' once the model's sidewall is forward biased, so the edge is folded into
+    the area at the same saturation current (a DC sweep of the model gives 13.3 um2 of area for each um of edge).
+    This overstates the junction's capacitance by about 10 fF, which only slows the first pump node.
+    """
+    lines = [f"* {block.cell.name}: n-well junctions to the substrate, measured by layout/draw.py\n"]
+    for name, anode, cathode, (x0, y0, x1, y1) in block.junctions:
+        area = (x1 - x0) * (y1 - y0)
+        edge = 2 * ((x1 - x0) + (y1 - y0))
+        folded = area + edge * JUNCTION_JSW / JUNCTION_JS
+        lines.append(f"{name} {anode} {cathode} sky130_fd_pr__model__parasitic__diode_ps2dn area={folded:.1f} perim=0"
+                     f" $ well {area:.2f} um2, edge {edge:.2f} um\n")
+    schematic = out.parent / "spice"
+    (schematic / f"{block.cell.name}_junctions.spice").write_text("".join(lines))
+    print(f"{block.cell.name}: well junctions in {schematic / f'{block.cell.name}_junctions.spice'}")
 
 
 def write(out, name, block, children, kit=()):

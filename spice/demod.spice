@@ -30,11 +30,10 @@ xdelay4 DCLK3 VSS VSS VDD VDD DCLK sky130_fd_sc_hd__dlygate4sd3_1
 
 * wire loads between blocks
 * Taken from the extraction of the drawn core (signoff/core.toml, cell demod), less each drawn leaf's own wiring,
-* which its extraction already holds. SIN and GAP also carry the wiring inside the detector and the Schmitt
-* trigger, which are still simulated from their schematics here. The kit cells' own wiring is included, because
-* their SPICE models carry none.
-Cw_sin SIN VSS 10.8f
-Cw_gap GAP VSS 2.6f
+* which its extraction already holds. The kit cells' own wiring is included, because their SPICE models carry none.
+* SIN's 10.8 fF in all is 7.6 fF inside the Schmitt trigger, 2.0 fF inside the detector and 1.2 fF between them.
+Cw_sin SIN VSS 1.2f
+Cw_gap GAP VSS 1.1f
 Cw_strobe STROBE VSS 7.0f
 Cw_en EN VSS 11.0f
 Cw_dis DIS VSS 9.3f
