@@ -26,6 +26,9 @@ CUTS = {
 }
 STACK = [("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
 PAD = {"li": 0.33, "met1": 0.35, "met2": 0.38, "met3": 0.5, "met4": 0.5}
+
+# narrow pads, width and height, tall enough for each layer's minimum area
+NARROW = {"li": (0.33, 0.33), "met1": (0.26, 0.37), "met2": (0.28, 0.37), "met3": (0.33, 0.75), "met4": (0.33, 0.73)}
 SD = 0.31     # source or drain length: gate spacing, contact, enclosure
 ENDCAP = 0.13
 
@@ -65,15 +68,18 @@ class Block:
         self.pins[text] = (snap(x), snap(y))
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
-    def via(self, x, y, bottom, top):
-        """Stack of square pads and single cuts from layer bottom up to layer top, centred on (x, y)."""
+    def via(self, x, y, bottom, top, narrow=False):
+        """Stack of pads and single cuts from layer bottom up to layer top, centred on (x, y).
+
+        The pads are square, or if narrow as thin across as the rules allow and drawn along y.
+        """
         names = [layers[0] for layers in STACK] + ["met4"]
         for lower, cut, upper in STACK[names.index(bottom):names.index(top)]:
             size = CUTS[cut][0]
             self.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
             for layer in (lower, upper):
-                half = PAD[layer] / 2
-                self.box(layer, x - half, y - half, x + half, y + half)
+                width, height = NARROW[layer] if narrow else (PAD[layer], PAD[layer])
+                self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def poly_contact(self, x, y):
         """Poly pad with its licon, npc and li pad, centred on (x, y)."""
@@ -958,13 +964,16 @@ def schmitt():
         via12(block, x, 2.1)
     run(block, "met2", (sw_pad[0], 2.1), (17.3, 2.1))
 
-    # OUT from the second inverter to XRSN's gate and down to the pin
+    # OUT from the second inverter to XRSN's gate and along the lower edge on met4 to the pin
+    # OUT leaves at the right edge, where the top places the strobe inverter, and met4 keeps it well above the
+    # buses that it crosses.
     block.box("li", 18.23, 1.055, 18.4, low)
     block.box("li", 18.23, 1.055, 19.65, 1.225)
     contact(block, 18.75, 1.14)
     run(block, "met1", (18.75, 0.13), (18.75, 1.14))
-    run(block, "met1", (16.125, 0.13), (18.75, 0.13))
-    block.label("met1", "OUT", 16.125, 0.13)
+    block.via(18.75, 0.28, "met1", "met4")
+    block.box("met4", 18.75, 0.13, 30.5, 0.43)
+    block.label("met4", "OUT", 30.35, 0.28)
 
     # load cascode XLC
     cascode, gates = block.mos(20.4, low, 1.0, 0.15, kind="n", lvt=True, across=True)
@@ -999,8 +1008,12 @@ def schmitt():
     contact(block, 19.255, 1.7)
     for x in (5.955, 15.565, 19.255):
         via12(block, x, 1.65)
-    run(block, "met2", (5.955, 1.65), (30.37, 1.65))
-    block.label("met2", "IN", 30.3, 1.65)
+    run(block, "met2", (5.955, 1.65), (29.4, 1.65))
+
+    # bring IN up to the detector's SIN pin height at the right edge
+    run(block, "met2", (29.4, 1.65), (29.4, 5.5))
+    run(block, "met2", (29.4, 5.5), (30.37, 5.5))
+    block.label("met2", "IN", 30.3, 5.5)
 
     # VG: XPG's drain down to the restore gates
     contact(block, 0.455, 7.0)
@@ -1117,7 +1130,8 @@ def schmitt():
         via12(block, x, 12.4)
     run(block, "met2", (21.595, 12.4), (30.215, 12.4))
 
-    # VSS: sink sources and the bottom tap to one met3 riser on the right edge
+    # VSS: sink sources to a met3 riser on the right edge, bottom tap up to the VBNL capacitor's plate
+    # The bottom tap reaches VSS through the plate, so that no VSS wire runs under OUT.
     contact(block, 25.905, 9.2)
     run(block, "met1", (25.905, 9.2), (30.37, 9.2))
     block.via(30.25, 9.2, "met1", "met3")
@@ -1125,11 +1139,10 @@ def schmitt():
     block.box("mcon", 20.415, 0.425, 20.585, 0.595)
     block.box("via", 20.425, 0.225, 20.575, 0.375)
     block.box("met2", 20.27, 0.14, 20.66, 0.46)
-    run(block, "met2", (20.5, 0.3), (29.95, 0.3))
-    run(block, "met2", (29.95, 0.3), (29.95, 1.15))
-    block.via(29.95, 1.15, "met2", "met3")
-    block.box("met3", 29.7, 0.9, 30.4, 1.4)
-    block.box("met3", 30.1, 1.15, 30.4, 9.2)
+    block.box("via2", 20.365, 0.2, 20.565, 0.4)
+    block.box("met3", 19.85, 0.135, 20.63, 0.465)
+    block.box("met3", 19.85, 0.135, 20.15, 6.3)
+    block.box("met3", 30.1, 0.9, 30.4, 9.2)
     block.label("met1", "VSS", 30.3, 9.2)
 
     # VDD out along the right edge
@@ -1236,15 +1249,16 @@ def core(leaves, kit, front_end=None):
     # place the comparator flipped under the integrator
     # Line the two VINT pins up so that VINT is one short met2 wire.
     (integrator_left, integrator_low), (integrator_width, integrator_high) = integrator_block.cell.bounding_box()
-    (comparator_left, comparator_low), (_, comparator_high) = comparator_block.cell.bounding_box()
+    (comparator_left, comparator_low), (comparator_width, comparator_high) = comparator_block.cell.bounding_box()
     (mirror_left, mirror_low), (mirror_right, _) = mirror_block.cell.bounding_box()
     offset = comparator_block.pins["VINT"][0] - integrator_block.pins["VINT"][0]
     integrator_x = x0 + max(-integrator_left, offset - comparator_left)
     comparator_x = integrator_x - offset
-    comparator_y = 0.2 + comparator_high
+    comparator_y = comparator_high
     comparator = Placed(top, comparator_block.cell, (comparator_x, comparator_y), flip=True)
-    channel_y = comparator_y - comparator_low + 0.7
-    integrator_y = channel_y + 0.7 - integrator_low
+    comparator_right = comparator_x + comparator_width
+    channel_y = comparator_y - comparator_low + 0.4
+    integrator_y = channel_y + 0.4 - integrator_low
     integrator = Placed(top, integrator_block.cell, (integrator_x, integrator_y))
     integrator_right = integrator_x + integrator_width
     integrator_top = integrator_y + integrator_high
@@ -1253,32 +1267,53 @@ def core(leaves, kit, front_end=None):
     mirror_x = integrator_right + 0.5 - mirror_low
     mirror = Placed(top, mirror_block.cell, (mirror_x, mirror_right), rotation=-90)
     mirror_top = mirror_right - mirror_left
+    mirror_edge = mirror_x + mirror_low
 
-    # place the row cells over the integrator
-    # The row sits under the Schmitt trigger's area because GAP is driven by a few nA and must stay short.
-    row_y = snap(integrator_top + 0.6)
-    order = [("tap0", "tapvpwrvgnd_1"), ("delay1", "dlygate4sd3_1"), ("delay2", "dlygate4sd3_1"),
-             ("delay3", "dlygate4sd3_1"), ("delay4", "dlygate4sd3_1"), ("tap1", "tapvpwrvgnd_1"),
-             ("strobe", "inv_1"), ("enable", "inv_1"), ("reset", "inv_1"), ("flop", "dfxtp_1"),
-             ("tap2", "tapvpwrvgnd_1")]
-    row, x = {}, x0
-    for instance, kind in order:
-        row[instance] = Placed(top, kit[kind], (x, row_y))
-        x += ROW_WIDTH[kind]
-    row_end = x
+    # mark the corridor columns between the integrator and the detector
+    detector_left = snap(integrator_right + 2.5)
+    strobe_x = snap(integrator_right + 0.185)
+    dis_x = snap(strobe_x + 0.7)
+    vbp_x = snap(strobe_x + 1.1)
+    vbn_x = snap(strobe_x + 1.72)
+    detector_bottom = mirror_top + 0.7
+    schmitt_bottom = snap(integrator_top + 0.4)
+    ceiling = 59.7
+
+    # stack the logic rows between the comparator and the mirror bank
+    # The rows keep their wells 1.27 um from the comparator's wells: the wide rows start above its VDD well and the
+    # short row starts past its right end. Each pair of rows shares a rail.
+    cells = {}
+
+    def place(row, x, y, flip=False):
+        for instance, kind in row:
+            cells[instance] = (Placed(top, kit[kind], (x, y), flip=flip), kind)
+            x += ROW_WIDTH[kind]
+
+    pitch = 2.72
+    site = ROW_WIDTH["tapvpwrvgnd_1"]
+    base = 10.4
+    strip_right = snap(mirror_edge - 0.415)
+    wide = snap(strip_right - ROW_WIDTH["tapvpwrvgnd_1"] - ROW_WIDTH["dfxtp_1"])
+    place([("enable", "inv_1"), ("reset", "inv_1"), ("tap0", "tapvpwrvgnd_1")], snap(wide + 3 * site), base, flip=True)
+    place([("tap1", "tapvpwrvgnd_1"), ("flop", "dfxtp_1")], wide, base)
+    place([("tap2", "tapvpwrvgnd_1"), ("delay1", "dlygate4sd3_1"), ("delay2", "dlygate4sd3_1")], wide,
+          base + 2 * pitch, flip=True)
+    place([("tap3", "tapvpwrvgnd_1"), ("delay3", "dlygate4sd3_1"), ("delay4", "dlygate4sd3_1")], wide,
+          base + 2 * pitch)
+
+    # The top tap's p implant sits 0.33 um from the comparator's substrate tap implant, so the gap is filled.
+    top.box("psdm", comparator_right - 0.1, comparator_y - comparator_low - 0.65, wide, base + 3 * pitch + 0.19)
+
+    # place the strobe inverter in the corridor beside the Schmitt trigger's output
+    # GAP is driven by a few nA, so the inverter sits at the end of the Schmitt trigger's OUT wire.
+    strobe_row = snap(schmitt_bottom + 0.24)
+    place([("strobe", "inv_1"), ("tap4", "tapvpwrvgnd_1")], strobe_x, strobe_row)
 
     def pin(instance, name):
-        kind = [kind for label, kind in order if label == instance][0]
-        point = row[instance].at(*KIT_PINS[kind][name])
+        placed, kind = cells[instance]
+        point = placed.at(*KIT_PINS[kind][name])
         top.contact(*point)
         return point
-
-    # mark the corridor between the front-end areas
-    tracks = [snap(integrator_right + 0.45 + 0.8 * index) for index in range(3)]
-    detector_left = tracks[2] + 0.45
-    detector_bottom = mirror_top + 0.7
-    schmitt_bottom = snap(row_y + 3.2)
-    ceiling = 59.7
 
     def schmitt_pin(net):
         x, y = front_end["schmitt"].pins[net]
@@ -1294,33 +1329,31 @@ def core(leaves, kit, front_end=None):
         top.label("met2", "VINT", *vint_low)
 
     # run VBN across the channel and up
-    # VBN takes the corridor track farthest from the EN, DIS and DEC risers, since VBP is far stiffer.
     vbn_comparator = comparator.at(*comparator_block.pins["VBN"])
     vbn_mirror = mirror.at(*mirror_block.pins["VBN_PLATE"])
+    vbn_top = schmitt_pin("VBN")[1] if front_end else ceiling
     top.via(*vbn_comparator, "met1", "met2")
     top.wire("met2", vbn_comparator, (vbn_comparator[0], channel_y))
     top.via(vbn_comparator[0], channel_y, "met2", "met4")
     top.path(["met4"], (vbn_comparator[0], channel_y), (vbn_mirror[0], channel_y), vbn_mirror)
-    top.via(tracks[2], channel_y, "met3", "met4")
-    top.wire("met3", (tracks[2], channel_y), (tracks[2], ceiling))
-    top.label("met3", "VBN", tracks[2], ceiling - 0.2)
+    top.via(vbn_x, channel_y, "met3", "met4")
+    top.wire("met3", (vbn_x, channel_y), (vbn_x, vbn_top))
+
+    # The VBP and VBN columns are closer than two square pads allow, so their vias take narrow pads.
+    top.label("met3", "VBN", vbn_x, 40.0)
 
     # run VBP to the corridor and integrator
     vbp_mirror = mirror.at(*mirror_block.pins["VBP"])
     vbp_integrator = integrator.at(*integrator_block.pins["VBP_END"])
-    top.via(*vbp_mirror, "met1", "met4")
-    top.wire("met4", vbp_mirror, (tracks[1], vbp_mirror[1]))
-    top.via(tracks[1], vbp_mirror[1], "met3", "met4")
     vbp_top = schmitt_pin("VBP")[1] if front_end else ceiling
-    top.wire("met3", (tracks[1], vbp_mirror[1]), (tracks[1], vbp_top))
+    top.via(*vbp_mirror, "met1", "met4")
+    top.wire("met4", vbp_mirror, (vbp_x, vbp_mirror[1]))
+    top.via(vbp_x, vbp_mirror[1], "met3", "met4", narrow=True)
+    top.wire("met3", (vbp_x, vbp_mirror[1]), (vbp_x, vbp_top))
     top.via(*vbp_integrator, "met1", "met4")
-    top.wire("met4", vbp_integrator, (tracks[1], vbp_integrator[1]))
-    top.via(tracks[1], vbp_integrator[1], "met3", "met4")
-    top.label("met3", "VBP", tracks[1], ceiling - 0.2)
-
-    # leave ENV between the areas
-    top.wire("met3", (tracks[0], schmitt_bottom + 1.0), (tracks[0], schmitt_bottom + 3.0))
-    top.label("met3", "SIN" if front_end else "ENV", tracks[0], schmitt_bottom + 2.8)
+    top.wire("met4", vbp_integrator, (vbp_x, vbp_integrator[1]))
+    top.via(vbp_x, vbp_integrator[1], "met3", "met4", narrow=True)
+    top.label("met3", "VBP", vbp_x, 40.0)
 
     # bring VBL and VCAS up
     # The risers keep the MIM spacing from the mirror's capacitor.
@@ -1334,45 +1367,42 @@ def core(leaves, kit, front_end=None):
         top.label("met3", net, riser, detector_bottom - 0.2)
 
     # chain the delay cells
-    for first, second in (("delay1", "delay2"), ("delay2", "delay3"), ("delay3", "delay4")):
+    for first, second in (("delay1", "delay2"), ("delay3", "delay4")):
         out = pin(first, "X")
         into = pin(second, "A")
         top.box("met1", out[0] - 0.1, out[1] - 0.115, into[0] + 0.07, out[1] + 0.115)
         top.box("met1", into[0] - 0.07, into[1], into[0] + 0.07, out[1] + 0.115)
+    out = pin("delay2", "X")
+    into = pin("delay3", "A")
+    hop = snap(base + 2 * pitch + 0.66)
+    top.via(*out, "met1", "met2")
+    top.via(*into, "met1", "met2")
+    top.path(["met2"], out, (out[0], hop), (into[0], hop), into)
     dclk = pin("delay4", "X")
-    top.via(*dclk, "met1", "met3")
-    top.label("met3", "DCLK", *dclk)
+    top.label("met1", "DCLK", *dclk)
 
-    # run STROBE along the row
-    # STROBE is on met2 so that the met3 risers of EN and DIS can cross it.
-    strobe_y = row_y + 0.6
-    strobe_pins = [pin("delay1", "A"), pin("enable", "A"), pin("flop", "CLK")]
-    for point in strobe_pins:
-        top.box("met1", point[0] - 0.07, strobe_y, point[0] + 0.07, point[1])
-        top.via(point[0], strobe_y, "met1", "met2")
-    driver = row["strobe"].at(*KIT_PINS["inv_1"]["Y_low"])
-    top.contact(*driver)
-    top.via(driver[0], strobe_y, "met1", "met2")
-    top.wire("met2", (strobe_pins[0][0], strobe_y), (strobe_pins[-1][0], strobe_y))
-    top.via(strobe_pins[-1][0], strobe_y, "met2", "met4")
-    top.wire("met4", (strobe_pins[-1][0], strobe_y), (detector_left, strobe_y))
-    top.label("met4", "STROBE", detector_left - 0.2, strobe_y)
+    # run STROBE down the corridor to a spine over the rows' left ends
+    driver = pin("strobe", "Y_low")
+    drop = (driver[0], snap(integrator_top - 0.22))
+    top.via(*driver, "met1", "met2")
+    top.path(["met2"], driver, drop, (strobe_x, drop[1]))
+    top.via(strobe_x, drop[1], "met2", "met4")
+    branch_y = snap(base + 2 * pitch - 0.84)
+    spine_x = snap(wide + 0.81)
+    top.wire("met3", (strobe_x, drop[1]), (strobe_x, branch_y))
+    top.via(strobe_x, branch_y, "met3", "met4")
+    top.wire("met4", (strobe_x, branch_y), (spine_x, branch_y))
+    top.via(spine_x, branch_y, "met2", "met4")
+    loads = [pin("enable", "A"), pin("flop", "CLK"), pin("delay1", "A")]
+    for point in loads:
+        top.wire("met1", point, (spine_x, point[1]))
+        via12(top, spine_x, point[1])
+    top.wire("met2", (spine_x, loads[0][1]), (spine_x, branch_y))
+    strobe_top = detector_left - 0.215
+    top.path(["met4"], (strobe_x, drop[1]), (strobe_top, drop[1]), (strobe_top, 47.72))
+    top.label("met4", "STROBE", strobe_top, drop[1])
 
-    # bring GAP down to the inverter
-    gap_pin = pin("strobe", "A")
-    gap = (gap_pin[0], gap_pin[1] + 0.405)
-    top.box("met1", gap[0] - 0.175, gap_pin[1], gap[0] + 0.175, gap[1])
-    top.via(*gap, "met1", "met3")
-    if front_end:
-        top.wire("met3", gap, (gap[0], schmitt_bottom + 0.13))
-        top.via(gap[0], schmitt_bottom + 0.13, "met1", "met3")
-    else:
-        top.wire("met3", gap, (gap[0], schmitt_bottom))
-    top.label("met3", "GAP", gap[0], schmitt_bottom - 0.2)
-
-    # route EN, DIS and DEC down the integrator's right side
-    # The risers stay off the integrator's VBP gate sheet and VINT drain strip, which they would couple to.
-    side = [snap(integrator_right - 1.95 + 0.8 * index) for index in range(3)]
+    # run EN along the comparator to its pin, and on to the reset inverter
     enable = pin("enable", "Y")
     reset_in = pin("reset", "A")
     top.box("met1", enable[0] - 0.1, enable[1] - 0.115, reset_in[0] + 0.07, enable[1] + 0.115)
@@ -1380,34 +1410,38 @@ def core(leaves, kit, front_end=None):
     en = comparator.at(*comparator_block.pins["EN"])
     top.via(*enable, "met1", "met3")
     top.via(*en, "met1", "met3")
-    over = row_y + 2.95
-    below = snap(en[1] + 4.3)
-    top.path(["met3", "met4"], enable, (enable[0], over), (side[2], over), (side[2], below), (en[0], below), en)
+    lane = snap(enable[1] + 0.3)
+    top.path(["met3"], en, (en[0], lane), (enable[0], lane), enable)
     if front_end:
-        top.label("met3", "EN", side[2], snap((over + below) / 2))
+        top.label("met3", "EN", snap((en[0] + enable[0]) / 2), lane)
 
-    reset = pin("reset", "Y")
+    # run DIS past the rows' right ends and over to the integrator's pin
+    reset = pin("reset", "Y_low")
     dis = integrator.at(*integrator_block.pins["DIS"])
-    top.via(*reset, "met1", "met4")
+    top.via(*reset, "met1", "met2")
+    top.wire("met2", reset, (dis_x, reset[1]))
+    top.via(dis_x, reset[1], "met2", "met3")
+    top.wire("met3", (dis_x, reset[1]), (dis_x, dis[1]))
+    top.via(dis_x, dis[1], "met3", "met4")
     top.via(*dis, "met1", "met4")
-    top.path(["met4", "met3"], reset, (side[1], reset[1]), (side[1], dis[1]), dis)
+    top.wire("met4", (dis_x, dis[1]), dis)
     if front_end:
-        top.label("met3", "DIS", side[1], snap((reset[1] + dis[1]) / 2))
+        top.label("met4", "DIS", snap((dis[0] + dis_x) / 2), dis[1])
 
     # DEC leaves on met1 because the comparator's VSS return runs on met2 over its pin.
     dec = comparator.at(*comparator_block.pins["DEC"])
-    top.wire("met1", dec, (side[0], dec[1]))
-    top.via(side[0], dec[1], "met1", "met3")
     data = pin("flop", "D")
+    turn = (snap(comparator_right + 0.27), data[1])
+    top.path(["met1"], dec, (turn[0], dec[1]), turn)
+    top.via(*turn, "met1", "met3")
     top.via(*data, "met1", "met3")
-    top.path(["met3"], (side[0], dec[1]), (side[0], data[1]), data)
+    top.wire("met3", turn, data)
     if front_end:
-        top.label("met3", "DEC", side[0], snap((dec[1] + data[1]) / 2))
+        top.label("met3", "DEC", snap((turn[0] + data[0]) / 2), data[1])
 
     # label BIT
     bit = pin("flop", "Q")
-    top.via(*bit, "met1", "met3")
-    top.label("met3", "BIT", *bit)
+    top.label("met1", "BIT", *bit)
 
     # label IREF and RANGE
     iref = mirror.at(*mirror_block.pins["IREF"])
@@ -1428,63 +1462,82 @@ def core(leaves, kit, front_end=None):
     comparator_vss = comparator.at(0, 0.2)[1]
     for x in (x0 + 4.0, x0 + 20.0):
         top.box("met1", x, comparator_vss, x + 0.5, integrator_vss)
-    top.box("met1", mirror_vss - 0.19, mirror_top - 1.0, mirror_vss + 0.19, ceiling)
-    top.box("met1", row_end - 0.2, row_y - 0.24, mirror_vss + 0.19, row_y + 0.24)
-    top.label("met1", "VSS", mirror_vss, ceiling - 0.2)
+    for rail in (base, base + 2 * pitch):
+        top.box("met1", strip_right - 0.2, rail - 0.24, mirror_vss + 0.19, rail + 0.24)
+    top.box("met1", mirror_vss - 0.19, mirror_top - 1.0, mirror_vss + 0.19, strobe_row)
+    top.label("met1", "VSS", mirror_vss, 40.0)
 
     # join VDD through the corridor
     mirror_vdd = mirror.at(*mirror_block.pins["VDD"])
     supply_y = snap(mirror_top + 0.3)
-    top.via(*mirror_vdd, "met1", "met2")
     vdd_top = schmitt_pin("VDD")[1] if front_end else ceiling
-    top.path(["met2"], mirror_vdd, (mirror_vdd[0], supply_y), (tracks[2], supply_y), (tracks[2], vdd_top))
+    top.via(*mirror_vdd, "met1", "met2")
+    top.path(["met2"], mirror_vdd, (mirror_vdd[0], supply_y), (vbn_x, supply_y), (vbn_x, vdd_top))
     integrator_vdd = integrator.at(*integrator_block.pins["VDD"])[1]
     top.via(integrator_right - 0.8, integrator_vdd, "met1", "met2")
-    top.wire("met2", (integrator_right - 0.8, integrator_vdd), (tracks[2], integrator_vdd))
-    rail = row_y + 2.72
-    top.via(row_end - 0.23, rail, "met1", "met2")
-    top.wire("met2", (row_end - 0.23, rail), (tracks[2], rail))
+    top.wire("met2", (integrator_right - 0.8, integrator_vdd), (vbn_x, integrator_vdd))
+    via12(top, snap(vbn_x - 0.1), strobe_row + pitch)
     comparator_vdd = (x0 + 21.0, comparator.at(*comparator_block.pins["VDD"])[1])
     top.via(*comparator_vdd, "met1", "met4")
     top.via(mirror_vdd[0], comparator_vdd[1], "met1", "met4")
     top.wire("met4", comparator_vdd, (mirror_vdd[0], comparator_vdd[1]))
-    top.label("met2", "VDD", tracks[2], vdd_top - 0.2)
+    top.label("met2", "VDD", vbn_x, 40.0)
 
-    # show the front-end areas
-    areas = {"schmitt": (x0, schmitt_bottom, integrator_right, 60.0),
-             "envelope_detector": (detector_left, detector_bottom, 60.0, 60.0)}
-    for cell_name, (left, bottom, right, upper) in areas.items():
-        print(f"  {cell_name} area: {right - left:.2f} x {upper - bottom:.2f} um from ({left:.2f}, {bottom:.2f}), "
-              f"nets {' '.join(FRONT_END[cell_name])}")
+    # feed the rows' VDD rails from the comparator's supply line
+    short_rail = (snap(strip_right - 3.9), snap(base - pitch + 0.065))
+    top.via(*short_rail, "met1", "met4")
+    feed_x = snap(wide + 0.22)
+    top.wire("met4", (feed_x, comparator_vdd[1]), (feed_x, base + pitch))
+    top.via(feed_x, base + pitch, "met1", "met4")
+    top.wire("met2", (feed_x, base + pitch), (feed_x, base + 3 * pitch))
+    via12(top, feed_x, base + 3 * pitch)
+
     if not front_end:
+        gap = pin("strobe", "A")
+        top.via(*gap, "met1", "met4")
+        top.label("met4", "GAP", *gap)
+        top.box("met3", strobe_x + 0.35, schmitt_bottom + 5.3, strobe_x + 0.65, schmitt_bottom + 5.8)
+        top.label("met3", "ENV", strobe_x + 0.5, schmitt_bottom + 5.5)
         return top
 
     # place the envelope detector and join SIN, VSS and VDD across the corridor
     detector_block = front_end["envelope_detector"]
     detector = Placed(top, detector_block.cell, (detector_left, detector_bottom))
-    sin = detector.at(*detector_block.pins["SIN"])
-    top.wire("met4", sin, (tracks[0], sin[1]))
-    top.via(tracks[0], sin[1], "met3", "met4")
     detector_vss = detector.at(*detector_block.pins["VSS"])
     top.box("met1", mirror_vss - 0.19, detector_vss[1] - 0.17, detector_vss[0], detector_vss[1] + 0.17)
-    detector_vdd = detector.at(*detector_block.pins["VDD"])
-    top.wire("met2", (tracks[2], detector_vdd[1]), detector_vdd)
+    top.box("met4", strobe_top - 0.15, 47.57, detector.at(*detector_block.pins["STROBE"])[0], 47.87)
 
-    # place the Schmitt trigger at its area's corner, taller than the area
-    # IN joins the SIN stub above the detector's via, so that no two vias stack.
+    # place the Schmitt trigger on the integrator
     Placed(top, front_end["schmitt"].cell, (x0, schmitt_bottom))
+
+    # join GAP from the Schmitt trigger's output to the strobe inverter
+    output = schmitt_pin("OUT")
+    gap = pin("strobe", "A")
+    top.via(*gap, "met1", "met4", narrow=True)
+    top.path(["met4"], output, (gap[0], output[1]), gap)
+    top.label("met4", "GAP", gap[0], output[1])
+
+    # join SIN from the detector's pin to the Schmitt trigger's input
     schmitt_in = schmitt_pin("IN")
-    stub = (tracks[0], schmitt_bottom + 2.6)
-    top.path(["met2"], schmitt_in, (tracks[0], schmitt_in[1]), stub)
-    top.via(*stub, "met2", "met3")
-    for net, track in (("VBP", tracks[1]), ("VBN", tracks[2])):
+    sin = detector.at(*detector_block.pins["SIN"])
+    joint = (snap(vbp_x - 0.7), schmitt_in[1])
+    top.wire("met2", schmitt_in, joint)
+    top.via(*joint, "met2", "met4")
+    top.path(["met4"], joint, (joint[0], sin[1]), sin)
+    top.label("met4", "SIN", snap((joint[0] + sin[0]) / 2), sin[1])
+
+    # join the Schmitt trigger's bias and supplies
+    for net, column in (("VBP", vbp_x), ("VBN", vbn_x)):
         start = schmitt_pin(net)
-        top.wire("met2", start, (track, start[1]))
-        top.via(track, start[1], "met2", "met3")
+        top.wire("met2", start, (column, start[1]))
+        top.via(column, start[1], "met2", "met3", narrow=True)
     start = schmitt_pin("VDD")
-    top.wire("met2", start, (tracks[2], start[1]))
-    start = schmitt_pin("VSS")
-    top.wire("met1", start, (mirror_vss, start[1]))
+    detector_vdd = detector.at(*detector_block.pins["VDD"])
+    feed = snap(detector_left - 0.015)
+    top.path(["met2"], start, (feed, start[1]), (feed, detector_vdd[1]), detector_vdd)
+    ground = (snap(x0 + 30.25), snap(schmitt_bottom + 1.08))
+    top.via(*ground, "met1", "met3")
+    top.path(["met1"], ground, (ground[0], strobe_row), (strobe_x + 0.1, strobe_row))
 
     # name the detector's ENV for the chain bench's probe
     # The bench probes ENV inside the detector, so a patch of the top's met4 over the detector's ENV strap carries
