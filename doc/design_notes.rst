@@ -127,7 +127,10 @@ Layout: the Schmitt trigger does not fit its area
 
 The floorplan left the Schmitt trigger 30.5 x 9.7 um, but its two bias sources (3 um wide, 20 um long) take 7 um
 of height and its 200 fF hold plate is 10.3 um square, so the cell came out 30.4 x 13.6 um and the core
-59.24 x 63.92 um (signoff/core.toml). Fix: none yet. The core needs a new floorplan, and the area goal stands open.
+59.24 x 63.92 um (signoff/core.toml). Fix: the Schmitt trigger now sits directly on the integrator, the logic rows
+moved between the comparator and the mirror bank, and the strobe inverter moved into the corridor beside the
+Schmitt trigger's output stage, which was redrawn at its right edge. The core is 59.05 x 59.99 um (signoff/core.toml,
+drc, lvs and goals), and GAP carries 1.4 fF of wiring instead of 2.6 fF (signoff extract of demod).
 
 Bias: a RANGE change needs about 100 us
 ---------------------------------------

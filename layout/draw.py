@@ -26,8 +26,6 @@ CUTS = {
 }
 STACK = [("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
 PAD = {"li": 0.33, "met1": 0.35, "met2": 0.38, "met3": 0.5, "met4": 0.5}
-
-# narrow pads, width and height, tall enough for each layer's minimum area
 NARROW = {"li": (0.33, 0.33), "met1": (0.26, 0.37), "met2": (0.28, 0.37), "met3": (0.33, 0.75), "met4": (0.33, 0.73)}
 SD = 0.31     # source or drain length: gate spacing, contact, enclosure
 ENDCAP = 0.13
@@ -71,7 +69,8 @@ class Block:
     def via(self, x, y, bottom, top, narrow=False):
         """Stack of pads and single cuts from layer bottom up to layer top, centred on (x, y).
 
-        The pads are square, or if narrow as thin across as the rules allow and drawn along y.
+        The pads are square, or if narrow as thin as the enclosure rules allow in x and long enough in y for each
+        layer's minimum area.
         """
         names = [layers[0] for layers in STACK] + ["met4"]
         for lower, cut, upper in STACK[names.index(bottom):names.index(top)]:
@@ -854,7 +853,7 @@ def schmitt():
     low, high = 1.5, 3.75    # bottoms of the NMOS and PMOS rows
 
     # substrate tap along the bottom
-    # The tap stands 0.3 um in from the lower edge, so that its implant keeps its spacing from the row cells below.
+    # The tap stands 0.3 um in from the lower edge, so that its implant keeps its spacing from the integrator below.
     ground = block.ptap(0.3, 0.3, 21.0, 0.72)
 
     # VDD well, long PMOS units and the PMOS row
@@ -932,18 +931,15 @@ def schmitt():
     block.box("li", diode_pad[0], 1.055, wide_pad[0] + 0.085, 1.225)
     block.box("nsdm", 3.975, low - 0.125, 10.725, 2.745)
 
-    # inverters and the gap restore switches in columns, NMOS under PMOS
-    columns = {}
-    for name, x, wp in (("XI1", 16.4, 1.68), ("XI2", 17.7, 0.84), ("XRS", 19.1, 0.42)):
-        nmos, ngate = block.mos(x, low, 0.42, 0.15, kind="n", across=True)
+    # first inverter, NMOS under PMOS, and the gap restore switch XRSP
+    for name, x, wp in (("XI1", 16.4, 1.68), ("XRSP", 19.1, 0.42)):
         pmos, pgate = block.mos(x, high, wp, 0.15, kind="p", across=True)
-        columns[name] = (nmos, pmos, ngate[0], pgate[0])
-        if name == "XRS":
-            gate_pad(block, ngate[0], centre(ngate[0]), low - 0.36)
+        if name == "XRSP":
             gate_pad(block, pgate[0], centre(pgate[0]), high + 0.42 + 0.36)
             for index in (0, 1):
-                block.box("li", nmos[index][0], low + 0.42, nmos[index][2], high)
+                block.box("li", pmos[index][0], low - 0.02, pmos[index][2], high)
             continue
+        nmos, ngate = block.mos(x, low, 0.42, 0.15, kind="n", across=True)
         block.box("poly", x + 0.31, low + 0.42, x + 0.46, high)
         gate_pad(block, (x + 0.31, low + 0.42, x + 0.46, high), x + 0.1, 2.83)
         block.box("li", nmos[1][0], low + 0.42, nmos[1][2], high)
@@ -952,8 +948,8 @@ def schmitt():
     block.box("hvtp", 16.22, high - 0.18, 18.65, high + 1.86)
     block.box("nsdm", 16.275, low - 0.125, 21.295, low + 1.125)
 
-    # OUTB from the first inverter to the second, up to XRSP and along to XSW
-    block.box("li", 16.93, 2.745, 17.965, 2.915)
+    # OUTB from the first inverter up to XRSP and along to XSW
+    block.box("li", 16.93, 2.745, 17.47, 2.915)
     contact(block, 17.3, 2.83)
     run(block, "met1", (17.3, 2.1), (17.3, 4.9))
     run(block, "met1", (17.3, 4.9), (19.485, 4.9))
@@ -964,16 +960,50 @@ def schmitt():
         via12(block, x, 2.1)
     run(block, "met2", (sw_pad[0], 2.1), (17.3, 2.1))
 
-    # OUT from the second inverter to XRSN's gate and along the lower edge on met4 to the pin
-    # OUT leaves at the right edge, where the top places the strobe inverter, and met4 keeps it well above the
-    # buses that it crosses.
-    block.box("li", 18.23, 1.055, 18.4, low)
-    block.box("li", 18.23, 1.055, 19.65, 1.225)
-    contact(block, 18.75, 1.14)
-    run(block, "met1", (18.75, 0.13), (18.75, 1.14))
-    block.via(18.75, 0.28, "met1", "met4")
-    block.box("met4", 18.75, 0.13, 30.5, 0.43)
-    block.label("met4", "OUT", 30.35, 0.28)
+    # output stage at the right edge: XRSN, then the second inverter in its own VDD well
+    # The top places the strobe inverter just past this edge, so OUT stays a short li and met1 run.
+    switch_n, gates = block.mos(28.45, low, 0.42, 0.15, kind="n", across=True)
+    gate_pad(block, gates[0], centre(gates[0]), low - 0.36)
+    x = 29.55
+    nmos, _ = block.mos(x, low, 0.42, 0.15, kind="n", across=True)
+    pmos, _ = block.mos(x, high, 0.84, 0.15, kind="p", across=True)
+    block.box("poly", x + 0.31, low + 0.42, x + 0.46, high)
+    gate_pad(block, (x + 0.31, low + 0.42, x + 0.46, high), x + 0.1, 2.83)
+    block.box("nwell", 29.37, 2.6, 30.75, 5.6)
+    block.box("hvtp", 29.37, high - 0.18, 30.5, high + 1.02)
+    well_tap = block.ntap(29.55, 4.95, 30.3, 5.37)
+    block.box("li", pmos[0][0], pmos[0][3] - 0.05, pmos[0][2], well_tap[1] + 0.05)
+    block.box("nsdm", 28.325, low - 0.125, 30.445, low + 0.545)
+    block.via(29.9, 5.16, "li", "met2")
+    run(block, "met2", (29.9, 5.16), (29.9, 6.1))
+
+    # OUT: both drains, XRSN's gate and the pin
+    block.box("li", nmos[1][0], 1.055, nmos[1][2], high)
+    block.box("li", centre(gates[0]), 1.055, nmos[1][2], 1.225)
+    contact(block, 30.165, 1.71)
+    run(block, "met1", (30.165, 1.71), (30.5, 1.71))
+    block.label("met1", "OUT", 30.4, 1.71)
+
+    # OUTB on to the second inverter's gate, along the lower edge on met4
+    # A met2 run beside IN would couple OUTB's edges back into the high-impedance input.
+    contact(block, 29.65, 2.83)
+    run(block, "met1", (29.65, 2.1), (29.65, 2.83))
+    via12(block, 29.65, 2.1)
+    for x in (17.3, 29.65):
+        block.box("via2", x - 0.1, 2.0, x + 0.1, 2.2)
+        block.box("met2", x - 0.185, 1.96, x + 0.185, 2.24)
+        block.box("met3", x - 0.165, 0.28, x + 0.165, 2.265)
+        block.via(x, 0.28, "met3", "met4")
+    block.box("met4", 17.3, 0.13, 29.65, 0.43)
+
+    # XRSN between IN and RW, second inverter's source to VSS
+    contact(block, 28.605, 1.7)
+    via12(block, 28.605, 1.65)
+    block.box("li", switch_n[1][0], low + 0.42, switch_n[1][2], 3.085)
+    contact(block, 29.065, 3.0)
+    via12(block, 29.065, 3.0)
+    contact(block, 29.705, 1.6)
+    run(block, "met1", (29.705, 0.23), (29.705, 1.6))
 
     # load cascode XLC
     cascode, gates = block.mos(20.4, low, 1.0, 0.15, kind="n", lvt=True, across=True)
@@ -1008,12 +1038,15 @@ def schmitt():
     contact(block, 19.255, 1.7)
     for x in (5.955, 15.565, 19.255):
         via12(block, x, 1.65)
-    run(block, "met2", (5.955, 1.65), (29.4, 1.65))
+    run(block, "met2", (5.955, 1.65), (28.605, 1.65))
 
-    # bring IN up to the detector's SIN pin height at the right edge
-    run(block, "met2", (29.4, 1.65), (29.4, 5.5))
-    run(block, "met2", (29.4, 5.5), (30.37, 5.5))
-    block.label("met2", "IN", 30.3, 5.5)
+    # bring IN up on met3 to the detector's SIN pin height at the right edge
+    block.box("via2", 28.2, 1.55, 28.4, 1.75)
+    block.box("met2", 28.115, 1.51, 28.485, 1.79)
+    block.box("met3", 28.135, 1.485, 28.465, 1.815)
+    block.box("met3", 28.15, 1.485, 28.45, 5.65)
+    block.box("met3", 28.15, 5.35, 30.5, 5.65)
+    block.label("met3", "IN", 30.4, 5.5)
 
     # VG: XPG's drain down to the restore gates
     contact(block, 0.455, 7.0)
@@ -1032,6 +1065,11 @@ def schmitt():
     for x in (8.9, 19.715):
         via12(block, x, 3.0)
     run(block, "met2", (8.9, 3.0), (19.715, 3.0))
+
+    # RW on to XRSN above the VBNL stack at XLC's gate
+    run(block, "met2", (19.715, 3.0), (19.715, 3.6))
+    run(block, "met2", (19.715, 3.6), (29.065, 3.6))
+    run(block, "met2", (29.065, 3.0), (29.065, 3.6))
 
     # RY
     contact(block, 10.3, 2.465)
@@ -1058,8 +1096,15 @@ def schmitt():
         block.box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
         contact(block, x, y)
         via12(block, x, y)
-    run(block, "met2", (6.765, 1.2), (24.675, 1.2))
     run(block, "met2", (10.3, 0.75), (26.455, 0.75))
+
+    # RX on met4, clear of IN
+    for x in (6.765, 24.675):
+        block.box("via2", x - 0.1, 1.1, x + 0.1, 1.3)
+        block.box("met2", x - 0.185, 1.06, x + 0.185, 1.34)
+        block.box("via3", x - 0.1, 1.1, x + 0.1, 1.3)
+        block.box("met3", x - 0.365, 1.035, x + 0.365, 1.365)
+    block.box("met4", 6.6, 1.035, 24.84, 1.365)
 
     # VGP: kick clamp gate, XQG's drain, XSG's drain
     contact(block, 23.055, 2.5)
@@ -1142,7 +1187,8 @@ def schmitt():
     block.box("via2", 20.365, 0.2, 20.565, 0.4)
     block.box("met3", 19.85, 0.135, 20.63, 0.465)
     block.box("met3", 19.85, 0.135, 20.15, 6.3)
-    block.box("met3", 30.1, 0.9, 30.4, 9.2)
+    block.box("met3", 30.1, 7.9, 30.4, 9.2)
+    run(block, "met1", (20.5, 0.23), (30.5, 0.23))
     block.label("met1", "VSS", 30.3, 9.2)
 
     # VDD out along the right edge
@@ -1187,11 +1233,8 @@ KIT_PINS = {
 WIDTH = {"met1": 0.23, "met2": 0.3, "met3": 0.3, "met4": 0.3}
 LEVELS = ["li", "met1", "met2", "met3", "met4"]
 
-# nets brought to each front-end area's edge
-FRONT_END = {
-    "envelope_detector": ("RF", "ENV", "STROBE", "VBL", "VCAS", "VBP", "VBN", "VDD", "VSS"),
-    "schmitt": ("ENV", "GAP", "VBP", "VBN", "VDD", "VSS"),
-}
+# leaves that only the full top places
+FRONT_END = ("envelope_detector", "schmitt")
 
 
 def kit_cells():
@@ -1277,7 +1320,9 @@ def core(leaves, kit, front_end=None):
     vbn_x = snap(strobe_x + 1.72)
     detector_bottom = mirror_top + 0.7
     schmitt_bottom = snap(integrator_top + 0.4)
+    schmitt_edge = snap(x0 + 30.5)
     ceiling = 59.7
+    label_y = 40.0
 
     # stack the logic rows between the comparator and the mirror bank
     # The rows keep their wells 1.27 um from the comparator's wells: the wide rows start above its VDD well and the
@@ -1301,13 +1346,15 @@ def core(leaves, kit, front_end=None):
     place([("tap3", "tapvpwrvgnd_1"), ("delay3", "dlygate4sd3_1"), ("delay4", "dlygate4sd3_1")], wide,
           base + 2 * pitch)
 
-    # The top tap's p implant sits 0.33 um from the comparator's substrate tap implant, so the gap is filled.
+    # The top tap's p implant would sit 0.33 um from the comparator's tap implant, under the 0.38 um rule, so the
+    # gap between them is filled.
     top.box("psdm", comparator_right - 0.1, comparator_y - comparator_low - 0.65, wide, base + 3 * pitch + 0.19)
 
-    # place the strobe inverter in the corridor beside the Schmitt trigger's output
-    # GAP is driven by a few nA, so the inverter sits at the end of the Schmitt trigger's OUT wire.
+    # place the strobe inverter in the corridor beside the Schmitt trigger's output stage
+    # The inverter sits at the end of a short OUT wire because GAP is driven by a few nA.
     strobe_row = snap(schmitt_bottom + 0.24)
-    place([("strobe", "inv_1"), ("tap4", "tapvpwrvgnd_1")], strobe_x, strobe_row)
+    strobe_left = snap(integrator_right + 0.345)
+    place([("strobe", "inv_1"), ("tap4", "tapvpwrvgnd_1")], strobe_left, strobe_row)
 
     def pin(instance, name):
         placed, kind = cells[instance]
@@ -1338,11 +1385,10 @@ def core(leaves, kit, front_end=None):
     top.path(["met4"], (vbn_comparator[0], channel_y), (vbn_mirror[0], channel_y), vbn_mirror)
     top.via(vbn_x, channel_y, "met3", "met4")
     top.wire("met3", (vbn_x, channel_y), (vbn_x, vbn_top))
-
-    # The VBP and VBN columns are closer than two square pads allow, so their vias take narrow pads.
-    top.label("met3", "VBN", vbn_x, 40.0)
+    top.label("met3", "VBN", vbn_x, label_y)
 
     # run VBP to the corridor and integrator
+    # The VBP and VBN columns are closer than two square pads allow, so the vias on them take narrow pads.
     vbp_mirror = mirror.at(*mirror_block.pins["VBP"])
     vbp_integrator = integrator.at(*integrator_block.pins["VBP_END"])
     vbp_top = schmitt_pin("VBP")[1] if front_end else ceiling
@@ -1353,7 +1399,7 @@ def core(leaves, kit, front_end=None):
     top.via(*vbp_integrator, "met1", "met4")
     top.wire("met4", vbp_integrator, (vbp_x, vbp_integrator[1]))
     top.via(vbp_x, vbp_integrator[1], "met3", "met4", narrow=True)
-    top.label("met3", "VBP", vbp_x, 40.0)
+    top.label("met3", "VBP", vbp_x, label_y)
 
     # bring VBL and VCAS up
     # The risers keep the MIM spacing from the mirror's capacitor.
@@ -1399,7 +1445,7 @@ def core(leaves, kit, front_end=None):
         via12(top, spine_x, point[1])
     top.wire("met2", (spine_x, loads[0][1]), (spine_x, branch_y))
     strobe_top = detector_left - 0.215
-    top.path(["met4"], (strobe_x, drop[1]), (strobe_top, drop[1]), (strobe_top, 47.72))
+    top.wire("met4", (strobe_x, drop[1]), (strobe_top, drop[1]))
     top.label("met4", "STROBE", strobe_top, drop[1])
 
     # run EN along the comparator to its pin, and on to the reset inverter
@@ -1452,7 +1498,7 @@ def core(leaves, kit, front_end=None):
     top.label("met2", "RANGE", *bias_range)
 
     # leave RF at the upper edge
-    top.box("met3", 46.0, ceiling - 0.3, 46.5, ceiling + 0.3)
+    top.box("met3", 46.0, ceiling - 0.3, 46.5, ceiling + 0.29)
     top.label("met3", "RF", 46.25, ceiling)
 
     # join VSS to the mirror's tap strip
@@ -1465,7 +1511,7 @@ def core(leaves, kit, front_end=None):
     for rail in (base, base + 2 * pitch):
         top.box("met1", strip_right - 0.2, rail - 0.24, mirror_vss + 0.19, rail + 0.24)
     top.box("met1", mirror_vss - 0.19, mirror_top - 1.0, mirror_vss + 0.19, strobe_row)
-    top.label("met1", "VSS", mirror_vss, 40.0)
+    top.label("met1", "VSS", mirror_vss, label_y)
 
     # join VDD through the corridor
     mirror_vdd = mirror.at(*mirror_block.pins["VDD"])
@@ -1481,7 +1527,7 @@ def core(leaves, kit, front_end=None):
     top.via(*comparator_vdd, "met1", "met4")
     top.via(mirror_vdd[0], comparator_vdd[1], "met1", "met4")
     top.wire("met4", comparator_vdd, (mirror_vdd[0], comparator_vdd[1]))
-    top.label("met2", "VDD", vbn_x, 40.0)
+    top.label("met2", "VDD", vbn_x, label_y)
 
     # feed the rows' VDD rails from the comparator's supply line
     short_rail = (snap(strip_right - 3.9), snap(base - pitch + 0.065))
@@ -1494,8 +1540,7 @@ def core(leaves, kit, front_end=None):
 
     if not front_end:
         gap = pin("strobe", "A")
-        top.via(*gap, "met1", "met4")
-        top.label("met4", "GAP", *gap)
+        top.label("met1", "GAP", *gap)
         top.box("met3", strobe_x + 0.35, schmitt_bottom + 5.3, strobe_x + 0.65, schmitt_bottom + 5.8)
         top.label("met3", "ENV", strobe_x + 0.5, schmitt_bottom + 5.5)
         return top
@@ -1505,7 +1550,8 @@ def core(leaves, kit, front_end=None):
     detector = Placed(top, detector_block.cell, (detector_left, detector_bottom))
     detector_vss = detector.at(*detector_block.pins["VSS"])
     top.box("met1", mirror_vss - 0.19, detector_vss[1] - 0.17, detector_vss[0], detector_vss[1] + 0.17)
-    top.box("met4", strobe_top - 0.15, 47.57, detector.at(*detector_block.pins["STROBE"])[0], 47.87)
+    strobe = detector.at(*detector_block.pins["STROBE"])
+    top.path(["met4"], (strobe_top, drop[1]), (strobe_top, strobe[1]), strobe)
 
     # place the Schmitt trigger on the integrator
     Placed(top, front_end["schmitt"].cell, (x0, schmitt_bottom))
@@ -1513,16 +1559,15 @@ def core(leaves, kit, front_end=None):
     # join GAP from the Schmitt trigger's output to the strobe inverter
     output = schmitt_pin("OUT")
     gap = pin("strobe", "A")
-    top.via(*gap, "met1", "met4", narrow=True)
-    top.path(["met4"], output, (gap[0], output[1]), gap)
-    top.label("met4", "GAP", gap[0], output[1])
+    top.path(["met1"], output, (gap[0], output[1]), gap)
+    top.label("met1", "GAP", *gap)
 
     # join SIN from the detector's pin to the Schmitt trigger's input
     schmitt_in = schmitt_pin("IN")
     sin = detector.at(*detector_block.pins["SIN"])
     joint = (snap(vbp_x - 0.7), schmitt_in[1])
-    top.wire("met2", schmitt_in, joint)
-    top.via(*joint, "met2", "met4")
+    top.wire("met3", schmitt_in, joint)
+    top.via(*joint, "met3", "met4")
     top.path(["met4"], joint, (joint[0], sin[1]), sin)
     top.label("met4", "SIN", snap((joint[0] + sin[0]) / 2), sin[1])
 
@@ -1531,13 +1576,14 @@ def core(leaves, kit, front_end=None):
         start = schmitt_pin(net)
         top.wire("met2", start, (column, start[1]))
         top.via(column, start[1], "met2", "met3", narrow=True)
-    start = schmitt_pin("VDD")
+    start = (schmitt_edge, schmitt_pin("VDD")[1])
     detector_vdd = detector.at(*detector_block.pins["VDD"])
     feed = snap(detector_left - 0.015)
     top.path(["met2"], start, (feed, start[1]), (feed, detector_vdd[1]), detector_vdd)
-    ground = (snap(x0 + 30.25), snap(schmitt_bottom + 1.08))
-    top.via(*ground, "met1", "met3")
-    top.path(["met1"], ground, (ground[0], strobe_row), (strobe_x + 0.1, strobe_row))
+    top.box("met1", schmitt_edge - 0.1, schmitt_bottom + 0.1, strobe_left + 0.1, schmitt_bottom + 0.36)
+
+    # merge the strobe inverter's well with the well of the Schmitt trigger's second inverter, both on VDD
+    top.box("nwell", schmitt_edge - 0.1, schmitt_bottom + 2.26, strobe_left + 0.75, schmitt_bottom + 3.8)
 
     # name the detector's ENV for the chain bench's probe
     # The bench probes ENV inside the detector, so a patch of the top's met4 over the detector's ENV strap carries

@@ -99,7 +99,7 @@ The project's own rows:
 
 The drawn core passes DRC in Magic and KLayout for every cell and matches in LVS except for XJ1, the diode that
 stands in for the first Dickson diode's n-well junction to the substrate, which Magic does not extract. The core
-measures 59.24 x 63.92 um against a goal of 60 x 60 um.
+measures 59.05 x 59.99 um, within its goal of 60 x 60 um (signoff/core.toml, goals).
 
 The chain bench also prints record figures. At tt, 400 mV, fast range, GAP rises 279 ns after the gap start and
 falls 92 ns after its end, DEC settles 163 ns before the capture, ENV sits at 564 mV, and VBN moves 16.5 mV
@@ -157,35 +157,37 @@ floorplan was checked with; no configuration reads it, so make leaves it out.
 
 ![core layout](doc/core_layout.png)
 
-The plot is made by `python3 layout/plot.py` from build/gds/demod.gds. The core is 59.24 x 63.92 um (3787 um2).
+The plot is made by `python3 layout/plot.py` from build/gds/demod.gds. The core is 59.05 x 59.99 um (3542 um2).
 
-| cell or area | size (um) | lower left (um) | notes |
+| cell or row | size (um) | lower left (um) | notes |
 |---|---|---|---|
-| comparator | 22.45 x 18.55 | (0.2, 0.2) | flipped, its VINT pin under the integrator's |
-| integrator | 29.9 x 26.4 | (0.8, 20.15) | |
-| row cells | 27.6 x 2.72 | (0.2, 47.12) | four delay cells, three inverters and the flop between three taps |
+| comparator | 22.45 x 18.55 | (0.2, 0) | flipped, its VINT pin under the integrator's |
+| integrator | 29.9 x 26.4 | (0.8, 19.35) | |
+| logic rows | 7.82 x 10.88 | (22.98, 7.68) | four rows between the comparator and the mirror bank: the enable and reset inverters, the flop, then two delay cells in each of the upper rows, a tap in every row |
 | mirror_bank | 27.2 x 30.5 | (31.22, 0) | turned a quarter turn clockwise, its bias diodes facing left |
-| schmitt area | 30.5 x 9.7 | (0.2, 50.32) | GAP at its lower edge, ENV, VBP, VBN, VDD and VSS along its right edge |
-| schmitt | 30.4 x 13.6 | (0.2, 50.32) | 3.9 um taller than its area, OUT at its lower edge, IN, VBP, VBN, VDD and VSS at its right edge |
-| envelope_detector | 26.04 x 28.8 | (33.22, 31.19) | its pins on the area's stubs |
-| envelope_detector area | 26.8 x 28.8 | (33.22, 31.19) | VBL and VCAS at its lower edge, ENV, STROBE, VBP, VBN, VDD and VSS along its left edge, RF at its upper edge |
+| schmitt | 30.65 x 13.57 | (0.3, 46.15) | on the integrator, OUT, IN, VBP, VBN, VDD and VSS at its right edge |
+| strobe inverter | 1.84 x 2.72 | (31.06, 46.36) | with its tap, in the corridor at the Schmitt trigger's OUT pin |
+| envelope_detector | 26.04 x 28.8 | (33.22, 31.19) | its pins on the corridor |
 
-The row cells sit right under the Schmitt trigger's area because GAP is driven by a few nanoamperes and must stay
-short. EN, DIS and DEC run down the integrator's right side, away from its VBP gates and its VINT drains. VSS
-alone taps the substrate.
+The strobe inverter sits at the Schmitt trigger's output stage because GAP is driven by a few nanoamperes and must
+stay short. STROBE runs down the corridor on met3 to the logic rows and across on met4 to the detector. EN runs
+along the comparator to its pin, DIS rises beside the mirror bank to the integrator's pin, and DEC is a short hop
+into the flop. VBP and VBN rise in the corridor to the Schmitt trigger's pins. VSS alone taps the substrate.
 
 ### Schmitt trigger
 
-The Schmitt trigger does not fit its area. Its two bias sources (XPG and XPL, 3 um wide and 20 um long) take 7 um
-of height side by side, and the plate of XCM alone is 10.3 um square, so the cell is 30.4 x 13.6 um against an
-area of 30.5 x 9.7 um. It is placed at the area's corner and raises the core to 59.24 x 63.92 um, over the 60 x 60 um goal.
+The Schmitt trigger sits directly on the integrator. Its output stage stands at the right edge: XRSN beside the VM
+well, then XI2 in a column with its pfet in a VDD well of its own, which the top merges with the strobe inverter's
+well. OUT is a short li and met1 run from XI2's drains to the strobe inverter. OUTB reaches XI2's gate on met4
+along the lower edge and RX runs on met4 as well, both clear of IN's met2 bus, and IN rises on met3 at the right
+edge to the height of the detector's SIN pin.
 
 The bias sources lie across the top with the replica row under them in the same well. The replica XMR sits in the
 middle of XF1 to XF4, one finger on each side of it in the same orientation, with a dummy at each end whose
 terminals all go to VDD. The bias sinks sit at the right as four rows of two 4 um fingers with VSS in the middle of
 every row, XSRA and XSRB in the bottom row, then XSG with XNL, then XL1 to XL4, so XNL and the load units share the
-right column's gate sheet. XQG, XRPA, XRPB and XRPC share a well tied to VM under the sinks. The inverters and the
-gap switches XRSN and XRSP stand in columns, NMOS under PMOS. XCM lies over the replica row and XPL with its bottom
+right column's gate sheet. XQG, XRPA, XRPB and XRPC share a well tied to VM under the sinks. The first inverter stands
+in a column, NMOS under PMOS, beside XRSP. XCM lies over the replica row and XPL with its bottom
 plate on VDD, and XCL over XPG with its bottom plate on VSS. The cell is clean in DRC and LVS in signoff/core.toml.
 
 The top labels its inner nets (SIN, GAP, EN, DIS, DEC, VINT, VBP, VBN, VBL and VCAS, and xdetector_env on a met4 patch
