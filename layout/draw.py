@@ -1326,7 +1326,8 @@ def core(leaves, kit, front_end=None):
 
     # stack the logic rows between the comparator and the mirror bank
     # The rows keep their wells 1.27 um from the comparator's wells: the wide rows start above its VDD well and the
-    # short row starts past its right end. Each pair of rows shares a rail.
+    # short row starts past its right end. Each pair of rows shares a rail, and the short row keeps the wide rows'
+    # site grid so that the contacts on the shared rail line up.
     cells = {}
 
     def place(row, x, y, flip=False):
