@@ -47,13 +47,13 @@ Cvbl vbl 0 20f
 Cvcas vcas 0 20f
 
 * wire loads between blocks, as in the top level
-Cw_strobe strobe 0 7.0f
-Cw_en en 0 11.0f
-Cw_dis dis 0 9.3f
+Cw_strobe strobe 0 10.1f
+Cw_en en 0 3.0f
+Cw_dis dis 0 5.0f
 Cw_vint vint 0 0.9f
-Cw_dec dec 0 8.4f
-Cw_vbp vbp 0 13.6f
-Cw_vbn vbn 0 10.5f
+Cw_dec dec 0 1.6f
+Cw_vbp vbp 0 13.1f
+Cw_vbn vbn 0 10.4f
 
 .save v(vdd) v(stretch) v(vint) v(dec) v(strobe) v(dis) v(xcmp.vth) v(xcmp.nt) i(vsupply_bias) i(vsupply_int) i(vsupply_cmp)
 .tran {1n*s} {t2+w2+1u*s}
