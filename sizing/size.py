@@ -791,6 +791,18 @@ def size_schmitt(lvt, nfet, pfet, plvt, hvt):
         place("schmitt", ["XLC"], "nfet_01v8_lvt", 1, CASCODE_L),
     ])
 
+    # speed FC's fall at a gap's end
+    show("gap-state load (nfet_01v8)", [
+        "target: FC falls from the clamp level to the skewed inverter's trip on about twice the starved load's "
+        "current at ss_cold, with the drawn wiring on FC",
+        f"the cascode leaves the {LOAD_UNITS} units about 20 mV of VDS at ss_cold, so they carry about half their "
+        "current; two units with no cascode join while GAP is high, switched at their sources",
+        "two from the chain and Schmitt benches on the extracted Schmitt trigger: four lost a data-0 gap's end at "
+        "tt and 400 mV, and one left the gap-side threshold 16 mV under SIN's peak at ss_cold (attempt record)",
+        place("schmitt", ["XLX1", "XLX2"], "nfet_01v8", VBN_UNIT_W, VBN_UNIT_L),
+        place("schmitt", ["XLS"], "nfet_01v8", W_MIN, SWITCH_L),
+    ])
+
     # place the clamp and the skewed inverter's trip
     excess = FINGERS * REPLICA_UNITS * IU_FAST - LOAD_UNITS * IU_FAST
     clamp = plvt.point(FINGER_L, "id_w", excess / W_MIN)

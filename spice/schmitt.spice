@@ -57,6 +57,14 @@ XL3 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2
 XL4 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
 XLC FC VBNL NT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode from VBNL, keeps FC off the units' drains at the cost of their VDS (NT about 50 mV at tt by the sizing table)
 
+* gap-state load
+* With the drawn wiring FC falls too slowly at ss_cold when a gap ends, so two more units join the load while GAP
+* is high. They have no cascode, and their switch sits at their sources so that no node of its own shares charge
+* with FC when GAP rises.
+XLX1 FC VBNL NS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
+XLX2 FC VBNL NS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit, four lost the end of a data-0 gap at tt and 400 mV
+XLS NS OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, minimum
+
 * skewed inverter
 XI1P OUTB FC VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94 $ high threshold and wide, off at the clamp level yet trips early as FC falls at the gap's end
 XI1N OUTB FC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
