@@ -115,12 +115,35 @@ slow range) on the extracted leaves (signoff sim of the margin rows, 30 samples)
 Front end: the drawn wiring on SIN slows the gap start
 ------------------------------------------------------
 
-The drawn Schmitt trigger holds 7.6 fF of wiring on its input, and the detector and the corridor add 3.2 fF more
-(signoff/core.toml extraction of the core), against the 1 fF that SIN's estimate took. With 10.8 fF on SIN the
-20 fF coupling capacitor passes less of ENV's step, and GAP rose 218 ns after the data-0 gap start at tt and
-500 mV (detector bench, CI run) against about 115 ns with the estimate (signoff sim, same bench). The chain still
-decodes every bit. Fix: none yet, since the front end's three attempts are used. The top level and the benches
-now carry the extracted figure, and the rows stand open in signoff/pending.
+The drawn Schmitt trigger holds 7.7 fF of wiring on its input, and the detector and the top level add 2.6 fF
+more (signoff extract of demod), against the 1 fF that SIN's estimate took. With 10.3 fF on SIN the 20 fF
+coupling capacitor passes less of ENV's step, and GAP rose 218 ns after the data-0 gap start at tt and 500 mV
+(detector bench, CI run of the schematic front end) against about 115 ns with the estimate (signoff sim, same
+bench). Fix: none for the delay rows, since the front end's three attempts are used; they stand open in
+signoff/pending. The detector and the Schmitt trigger are now simulated from their extraction.
+
+Extraction: Magic makes no device of XD1's well junction
+--------------------------------------------------------
+
+The schematic puts the kit's ps2dn diode on XD1's n-well, which dips below VSS on every carrier trough. Magic's
+sky130 tech file extracts that diode only under the photodiode marker and gives a plain n-well capacitance to the
+substrate, so LVS found one device more in the schematic than in the layout. Fix: the junction is a parasitic of
+the drawn well, not a drawn device, so the LVS copies of the detector's and the top's schematics leave it out.
+layout/draw.py measures XD1's well (5.30 um2, 9.22 um of edge) and writes the junction, and layout/wells.py adds
+it to Magic's extraction of the detector, which signoff/demod.toml simulates as the project's own extraction.
+That netlist is matched against the schematic with the junction, so the hand-sized XJ1 (128 um2) and the drawn
+well (127.8 um2 with the edge folded in) are compared too.
+
+Schmitt trigger: its drawn wiring makes the gap's end late at ss_cold
+--------------------------------------------------------------------
+
+Simulated from its extraction, the Schmitt trigger carried 5.5 fF of wiring on FC, its current-fed inner node,
+and 6.5 fF on OUTB. At ss_cold FC falls from the clamp level on about 7 nA at a gap's end, because the load
+cascode leaves the four load units about 20 mV of VDS. GAP fell 715 ns after the gap ended (detector bench,
+ss_cold, 500 mV, fast range), the data-0 gaps read as data-1, and the chain lost 4 bits there. Fix: the Schmitt
+cell was redrawn with its signal devices in one cluster, and two more load units with no cascode join FC while
+GAP is high, switched at their sources, so FC falls on about twice the current. Three attempts and the figures
+are in doc/attempts/schmitt_drawn.rst.
 
 Layout: the Schmitt trigger does not fit its area
 -------------------------------------------------
