@@ -858,7 +858,7 @@ def schmitt():
 
     # substrate tap along the bottom
     # The tap stands 0.3 um in from the lower edge, so that its implant keeps its spacing from the integrator below.
-    ground = block.ptap(0.3, 0.3, 21.0, 0.72)
+    ground = block.ptap(0.3, 0.3, 16.5, 0.72)
 
     # VDD well, long PMOS units and the PMOS row
     block.box("nwell", 0.1, 3.2, 21.1, 13.6)
@@ -874,8 +874,8 @@ def schmitt():
     block.label("met2", "VBP", 30.3, 10.0)
     block.box("li", 20.68, 6.18, 20.85, 13.42)
 
-    # input fingers and replica, a dummy at each end
-    fingers = ["dummy", "XF1", "XF2", "XMR", "XF3", "XF4", "dummy"]
+    # input fingers and replica, a dummy at each end, XF1 beside XMR on the side of the switch
+    fingers = ["dummy", "XF2", "XF3", "XMR", "XF1", "XF4", "dummy"]
     drains = {}
     for index, name in enumerate(fingers):
         x = 0.9 + 1.5 * index
@@ -894,230 +894,211 @@ def schmitt():
             block.box("li", pad[0] - 0.085, 2.865, pad[0] + 0.085, pad[1])
         drains[name] = (x + 0.815, high + 0.21)
         contact(block, *drains[name])
-    block.box("li", 2.8, 2.865, 8.97, 3.035)
+    block.box("li", 2.8, 2.865, 9.05, 3.035)
     block.box("hvtp", 0.72, high - 0.18, 11.05, high + 0.6)
     block.box("psdm", 0.775, high - 0.125, 19.995, high + 1.805)
 
-    # hysteresis switch XSW, clamp XK and kick clamp XRC
+    # hysteresis switch XSW and clamp XK
     sw, gates = block.mos(11.6, high, 0.42, 0.15, kind="p", across=True)
     sw_pad = (centre(gates[0]), high - 0.36)
     gate_pad(block, gates[0], *sw_pad)
     clamp, gates = block.mos(12.75, high, 0.42, 0.35, kind="p", lvt=True, across=True)
     clamp_pad = (centre(gates[0]), high - 0.36)
     gate_pad(block, gates[0], *clamp_pad)
-    kick, gates = block.mos(14.1, high, 0.42, 1.0, kind="p", lvt=True, across=True)
-    kick_pad = (centre(gates[0]), high - 0.36)
-    gate_pad(block, gates[0], *kick_pad)
     block.box("li", 12.13, 3.875, 12.99, 4.045)
-    block.box("li", 13.48, 3.875, 14.34, 4.045)
+    block.box("li", 13.48, 3.875, 14.05, 4.045)
     contact(block, 11.755, 3.96)
     contact(block, 12.56, 3.96)
     contact(block, 13.9, 3.96)
-    contact(block, 15.565, 3.96)
-    for pad in (sw_pad, clamp_pad, kick_pad):
-        contact(block, *pad)
+    contact(block, *sw_pad)
 
-    # NMOS row: replica diode XNG, restore pair XRNA and XRNB, gap restore XRNC
+    # skewed inverter XI1 and output inverter XI2, NMOS under PMOS
+    inverters = {}
+    for name, x, wp in (("XI1", 14.3, 1.68), ("XI2", 15.6, 0.84)):
+        pmos, _ = block.mos(x, high, wp, 0.15, kind="p", across=True)
+        nmos, _ = block.mos(x, low, 0.42, 0.15, kind="n", across=True)
+        block.box("poly", x + 0.31, low + 0.42, x + 0.46, high)
+        gate_pad(block, (x + 0.31, low + 0.42, x + 0.46, high), x + 0.1, 2.83)
+        block.box("li", nmos[0][0], ground[3] - 0.05, nmos[0][2], low)
+        block.box("li", pmos[0][0], high + wp, pmos[0][2], supply[1] + 0.05)
+        inverters[name] = (nmos, pmos)
+    block.box("li", 14.83, 1.92, 15.0, high)
+    block.box("li", 16.13, 1.055, 16.3, high)
+    block.box("hvtp", 14.12, high - 0.18, 16.55, high + 1.86)
+
+    # gap restore switches XRSN under XRSP, their strips joined: IN on the left, RW on the right
+    restore_n, gates = block.mos(16.9, low, 0.42, 0.15, kind="n", across=True)
+    gate_pad(block, gates[0], 17.0, low - 0.36)
+    restore_p, gates = block.mos(16.9, high, 0.42, 0.15, kind="p", across=True)
+    restore_p_pad = (centre(gates[0]), high + 0.42 + 0.36)
+    gate_pad(block, gates[0], *restore_p_pad)
+    for index in (0, 1):
+        block.box("li", restore_n[index][0], low + 0.4, restore_n[index][2], high + 0.02)
+    block.box("li", 17.43, 0.865, 17.6, low)
+
+    # kick clamp XRC over the restore pair, IN on the left
+    kick, gates = block.mos(18.1, high, 0.42, 1.0, kind="p", lvt=True, across=True)
+    kick_pad = (centre(gates[0]), high - 0.36)
+    gate_pad(block, gates[0], *kick_pad)
+    contact(block, *kick_pad)
+
+    # restore pair XRNA and XRNB (IN, RX, IN) and XRNC (RW below, RY above), gates on VG
+    pair, gates = block.mos(18.1, low, 2.0, 0.5, nf=2, kind="n", lvt=True, across=True)
+    pair_pads = [(centre(gate), low - 0.36) for gate in gates]
+    for gate, pad in zip(gates, pair_pads):
+        gate_pad(block, gate, *pad)
+    wide, gates = block.mos(20.4, low, 2.0, 0.5, kind="n", lvt=True)
+    wide_pad = (22.76, (gates[0][1] + gates[0][3]) / 2)
+    block.box("poly", gates[0][2] - 0.01, gates[0][1], wide_pad[0], gates[0][3])
+    block.poly_contact(*wide_pad)
+    block.box("li", wide_pad[0] - 0.085, 1.055, wide_pad[0] + 0.085, wide_pad[1])
+    block.box("li", pair_pads[0][0], 1.055, wide_pad[0] + 0.085, 1.225)
+    block.box("lvtn", 18.23, 1.19, 22.71, 2.81)
+    block.box("nsdm", 14.175, low - 0.125, 22.525, low + 1.125)
+
+    # load cascode XLC beside XSW, gate below
+    cascode, gates = block.mos(10.6, low, 1.0, 0.15, kind="n", lvt=True, across=True)
+    cascode_pad = (centre(gates[0]), low - 0.36)
+    gate_pad(block, gates[0], *cascode_pad)
+    contact(block, *cascode_pad)
+
+    # FC: XF1 along met2 to XLC, the XSW and XK strips, then li across to XI1's gate
+    block.box("li", 10.67, low + 1.0, 10.84, 2.72)
+    block.box("li", 12.43, 2.745, 12.69, 3.5)
+    block.box("li", 12.47, 3.4, 12.64, 4.045)
+    block.box("li", 12.47, 2.745, 14.4, 2.915)
+    run(block, "met1", (7.715, 2.55), drains["XF1"])
+    contact(block, 10.755, 2.55)
+    for x in (7.715, 10.755, 12.56):
+        via12(block, x, 2.55)
+    contact(block, 12.56, 3.2)
+    run(block, "met1", (12.56, 2.55), (12.56, 3.2))
+    run(block, "met2", (7.715, 2.55), (12.56, 2.55))
+
+    # OUTB: XI1's drains to XI2's gate on li, to XSW's gate on met2 and to XRSP's gate on met1
+    block.box("li", 14.83, 2.745, 15.7, 2.915)
+    contact(block, 14.915, 2.1)
+    run(block, "met1", (sw_pad[0], 2.1), sw_pad)
+    for x in (sw_pad[0], 14.915):
+        via12(block, x, 2.1)
+    run(block, "met2", (sw_pad[0], 2.1), (14.915, 2.1))
+    contact(block, 14.915, restore_p_pad[1])
+    contact(block, *restore_p_pad)
+    run(block, "met1", (14.915, restore_p_pad[1]), restore_p_pad)
+
+    # OUT: XI2's drains to XRSN's gate, then along the lower edge on met4 to the pin
+    block.box("li", 16.13, 1.055, 17.0, 1.225)
+    block.via(16.215, 3.0, "li", "met4")
+    block.box("met4", 16.065, 0.45, 16.365, 3.0)
+    block.box("met4", 16.065, 0.45, 29.95, 0.75)
+    block.box("met4", 29.65, 0.45, 29.95, 1.71)
+    block.via(29.8, 1.71, "met1", "met4")
+    run(block, "met1", (29.8, 1.71), (30.5, 1.71))
+    block.label("met1", "OUT", 30.4, 1.71)
+
+    # PD: XF2, XF3, XF4 and XSW
+    # PD runs on met1 to stay clear of the VDD plate above it.
+    for x in (3.215, 4.715, 9.215, 11.755):
+        run(block, "met1", (x, 3.96), (x, 4.5))
+    run(block, "met1", (3.215, 4.5), (11.755, 4.5))
+
+    # IN: finger gates along met2 to the switch strips, across to the pair and XRC on met1 and li
+    contact(block, 8.9, 2.95)
+    run(block, "met1", (8.9, 1.1), (8.9, 2.95))
+    contact(block, 17.055, 1.7)
+    run(block, "met1", (17.055, 1.1), (17.055, 1.7))
+    for x in (8.9, 17.055):
+        via12(block, x, 1.1)
+    run(block, "met2", (8.9, 1.1), (17.055, 1.1))
+    contact(block, 17.055, 2.9)
+    contact(block, 18.255, 2.9)
+    run(block, "met1", (17.055, 2.9), (18.255, 2.9))
+    block.box("li", 18.17, low + 0.9, 18.34, high + 0.1)
+    block.box("li", 18.17, 2.815, 19.96, 2.985)
+    block.box("li", 19.79, low + 0.9, 19.96, 2.985)
+
+    # bring IN up on met3 past XRC to the detector's SIN pin height at the right edge
+    # The riser keeps 1.34 um from XCL's plate.
+    block.via(19.875, 2.9, "li", "met3")
+    block.box("met3", 19.875, 2.75, 21.6, 3.05)
+    block.box("met3", 21.3, 2.75, 21.6, 5.9)
+    block.box("met3", 21.3, 5.6, 30.5, 5.9)
+    block.label("met3", "IN", 30.4, 5.75)
+
+    # RW: switch strips to XRNC on met1 under the pair
+    contact(block, 17.515, 0.95)
+    run(block, "met1", (17.515, 0.95), (20.7, 0.95))
+    contact(block, 20.7, 1.655)
+    run(block, "met1", (20.7, 0.95), (20.7, 1.655))
+
+    # VG: XPG's drain down the left edge, to XNG and along the lower edge to the restore gates
     diode_strips, gates = block.mos(4.1, low, 1.0, 0.5, kind="n", lvt=True, across=True)
     diode_pad = (centre(gates[0]), low - 0.36)
     gate_pad(block, gates[0], *diode_pad)
     block.box("li", diode_pad[0] - 0.165, diode_pad[1] - 0.165, 5.15, diode_pad[1] + 0.165)
     block.box("li", 4.98, diode_pad[1] - 0.165, 5.15, low)
-    pair, gates = block.mos(5.8, low, 2.0, 0.5, nf=2, kind="n", lvt=True, across=True)
-    pair_pads = [(centre(gate), low - 0.36) for gate in gates]
-    for gate, pad in zip(gates, pair_pads):
-        gate_pad(block, gate, *pad)
-    wide, gates = block.mos(8.6, low, 2.0, 0.5, kind="n", lvt=True)
-    wide_pad = (10.96, (gates[0][1] + gates[0][3]) / 2)
-    block.box("poly", gates[0][2] - 0.01, gates[0][1], wide_pad[0], gates[0][3])
-    block.poly_contact(*wide_pad)
-    block.box("li", wide_pad[0] - 0.085, 1.055, wide_pad[0] + 0.085, wide_pad[1])
-    block.box("li", diode_pad[0], 1.055, wide_pad[0] + 0.085, 1.225)
-    block.box("nsdm", 3.975, low - 0.125, 10.725, 2.745)
-
-    # first inverter, NMOS under PMOS, and the gap restore switch XRSP
-    for name, x, wp in (("XI1", 16.4, 1.68), ("XRSP", 19.1, 0.42)):
-        pmos, pgate = block.mos(x, high, wp, 0.15, kind="p", across=True)
-        if name == "XRSP":
-            gate_pad(block, pgate[0], centre(pgate[0]), high + 0.42 + 0.36)
-            for index in (0, 1):
-                block.box("li", pmos[index][0], low - 0.02, pmos[index][2], high)
-            continue
-        nmos, ngate = block.mos(x, low, 0.42, 0.15, kind="n", across=True)
-        block.box("poly", x + 0.31, low + 0.42, x + 0.46, high)
-        gate_pad(block, (x + 0.31, low + 0.42, x + 0.46, high), x + 0.1, 2.83)
-        block.box("li", nmos[1][0], low + 0.42, nmos[1][2], high)
-        block.box("li", nmos[0][0], ground[3] - 0.05, nmos[0][2], low)
-        block.box("li", pmos[0][0], high + wp, pmos[0][2], supply[1] + 0.05)
-    block.box("hvtp", 16.22, high - 0.18, 18.65, high + 1.86)
-    block.box("nsdm", 16.275, low - 0.125, 21.295, low + 1.125)
-
-    # OUTB from the first inverter up to XRSP and along to XSW
-    block.box("li", 16.93, 2.745, 17.47, 2.915)
-    contact(block, 17.3, 2.83)
-    run(block, "met1", (17.3, 2.1), (17.3, 4.9))
-    run(block, "met1", (17.3, 4.9), (19.485, 4.9))
-    run(block, "met1", (19.485, 4.53), (19.485, 4.9))
-    contact(block, 19.485, 4.53)
-    run(block, "met1", (sw_pad[0], 2.1), sw_pad)
-    for x in (sw_pad[0], 17.3):
-        via12(block, x, 2.1)
-    run(block, "met2", (sw_pad[0], 2.1), (17.3, 2.1))
-
-    # output stage at the right edge: XRSN, then the second inverter in its own VDD well
-    # The top places the strobe inverter just past this edge, so OUT stays a short li and met1 run.
-    switch_n, gates = block.mos(28.45, low, 0.42, 0.15, kind="n", across=True)
-    gate_pad(block, gates[0], centre(gates[0]), low - 0.36)
-    x = 29.55
-    nmos, _ = block.mos(x, low, 0.42, 0.15, kind="n", across=True)
-    pmos, _ = block.mos(x, high, 0.84, 0.15, kind="p", across=True)
-    block.box("poly", x + 0.31, low + 0.42, x + 0.46, high)
-    gate_pad(block, (x + 0.31, low + 0.42, x + 0.46, high), x + 0.1, 2.83)
-    block.box("nwell", 29.37, 2.6, 30.75, 5.6)
-    block.box("hvtp", 29.37, high - 0.18, 30.5, high + 1.02)
-    well_tap = block.ntap(29.55, 4.95, 30.3, 5.37)
-    block.box("li", pmos[0][0], pmos[0][3] - 0.05, pmos[0][2], well_tap[1] + 0.05)
-    block.box("nsdm", 28.325, low - 0.125, 30.445, low + 0.545)
-    block.via(29.9, 5.16, "li", "met2")
-    run(block, "met2", (29.9, 5.16), (29.9, 6.1))
-
-    # OUT: both drains, XRSN's gate and the pin
-    block.box("li", nmos[1][0], 1.055, nmos[1][2], high)
-    block.box("li", centre(gates[0]), 1.055, nmos[1][2], 1.225)
-    contact(block, 30.165, 1.71)
-    run(block, "met1", (30.165, 1.71), (30.5, 1.71))
-    block.label("met1", "OUT", 30.4, 1.71)
-
-    # OUTB on to the second inverter's gate, along the lower edge on met4
-    # A met2 run beside IN would couple OUTB's edges back into the high-impedance input.
-    contact(block, 29.65, 2.83)
-    run(block, "met1", (29.65, 2.1), (29.65, 2.83))
-    via12(block, 29.65, 2.1)
-    for x in (17.3, 29.65):
-        block.box("via2", x - 0.1, 2.0, x + 0.1, 2.2)
-        block.box("met2", x - 0.185, 1.96, x + 0.185, 2.24)
-        block.box("met3", x - 0.165, 0.28, x + 0.165, 2.265)
-        block.via(x, 0.28, "met3", "met4")
-    block.box("met4", 17.3, 0.13, 29.65, 0.43)
-
-    # XRSN between IN and RW, second inverter's source to VSS
-    contact(block, 28.605, 1.7)
-    via12(block, 28.605, 1.65)
-    block.box("li", switch_n[1][0], low + 0.42, switch_n[1][2], 3.085)
-    contact(block, 29.065, 3.0)
-    via12(block, 29.065, 3.0)
-    contact(block, 29.705, 1.6)
-    run(block, "met1", (29.705, 0.23), (29.705, 1.6))
-
-    # load cascode XLC
-    cascode, gates = block.mos(20.4, low, 1.0, 0.15, kind="n", lvt=True, across=True)
-    cascode_pad = (centre(gates[0]), 3.1)
-    gate_pad(block, gates[0], *cascode_pad)
-    block.box("lvtn", 20.35, 1.19, 21.05, 2.81)
-
-    # FC: XF1, XSW and XK, first inverter's gate, XLC
-    run(block, "met1", (3.215, 2.55), drains["XF1"])
-    run(block, "met1", (12.56, 2.55), (12.56, 3.96))
-    contact(block, 16.5, 2.83)
-    run(block, "met1", (16.5, 2.55), (16.5, 2.83))
-    contact(block, 21.015, 2.3)
-    block.box("met1", 20.885, 2.115, 21.145, 2.71)
-    for x in (3.215, 12.56, 16.5, 21.015):
-        via12(block, x, 2.55)
-    run(block, "met2", (3.215, 2.55), (21.015, 2.55))
-
-    # PD: XF2 to XF4 and XSW
-    for x in (4.715, 7.715, 9.215, 11.755):
-        run(block, "met1", (x, 3.96), (x, 4.5))
-        via12(block, x, 4.5)
-    run(block, "met2", (4.715, 4.5), (11.755, 4.5))
-
-    # IN: finger gates, restore pair, kick clamp, switch pair, pin
-    for x in (5.955, 7.575):
-        contact(block, x, 2.0)
-        contact(block, x, 2.95)
-        run(block, "met1", (x, 2.0), (x, 2.95))
-    run(block, "met1", (5.955, 1.65), (5.955, 2.0))
-    run(block, "met1", (15.565, 1.65), (15.565, 3.96))
-    contact(block, 19.255, 1.7)
-    for x in (5.955, 15.565, 19.255):
-        via12(block, x, 1.65)
-    run(block, "met2", (5.955, 1.65), (28.605, 1.65))
-
-    # bring IN up on met3 to the detector's SIN pin height at the right edge
-    block.box("via2", 28.2, 1.55, 28.4, 1.75)
-    block.box("met2", 28.115, 1.51, 28.485, 1.79)
-    block.box("met3", 28.135, 1.485, 28.465, 1.815)
-    block.box("met3", 28.15, 1.485, 28.45, 5.65)
-    block.box("met3", 28.15, 5.35, 30.5, 5.65)
-    block.label("met3", "IN", 30.4, 5.5)
-
-    # VG: XPG's drain down to the restore gates
+    block.box("li", diode_pad[0], 1.055, 5.685, 1.225)
     contact(block, 0.455, 7.0)
     run(block, "met1", (0.455, 0.75), (0.455, 7.0))
     run(block, "met1", (0.455, 0.75), (5.6, 0.75))
-    run(block, "met1", (5.6, 0.75), (5.6, 1.14))
+    run(block, "met1", (5.6, 0.3), (5.6, 1.14))
     contact(block, 5.6, 1.14)
+    via12(block, 5.6, 0.3)
+    run(block, "met2", (5.6, 0.3), (21.5, 0.3))
+    run(block, "met2", (21.5, 0.3), (21.5, 0.8))
+    via12(block, 21.5, 0.8)
+    block.box("li", 21.335, 0.835, 21.665, 1.165)
+    contact(block, 21.5, 1.0)
 
-    # RX and RW
-    contact(block, 6.765, 1.7)
-    run(block, "met1", (6.765, 1.2), (6.765, 1.7))
-    via12(block, 6.765, 1.2)
-    contact(block, 8.9, 1.655)
-    run(block, "met1", (8.9, 1.655), (8.9, 3.0))
-    contact(block, 19.715, 3.0)
-    for x in (8.9, 19.715):
-        via12(block, x, 3.0)
-    run(block, "met2", (8.9, 3.0), (19.715, 3.0))
+    # RX: pair's middle strip to XRPA and XRPB on met2
+    contact(block, 19.065, 1.7)
+    run(block, "met1", (19.065, 1.4), (19.065, 1.7))
+    via12(block, 19.065, 1.4)
 
-    # RW on to XRSN above the VBNL stack at XLC's gate
-    run(block, "met2", (19.715, 3.0), (19.715, 3.6))
-    run(block, "met2", (19.715, 3.6), (29.065, 3.6))
-    run(block, "met2", (29.065, 3.0), (29.065, 3.6))
+    # RY: XRNC to XRPC on met2
+    contact(block, 22.1, 2.465)
+    via12(block, 22.1, 2.465)
+    run(block, "met2", (22.1, 2.465), (27.455, 2.465))
 
-    # RY
-    contact(block, 10.3, 2.465)
-    run(block, "met1", (10.3, 0.75), (10.3, 2.465))
-    via12(block, 10.3, 0.75)
-
-    # VSS from the clamps down to the tap
+    # VSS from XK down to the tap and up to the VBNL capacitor's plate
     contact(block, 13.9, 0.51)
-    run(block, "met1", (13.9, 0.51), (13.9, 3.96))
+    run(block, "met1", (13.9, 0.23), (13.9, 3.96))
+    run(block, "met1", (13.9, 3.96), (13.9, 4.3))
+    block.via(13.9, 4.3, "met1", "met3")
+    block.box("met3", 13.75, 4.3, 14.05, 6.3)
+    run(block, "met1", (13.9, 0.23), (30.5, 0.23))
+
+    # VSS from XRC up to the same plate
+    block.via(19.565, 3.96, "li", "met3")
+    block.box("met3", 19.415, 3.96, 19.715, 6.3)
 
     # VM restore group in its own well, all gates on VGP
-    block.box("nwell", 22.5, 1.2, 28.1, 5.6)
-    group, gates = block.mos(22.9, 2.0, 3.0, 0.5, nf=3, kind="p", lvt=True, across=True)
-    wide_p, wide_gate = block.mos(26.3, 2.0, 2.0, 0.5, kind="p", lvt=True, across=True)
+    block.box("nwell", 23.5, 1.2, 29.1, 5.6)
+    group, gates = block.mos(23.9, 2.0, 3.0, 0.5, nf=3, kind="p", lvt=True, across=True)
+    wide_p, wide_gate = block.mos(27.3, 2.0, 2.0, 0.5, kind="p", lvt=True, across=True)
     block.box("poly", gates[0][0], 1.475, wide_gate[0][2], 1.87)
-    block.poly_contact(23.46, 1.64)
-    block.box("li", 22.97, 1.475, 23.625, 1.805)
-    block.box("li", 22.97, 1.475, 23.14, 2.0)
-    well_tap = block.ntap(22.7, 4.8, 27.7, 5.22)
-    for x, bottom in ((23.865, 3.0), (25.485, 3.0), (27.265, 4.0)):
+    block.poly_contact(24.46, 1.64)
+    block.box("li", 23.97, 1.475, 24.625, 1.805)
+    block.box("li", 23.97, 1.475, 24.14, 2.0)
+    well_tap = block.ntap(23.7, 4.8, 28.7, 5.22)
+    for x, bottom in ((24.865, 3.0), (26.485, 3.0), (28.265, 4.0)):
         block.box("li", x - 0.085, bottom, x + 0.085, well_tap[1] + 0.05)
-    for x, y in ((24.675, 1.2), (26.455, 0.75)):
-        block.box("li", x - 0.085, y, x + 0.085, 2.0)
-        block.box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-        contact(block, x, y)
-        via12(block, x, y)
-    run(block, "met2", (10.3, 0.75), (26.455, 0.75))
+    block.box("li", 25.59, 1.4, 25.76, 2.0)
+    block.box("li", 25.51, 1.235, 25.84, 1.565)
+    contact(block, 25.675, 1.4)
+    via12(block, 25.675, 1.4)
+    run(block, "met2", (19.065, 1.4), (25.675, 1.4))
+    contact(block, 27.455, 2.465)
+    via12(block, 27.455, 2.465)
 
-    # RX on met4, clear of IN
-    for x in (6.765, 24.675):
-        block.box("via2", x - 0.1, 1.1, x + 0.1, 1.3)
-        block.box("met2", x - 0.185, 1.06, x + 0.185, 1.34)
-        block.box("via3", x - 0.1, 1.1, x + 0.1, 1.3)
-        block.box("met3", x - 0.365, 1.035, x + 0.365, 1.365)
-    block.box("met4", 6.6, 1.035, 24.84, 1.365)
-
-    # VGP: kick clamp gate, XQG's drain, XSG's drain
-    contact(block, 23.055, 2.5)
-    run(block, "met1", (23.055, 2.5), (23.055, 4.5))
-    run(block, "met1", (kick_pad[0], kick_pad[1]), (kick_pad[0], 4.5))
-    run(block, "met1", (21.0, 4.5), (21.0, 9.2))
-    for x in (kick_pad[0], 21.0, 23.055):
-        via12(block, x, 4.5)
-    run(block, "met2", (kick_pad[0], 4.5), (23.055, 4.5))
+    # VGP: XQG's drain along met2 to the kick clamp's gate and up to XSG's drain
+    contact(block, 24.055, 2.5)
+    run(block, "met1", (24.055, 2.5), (24.055, 4.6))
+    run(block, "met1", kick_pad, (kick_pad[0], 4.6))
+    run(block, "met1", (21.0, 4.6), (21.0, 9.2))
+    for x in (kick_pad[0], 21.0, 24.055):
+        via12(block, x, 4.6)
+    run(block, "met2", (kick_pad[0], 4.6), (24.055, 4.6))
 
     # bias sinks: XSRA and XSRB, XSG and XNL, XL1 to XL4, sources in the middle
     rows = {}
@@ -1153,46 +1134,41 @@ def schmitt():
         contact(block, x, 7.6)
         via12(block, x, 7.6)
     run(block, "met2", (21.595, 7.6), (30.215, 7.6))
-    block.via(22.95, 5.01, "li", "met2")
-    block.via(27.2, 5.01, "li", "met1")
-    run(block, "met1", (27.2, 5.01), (27.2, 7.6))
-    via12(block, 27.2, 7.6)
+    block.via(28.2, 5.01, "li", "met1")
+    run(block, "met1", (28.2, 5.01), (28.2, 7.6))
+    via12(block, 28.2, 7.6)
 
-    # VM along the rows: XNG, XMR, XK's gate, the restore group
-    run(block, "met1", (4.255, 1.66), (4.255, 5.0))
-    for x, y in ((6.215, 3.96), (13.235, clamp_pad[1])):
-        run(block, "met1", (x, y), (x, 5.0))
-    for x in (4.255, 6.215, 13.235):
-        via12(block, x, 5.0)
-    run(block, "met2", (4.255, 5.0), (22.95, 5.0))
+    # VM: XMR down to XNG, XK's gate and the restore group's tap on met4 from the capacitor's plate
+    run(block, "met1", (6.215, 3.39), drains["XMR"])
+    run(block, "met1", (4.255, 3.39), (6.215, 3.39))
+    run(block, "met1", (4.255, 1.66), (4.255, 3.39))
+    block.via(*clamp_pad, "li", "met4")
+    block.box("met4", 13.085, clamp_pad[1], 13.385, 5.05)
+    block.via(25.2, 5.01, "li", "met4")
+    block.box("met4", 10.3, 4.75, 25.45, 5.05)
 
-    # VGP to R2, NT from XLC to R3 and across R4
+    # VGP to R2
     contact(block, 21.595, 9.2)
     run(block, "met1", (21.0, 9.2), (21.595, 9.2))
-    contact(block, 20.555, 1.8)
-    run(block, "met1", (20.15, 1.8), (20.555, 1.8))
-    run(block, "met1", (20.15, 1.8), (20.15, 10.8))
-    run(block, "met1", (20.15, 10.8), (21.595, 10.8))
+
+    # NT: XLC on met3 under the rows, up beside the VM well to R3 and across R4
+    block.via(11.215, 1.75, "li", "met3")
+    block.box("met3", 11.215, 1.6, 23.35, 1.9)
+    block.box("met3", 23.05, 1.6, 23.35, 2.0)
+    block.via(23.2, 1.9, "met1", "met3")
+    run(block, "met1", (23.2, 1.9), (23.2, 10.8))
+    run(block, "met1", (21.595, 10.8), (23.2, 10.8))
     contact(block, 21.595, 10.8)
     for x in (21.595, 30.215):
         contact(block, x, 12.4)
         via12(block, x, 12.4)
     run(block, "met2", (21.595, 12.4), (30.215, 12.4))
 
-    # VSS: sink sources to a met3 riser on the right edge, bottom tap up to the VBNL capacitor's plate
-    # The bottom tap reaches VSS through the plate, so that no VSS wire runs under OUT.
+    # VSS: sink sources to a met3 riser on the right edge and the VBNL capacitor's plate
     contact(block, 25.905, 9.2)
     run(block, "met1", (25.905, 9.2), (30.37, 9.2))
     block.via(30.25, 9.2, "met1", "met3")
-    block.box("met1", 20.37, 0.14, 20.63, 0.68)
-    block.box("mcon", 20.415, 0.425, 20.585, 0.595)
-    block.box("via", 20.425, 0.225, 20.575, 0.375)
-    block.box("met2", 20.27, 0.14, 20.66, 0.46)
-    block.box("via2", 20.365, 0.2, 20.565, 0.4)
-    block.box("met3", 19.85, 0.135, 20.63, 0.465)
-    block.box("met3", 19.85, 0.135, 20.15, 6.3)
     block.box("met3", 30.1, 7.9, 30.4, 9.2)
-    run(block, "met1", (20.5, 0.23), (30.5, 0.23))
     block.label("met1", "VSS", 30.3, 9.2)
 
     # VDD out along the right edge
@@ -1200,15 +1176,18 @@ def schmitt():
     run(block, "met2", (19.6, 6.1), (30.37, 6.1))
     block.label("met2", "VDD", 30.3, 6.1)
 
-    # VBNL: XPL, the sink gates, XLC's gate and XCL's top plate
+    # VBNL: XPL, the sink gates and XCL's top plate, down the left edge and along the lower edge to XLC's gate
     block.via(0.455, 13.2, "li", "met2")
     block.poly_contact(22.2, 13.26)
     block.box("li", 21.485, 13.095, 22.2, 13.425)
     block.via(21.65, 13.26, "li", "met4")
     run(block, "met2", (0.455, 13.2), (21.65, 13.2))
-    block.via(*cascode_pad, "li", "met4")
-    block.box("met4", 20.535, cascode_pad[1], 21.035, 13.51)
     block.box("met4", 19.3, 12.76, 21.9, 13.51)
+    run(block, "met2", (0.9, 0.7), (0.9, 13.2))
+    block.box("met2", 0.265, 12.94, 1.03, 13.39)
+    run(block, "met2", (0.9, 0.7), (cascode_pad[0], 0.7))
+    via12(block, cascode_pad[0], 0.7)
+    run(block, "met1", (cascode_pad[0], 0.7), cascode_pad)
 
     # VM capacitor over the fingers and XPL, bottom plate to VDD
     # The plate stays 1.34 um above the VM stack at XNG, as close as the MIM rules allow.
@@ -1586,9 +1565,6 @@ def core(leaves, kit, front_end=None):
     feed = snap(detector_left - 0.015)
     top.path(["met2"], start, (feed, start[1]), (feed, detector_vdd[1]), detector_vdd)
     top.box("met1", schmitt_edge - 0.1, schmitt_bottom + 0.1, strobe_left + 0.1, schmitt_bottom + 0.36)
-
-    # merge the strobe inverter's well with the well of the Schmitt trigger's second inverter, both on VDD
-    top.box("nwell", schmitt_edge - 0.1, schmitt_bottom + 2.26, strobe_left + 0.75, schmitt_bottom + 3.8)
 
     # name the detector's ENV for the chain bench's probe
     # The bench probes ENV inside the detector, so a patch of the top's met4 over the detector's ENV strap carries
