@@ -875,7 +875,7 @@ def schmitt():
     block.box("li", 20.68, 6.18, 20.85, 13.42)
 
     # input fingers and replica, a dummy at each end, XF1 beside XMR on the side of the switch
-    fingers = ["dummy", "XF2", "XF3", "XMR", "XF1", "XF4", "dummy"]
+    fingers = ["dummy", "XF2", "XF3", "XF4", "XMR", "XF1", "dummy"]
     drains = {}
     for index, name in enumerate(fingers):
         x = 0.9 + 1.5 * index
@@ -967,13 +967,13 @@ def schmitt():
     block.box("li", 12.43, 2.745, 12.69, 3.5)
     block.box("li", 12.47, 3.4, 12.64, 4.045)
     block.box("li", 12.47, 2.745, 14.4, 2.915)
-    run(block, "met1", (7.715, 2.55), drains["XF1"])
+    run(block, "met1", (9.215, 2.55), drains["XF1"])
     contact(block, 10.755, 2.55)
-    for x in (7.715, 10.755, 12.56):
+    for x in (9.215, 10.755, 12.56):
         via12(block, x, 2.55)
     contact(block, 12.56, 3.2)
     run(block, "met1", (12.56, 2.55), (12.56, 3.2))
-    run(block, "met2", (7.715, 2.55), (12.56, 2.55))
+    run(block, "met2", (9.215, 2.55), (12.56, 2.55))
 
     # OUTB: XI1's drains to XI2's gate on li, to XSW's gate on met2 and to XRSP's gate on met1
     block.box("li", 14.83, 2.745, 15.7, 2.915)
@@ -998,18 +998,18 @@ def schmitt():
 
     # PD: XF2, XF3, XF4 and XSW
     # PD runs on met1 to stay clear of the VDD plate above it.
-    for x in (3.215, 4.715, 9.215, 11.755):
+    for x in (3.215, 4.715, 6.215, 11.755):
         run(block, "met1", (x, 3.96), (x, 4.5))
     run(block, "met1", (3.215, 4.5), (11.755, 4.5))
 
     # IN: finger gates along met2 to the switch strips, across to the pair and XRC on met1 and li
-    contact(block, 8.9, 2.95)
-    run(block, "met1", (8.9, 1.1), (8.9, 2.95))
+    contact(block, 8.3, 2.95)
+    run(block, "met1", (8.3, 1.28), (8.3, 2.95))
     contact(block, 17.055, 1.7)
-    run(block, "met1", (17.055, 1.1), (17.055, 1.7))
-    for x in (8.9, 17.055):
-        via12(block, x, 1.1)
-    run(block, "met2", (8.9, 1.1), (17.055, 1.1))
+    run(block, "met1", (17.055, 1.28), (17.055, 1.7))
+    for x in (8.3, 17.055):
+        via12(block, x, 1.28)
+    run(block, "met2", (8.3, 1.28), (17.055, 1.28))
     contact(block, 17.055, 2.9)
     contact(block, 18.255, 2.9)
     run(block, "met1", (17.055, 2.9), (18.255, 2.9))
@@ -1139,8 +1139,8 @@ def schmitt():
     via12(block, 28.2, 7.6)
 
     # VM: XMR down to XNG, XK's gate and the restore group's tap on met4 from the capacitor's plate
-    run(block, "met1", (6.215, 3.39), drains["XMR"])
-    run(block, "met1", (4.255, 3.39), (6.215, 3.39))
+    run(block, "met1", (7.715, 3.39), drains["XMR"])
+    run(block, "met1", (4.255, 3.39), (7.715, 3.39))
     run(block, "met1", (4.255, 1.66), (4.255, 3.39))
     block.via(*clamp_pad, "li", "met4")
     block.box("met4", 13.085, clamp_pad[1], 13.385, 5.05)
