@@ -993,7 +993,7 @@ def schmitt():
     block.box("met4", 16.065, 0.45, 29.95, 0.75)
     block.box("met4", 29.65, 0.45, 29.95, 1.71)
     block.via(29.8, 1.71, "met1", "met4")
-    run(block, "met1", (29.8, 1.71), (30.5, 1.71))
+    block.box("met1", 29.67, 1.58, 30.5, 1.84)
     block.label("met1", "OUT", 30.4, 1.71)
 
     # PD: XF2, XF3, XF4 and XSW
@@ -1066,7 +1066,7 @@ def schmitt():
     run(block, "met1", (13.9, 3.96), (13.9, 4.3))
     block.via(13.9, 4.3, "met1", "met3")
     block.box("met3", 13.75, 4.3, 14.05, 6.3)
-    run(block, "met1", (13.9, 0.23), (30.5, 0.23))
+    block.box("met1", 13.77, 0.1, 30.5, 0.36)
 
     # VSS from XRC up to the same plate
     block.via(19.565, 3.96, "li", "met3")
