@@ -1017,13 +1017,10 @@ def schmitt():
     block.box("li", 18.17, 2.815, 19.96, 2.985)
     block.box("li", 19.79, low + 0.9, 19.96, 2.985)
 
-    # bring IN up on met3 past XRC to the detector's SIN pin height at the right edge
-    # The riser keeps 1.34 um from XCL's plate.
-    block.via(19.875, 2.9, "li", "met3")
-    block.box("met3", 19.875, 2.75, 21.6, 3.05)
-    block.box("met3", 21.3, 2.75, 21.6, 5.9)
-    block.box("met3", 21.3, 5.6, 30.5, 5.9)
-    block.label("met3", "IN", 30.4, 5.75)
+    # take IN out to the right edge on met4, above the restore wiring
+    block.via(19.875, 2.9, "li", "met4")
+    block.box("met4", 19.725, 2.75, 30.5, 3.05)
+    block.label("met4", "IN", 30.4, 2.9)
 
     # RW: switch strips to XRNC on met1 under the pair
     contact(block, 17.515, 0.95)
@@ -1550,9 +1547,7 @@ def core(leaves, kit, front_end=None):
     schmitt_in = schmitt_pin("IN")
     sin = detector.at(*detector_block.pins["SIN"])
     joint = (snap(vbp_x - 0.7), schmitt_in[1])
-    top.wire("met3", schmitt_in, joint)
-    top.via(*joint, "met3", "met4")
-    top.path(["met4"], joint, (joint[0], sin[1]), sin)
+    top.path(["met4"], schmitt_in, joint, (joint[0], sin[1]), sin)
     top.label("met4", "SIN", snap((joint[0] + sin[0]) / 2), sin[1])
 
     # join the Schmitt trigger's bias and supplies
