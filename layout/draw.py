@@ -1097,7 +1097,7 @@ def schmitt():
         via12(block, x, 4.6)
     run(block, "met2", (kick_pad[0], 4.6), (24.055, 4.6))
 
-    # bias sinks: XSRA and XSRB, XSG and XNL, XL1 to XL4, sources in the middle
+    # bias sinks: XSRA and XSRB, XSG and XNL, sources in the middle, then XL1 to XL4 with NT in the middle
     rows = {}
     for name, y in (("R1", 7.1), ("R2", 8.7), ("R3", 10.3), ("R4", 11.9)):
         rows[name], _ = block.mos(21.44, y, 2.0, 4.0, nf=2, kind="n", across=True)
@@ -1110,7 +1110,8 @@ def schmitt():
     block.box("poly", right[0], 8.57, right[1], 13.425)
     block.box("poly", left[0], 13.03, right[1], 13.425)
     block.box("nsdm", 21.315, 6.975, 30.495, 13.025)
-    block.box("li", 25.82, 7.08, 25.99, 12.92)
+    block.box("li", 25.82, 7.08, 25.99, 9.72)
+    block.box("li", 25.82, 10.28, 25.99, 12.92)
     block.box("li", 21.51, 11.3, 21.68, 11.9)
     block.box("li", 30.13, 11.3, 30.3, 11.9)
 
@@ -1148,18 +1149,21 @@ def schmitt():
     contact(block, 21.595, 9.2)
     run(block, "met1", (21.0, 9.2), (21.595, 9.2))
 
-    # NT: XLC on met3 under the rows, up beside the VM well to R3 and across R4
+    # NT: XLC on met3 under the rows, up beside the VM well to the load units' middle strip
     block.via(11.215, 1.75, "li", "met3")
     block.box("met3", 11.215, 1.6, 23.35, 1.9)
     block.box("met3", 23.05, 1.6, 23.35, 2.0)
     block.via(23.2, 1.9, "met1", "met3")
     run(block, "met1", (23.2, 1.9), (23.2, 10.8))
-    run(block, "met1", (21.595, 10.8), (23.2, 10.8))
-    contact(block, 21.595, 10.8)
+    run(block, "met1", (23.2, 10.8), (25.905, 10.8))
+    contact(block, 25.905, 10.8)
+
+    # VSS on the load units' outer strips, across R4 and down the right edge
     for x in (21.595, 30.215):
         contact(block, x, 12.4)
         via12(block, x, 12.4)
     run(block, "met2", (21.595, 12.4), (30.215, 12.4))
+    run(block, "met1", (30.215, 9.2), (30.215, 12.4))
 
     # VSS: sink sources to a met3 riser on the right edge and the VBNL capacitor's plate
     contact(block, 25.905, 9.2)
