@@ -930,8 +930,7 @@ def schmitt():
     restore_n, gates = block.mos(16.9, low, 0.42, 0.15, kind="n", across=True)
     gate_pad(block, gates[0], 17.0, low - 0.36)
     restore_p, gates = block.mos(16.9, high, 0.42, 0.15, kind="p", across=True)
-    restore_p_pad = (centre(gates[0]), high + 0.42 + 0.36)
-    gate_pad(block, gates[0], *restore_p_pad)
+    restore_p_gate = gates[0]
     for index in (0, 1):
         block.box("li", restore_n[index][0], low + 0.4, restore_n[index][2], high + 0.02)
     block.box("li", 17.43, 0.865, 17.6, low)
@@ -975,16 +974,16 @@ def schmitt():
     run(block, "met1", (12.56, 2.55), (12.56, 3.2))
     run(block, "met2", (9.215, 2.55), (12.56, 2.55))
 
-    # OUTB: XI1's drains to XI2's gate on li, to XSW's gate on met2 and to XRSP's gate on met1
+    # OUTB: XI1's drains to XI2's gate on li, to XSW's gate on met2, and XI2's gate on poly over to XRSP's
     block.box("li", 14.83, 2.745, 15.7, 2.915)
     contact(block, 14.915, 2.1)
     run(block, "met1", (sw_pad[0], 2.1), sw_pad)
     for x in (sw_pad[0], 14.915):
         via12(block, x, 2.1)
     run(block, "met2", (sw_pad[0], 2.1), (14.915, 2.1))
-    contact(block, 14.915, restore_p_pad[1])
-    contact(block, *restore_p_pad)
-    run(block, "met1", (14.915, restore_p_pad[1]), restore_p_pad)
+    block.box("poly", 15.91, high + 0.84, 16.06, high + 1.2)
+    block.box("poly", 15.91, high + 0.97, restore_p_gate[2], high + 1.2)
+    block.box("poly", restore_p_gate[0], restore_p_gate[3], restore_p_gate[2], high + 1.2)
 
     # OUT: XI2's drains to XRSN's gate, then along the lower edge on met4 to the pin
     block.box("li", 16.13, 1.055, 17.0, 1.225)
