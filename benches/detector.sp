@@ -41,8 +41,8 @@ Xflop strobe 0 0 0 vlogic vlogic bit sky130_fd_sc_hd__dfxtp_1
 Xdelay strobe 0 0 vlogic vlogic dclk1 sky130_fd_sc_hd__dlygate4sd3_1
 
 * wiring between the drawn blocks, as in the top level
-Cw_sin sin 0 0.6f
-Cw_gap gap 0 0.5f
+Cw_sin sin 0 0.7f
+Cw_gap gap 0 0.6f
 Cw_strobe strobe 0 10.1f
 
 * GAP held inside each measuring window, so a gap never detected gives no crossing

@@ -132,6 +132,17 @@ moved between the comparator and the mirror bank, and the strobe inverter moved 
 Schmitt trigger's output stage, which was redrawn at its right edge. The core is 59.05 x 59.99 um (signoff/core.toml,
 drc, lvs and goals), and GAP carries 1.4 fF of wiring instead of 2.6 fF (signoff extract of demod).
 
+Layout: the Schmitt trigger's signal nodes carry too much wiring
+----------------------------------------------------------------
+
+With its devices spread over the cell's width, the Schmitt trigger put 5.5 fF of wiring on FC, 7.7 fF on IN and
+6.5 fF on OUTB (signoff extract of schmitt, every Cw on the net summed), and FC's met2 ran 18 um beside RW, OUTB
+and IN. At ss_cold FC falls on about 7 nA at a gap's end, so these loads delay GAP's end. Fix: the signal devices
+now form one cluster in the order of their connections, with the VM well at its right end, and IN leaves for its
+pin on met4. FC carries 2.3 fF, IN 6.1 fF and OUTB 2.6 fF (same extraction). OUT now runs 14 um along the lower
+edge to its pin, so GAP carries 3.6 fF instead of 1.4 fF (signoff extract of demod). No bench has been run on the
+new layout yet.
+
 Bias: a RANGE change needs about 100 us
 ---------------------------------------
 

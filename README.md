@@ -165,30 +165,47 @@ The plot is made by `python3 layout/plot.py` from build/gds/demod.gds. The core 
 | integrator | 29.9 x 26.4 | (0.8, 19.35) | |
 | logic rows | 7.82 x 10.88 | (22.98, 7.68) | four rows between the comparator and the mirror bank: the enable and reset inverters, the flop, then two delay cells in each of the upper rows, a tap in every row |
 | mirror_bank | 27.2 x 30.5 | (31.22, 0) | turned a quarter turn clockwise, its bias diodes facing left |
-| schmitt | 30.65 x 13.57 | (0.3, 46.15) | on the integrator, OUT, IN, VBP, VBN, VDD and VSS at its right edge |
+| schmitt | 30.4 x 13.5 | (0.3, 46.22) | on the integrator, OUT, IN, VBP, VBN, VDD and VSS at its right edge |
 | strobe inverter | 1.84 x 2.72 | (31.06, 46.36) | with its tap, in the corridor at the Schmitt trigger's OUT pin |
 | envelope_detector | 26.04 x 28.8 | (33.22, 31.19) | its pins on the corridor |
 
-The strobe inverter sits at the Schmitt trigger's output stage because GAP is driven by a few nanoamperes and must
-stay short. STROBE runs down the corridor on met3 to the logic rows and across on met4 to the detector. EN runs
+The strobe inverter sits at the Schmitt trigger's OUT pin, so GAP leaves the cell straight into its input. STROBE runs down the corridor on met3 to the logic rows and across on met4 to the detector. EN runs
 along the comparator to its pin, DIS rises beside the mirror bank to the integrator's pin, and DEC is a short hop
 into the flop. VBP and VBN rise in the corridor to the Schmitt trigger's pins. VSS alone taps the substrate.
 
 ### Schmitt trigger
 
-The Schmitt trigger sits directly on the integrator. Its output stage stands at the right edge: XRSN beside the VM
-well, then XI2 in a column with its pfet in a VDD well of its own, which the top merges with the strobe inverter's
-well. OUT is a short li and met1 run from XI2's drains to the strobe inverter. OUTB reaches XI2's gate on met4
-along the lower edge and RX runs on met4 as well, both clear of IN's met2 bus, and IN rises on met3 at the right
-edge to the height of the detector's SIN pin.
+The Schmitt trigger sits directly on the integrator. Its signal devices form one cluster along the lower half of the
+cell, placed in the order of their connections. The finger row comes first, then XSW and XK with XLC under them,
+then XI1 and XI2, each in a column with its NMOS under its PMOS, then XRSP over XRSN, XRC over the restore pair XRNA
+and XRNB, and XRNC. XQG, XRPA, XRPB and XRPC share a well tied to VM at the right end of the cluster, so RX and RY are
+short met2 runs. XRSP and XRSN share their strip positions, so IN and RW join on li between them.
 
-The bias sources lie across the top with the replica row under them in the same well. The replica XMR sits in the
-middle of XF1 to XF4, one finger on each side of it in the same orientation, with a dummy at each end whose
-terminals all go to VDD. The bias sinks sit at the right as four rows of two 4 um fingers with VSS in the middle of
-every row, XSRA and XSRB in the bottom row, then XSG with XNL, then XL1 to XL4, so XNL and the load units share the
-right column's gate sheet. XQG, XRPA, XRPB and XRPC share a well tied to VM under the sinks. The first inverter stands
-in a column, NMOS under PMOS, beside XRSP. XCM lies over the replica row and XPL with its bottom
-plate on VDD, and XCL over XPG with its bottom plate on VSS. The cell is clean in DRC and LVS in signoff/core.toml.
+FC runs on met2 from XF1 past XLC to the strips of XSW and XK, and on li to XI1's gate. OUTB reaches XI2's gate on
+li, XSW's gate on met2 and XRSP's gate on poly. IN runs on met2 under the cluster from the finger row to the
+restore devices and leaves on met4 for its pin at the right edge. OUT is the one long signal run, on met4 along the
+lower edge from XI2 to the pin beside the strobe inverter. The bias lines keep to the edges of the cluster. VG and
+VBNL come down the left edge and along the lower edge, and VM and VGP run above the PMOS row. There is room for one
+more switch in the NMOS row left of XLC, but not for four more load units, which would need space at the sinks.
+
+The bias sources lie across the top with the replica row under them in the same well. The row holds XF2, XF3,
+XF4, XMR and XF1 in that order with a dummy at each end whose terminals all go to VDD, so XF1 sits between the
+replica and the dummy next to XSW. The bias sinks sit at the right as four rows of two 4 um fingers, XSRA and XSRB
+in the bottom row, then XSG with XNL, both rows with VSS in the middle, then XL1 to XL4 with NT in the middle and
+VSS outside. XNL and the load units share the right column's gate sheet. XCM lies over the replica row and XPL
+with its bottom plate on VDD, and XCL over XPG with its bottom plate on VSS. The cell is clean in DRC and LVS in
+signoff/core.toml.
+
+The extraction of the cell (`signoff extract signoff/core.toml schmitt`, capacitance only) gives the wiring on the
+signal nodes below, each the sum of every Cw on the net.
+
+| net | wiring (fF) | net | wiring (fF) |
+|---|---|---|---|
+| FC | 2.3 | RY | 1.3 |
+| IN | 6.1 | PD | 2.0 |
+| OUTB | 2.6 | NT | 4.5 |
+| RW | 1.6 | OUT | 3.0 |
+| RX | 1.7 | | |
 
 The top labels its inner nets (SIN, GAP, EN, DIS, DEC, VINT, VBP, VBN, VBL and VCAS, and xdetector_env on a met4 patch
 over the detector's ENV strap). Its LVS does not match while XJ1 is open, so the extraction keeps Magic's names for
