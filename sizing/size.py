@@ -796,10 +796,10 @@ def size_schmitt(lvt, nfet, pfet, plvt, hvt):
         "target: FC falls from the clamp level to the skewed inverter's trip on about twice the starved load's "
         "current at ss_cold, with the drawn wiring on FC",
         f"the cascode leaves the {LOAD_UNITS} units about 20 mV of VDS at ss_cold, so they carry about half their "
-        "current; two units with no cascode join while GAP is high, switched at their sources",
-        "two from the chain and Schmitt benches on the extracted Schmitt trigger: four lost a data-0 gap's end at "
-        "tt and 400 mV, and one left the gap-side threshold 16 mV under SIN's peak at ss_cold (attempt record)",
-        place("schmitt", ["XLX1", "XLX2"], "nfet_01v8", VBN_UNIT_W, VBN_UNIT_L),
+        "current; two units' W/L with no cascode joins while GAP is high, switched at its source",
+        "one device of W/L 1/2 rather than two l = 4 units, which do not fit beside XLC and slowed the gap start at "
+        "tt and 400 mV by 150 ns on the detector bench; four units lost a data-0 gap's end there (attempt record)",
+        place("schmitt", ["XLX"], "nfet_01v8", 1, 2),
         place("schmitt", ["XLS"], "nfet_01v8", W_MIN, SWITCH_L),
     ])
 

@@ -58,11 +58,10 @@ XL4 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2
 XLC FC VBNL NT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode from VBNL, keeps FC off the units' drains at the cost of their VDS (NT about 50 mV at tt by the sizing table)
 
 * gap-state load
-* With the drawn wiring FC falls too slowly at ss_cold when a gap ends, so two more units join the load while GAP
-* is high. They have no cascode, and their switch sits at their sources so that no node of its own shares charge
-* with FC when GAP rises.
-XLX1 FC VBNL NS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
-XLX2 FC VBNL NS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit, four lost the end of a data-0 gap at tt and 400 mV
+* With the drawn wiring FC falls too slowly at ss_cold when a gap ends, so one more load joins FC while GAP is
+* high. It has no cascode, and its switch sits at its source so that no node of its own shares charge with FC
+* when GAP rises.
+XLX FC VBNL NS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units' W/L; two l = 4 units slowed the gap start at tt and 400 mV by 150 ns and do not fit beside XLC
 XLS NS OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, minimum
 
 * skewed inverter
