@@ -961,18 +961,38 @@ def schmitt():
     gate_pad(block, gates[0], *cascode_pad)
     contact(block, *cascode_pad)
 
+    # gap-state load XLX and its switch XLS, left of XLC on one diffusion
+    # XLX shares XLC's drain and NS is diffusion only, which keeps wiring off both nodes. XLX's gate stands
+    # 0.43 um from XLC's because Magic wants 0.415 um between an lvt and a standard gate on one diffusion.
+    block.box("diff", 8.23, low, 10.6, low + 1.0)
+    block.box("diff", 7.49, low, 8.23, low + 0.42)
+    block.box("nsdm", 7.365, low - 0.125, 10.6, low + 1.125)
+    block.box("poly", 8.48, low - 0.13, 10.48, low + 1.13)
+
+    # VBNL: XLX's gate over to XLC's pad on poly
+    block.box("poly", 10.15, 0.975, 10.48, low)
+    block.box("poly", 10.15, 0.975, cascode_pad[0], 1.305)
+
+    # XLS, source down to the tap
+    switch_gate = block.box("poly", 7.8, low - 0.13, 7.95, low + 0.55)
+    switch_pad = (8.08, 1.17)
+    gate_pad(block, switch_gate, *switch_pad)
+    block.cuts("licon", 7.56, low + 0.06, 7.73, low + 0.36)
+    block.box("li", 7.56, ground[3] - 0.05, 7.73, low + 0.44)
+
     # FC: XF1 along met2 to XLC, the XSW and XK strips, then li across to XI1's gate
-    block.box("li", 10.67, low + 1.0, 10.84, 2.72)
+    # The met2 passes above XLX's gate end, which would otherwise add to FC.
+    block.box("li", 10.67, low + 1.0, 10.84, 2.92)
     block.box("li", 12.43, 2.745, 12.69, 3.5)
     block.box("li", 12.47, 3.4, 12.64, 4.045)
     block.box("li", 12.47, 2.745, 14.4, 2.915)
-    run(block, "met1", (9.215, 2.55), drains["XF1"])
-    contact(block, 10.755, 2.55)
+    run(block, "met1", (9.215, 2.75), drains["XF1"])
+    contact(block, 10.755, 2.75)
     for x in (9.215, 10.755, 12.56):
-        via12(block, x, 2.55)
+        via12(block, x, 2.75)
     contact(block, 12.56, 3.2)
-    run(block, "met1", (12.56, 2.55), (12.56, 3.2))
-    run(block, "met2", (9.215, 2.55), (12.56, 2.55))
+    run(block, "met1", (12.56, 2.75), (12.56, 3.2))
+    run(block, "met2", (9.215, 2.75), (12.56, 2.75))
 
     # OUTB: XI1's drains to XI2's gate on li, to XSW's gate on met2, and XI2's gate on poly over to XRSP's
     block.box("li", 14.83, 2.745, 15.7, 2.915)
@@ -995,6 +1015,12 @@ def schmitt():
     block.box("met1", 29.67, 1.58, 30.5, 1.84)
     block.label("met1", "OUT", 30.4, 1.71)
 
+    # OUT on to XLS's gate, the met4 strip carried left
+    # The stack sits low because the VM capacitor needs 1.34 um to any other met3.
+    block.via(*switch_pad, "li", "met4")
+    block.box("met4", 7.83, 0.45, 16.065, 0.75)
+    block.box("met4", 7.83, 0.45, 8.33, 1.42)
+
     # PD: XF2, XF3, XF4 and XSW
     # PD runs on met1 to stay clear of the VDD plate above it.
     for x in (3.215, 4.715, 6.215, 11.755):
@@ -1002,13 +1028,14 @@ def schmitt():
     run(block, "met1", (3.215, 4.5), (11.755, 4.5))
 
     # IN: finger gates along met2 to the switch strips, across to the pair and XRC on met1 and li
-    contact(block, 8.3, 2.95)
-    run(block, "met1", (8.3, 1.28), (8.3, 2.95))
+    # The drop from the finger gates runs over XLX's gate, clear of NS.
+    contact(block, 8.62, 2.95)
+    run(block, "met1", (8.62, 1.28), (8.62, 2.95))
     contact(block, 17.055, 1.7)
     run(block, "met1", (17.055, 1.28), (17.055, 1.7))
-    for x in (8.3, 17.055):
+    for x in (8.62, 17.055):
         via12(block, x, 1.28)
-    run(block, "met2", (8.3, 1.28), (17.055, 1.28))
+    run(block, "met2", (8.62, 1.28), (17.055, 1.28))
     contact(block, 17.055, 2.9)
     contact(block, 18.255, 2.9)
     run(block, "met1", (17.055, 2.9), (18.255, 2.9))
