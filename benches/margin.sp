@@ -52,7 +52,7 @@ Cw_en en 0 3.0f
 Cw_dis dis 0 5.0f
 Cw_vint vint 0 0.9f
 Cw_dec dec 0 1.6f
-Cw_vbp vbp 0 13.2f
+Cw_vbp vbp 0 13.3f
 Cw_vbn vbn 0 10.4f
 
 .save v(vdd) v(stretch) v(vint) v(dec) v(strobe) v(dis) v(xcmp.vth) v(xcmp.nt) i(vsupply_bias) i(vsupply_int) i(vsupply_cmp)

@@ -31,7 +31,7 @@ xdelay4 DCLK3 VSS VSS VDD VDD DCLK sky130_fd_sc_hd__dlygate4sd3_1
 * wire loads between blocks
 * Taken from the extraction of the drawn core (signoff/core.toml, cell demod), less each drawn leaf's own wiring,
 * which its extraction already holds. The kit cells' own wiring is included, because their SPICE models carry none.
-* SIN's 8.8 fF in all is 6.1 fF inside the Schmitt trigger, 2.0 fF inside the detector and 0.7 fF between them.
+* SIN's 8.9 fF in all is 6.2 fF inside the Schmitt trigger, 2.0 fF inside the detector and 0.7 fF between them.
 Cw_sin SIN VSS 0.7f
 Cw_gap GAP VSS 0.6f
 Cw_strobe STROBE VSS 10.1f
@@ -40,7 +40,7 @@ Cw_dis DIS VSS 5.0f
 Cw_vint VINT VSS 0.9f
 Cw_dec DEC VSS 1.6f
 Cw_bit BIT VSS 0.5f
-Cw_vbp VBP VSS 13.2f
+Cw_vbp VBP VSS 13.3f
 Cw_vbn VBN VSS 10.4f
 Cw_vbl VBL VSS 5.9f
 Cw_vcas VCAS VSS 5.9f
