@@ -39,10 +39,13 @@ build/crossings/NAME.log and its runs to build/crossings/NAME/. A single case ca
 ``make crossing-carrier_off``.
 The target exits non-zero when a row is missed or a run fails, and the log says which.
 
-The mirror bank, the integrator and the comparator are simulated from their extraction (capacitance only).
-The envelope detector and the Schmitt trigger are schematics, and the kit cells are the kit's own netlists.
-Every figure on this page comes from the runs that ``make crossings`` makes, on the netlists of commit 61a95a2,
-except where a hand run is named.
+In the runs on this page the mirror bank, the integrator and the comparator are simulated from their extraction
+(capacitance only), the envelope detector and the Schmitt trigger are schematics, and the kit cells are the kit's
+own netlists. Every figure comes from the runs that ``make crossings`` makes, on the netlists of commit 61a95a2,
+except where a hand run is named and the power-up case, which ran on commit f9ecc5d. crossings/crossings.toml now
+simulates every block from its extraction, as signoff/demod.toml does, and the Schmitt trigger has since gained
+its gap-state load and a compact layout (doc/attempts/schmitt_drawn.rst). make crossings has not been run on that
+design, so the figures here are the earlier design's.
 
 Block benches at the crossings
 ------------------------------
@@ -141,12 +144,17 @@ chain_550mv   chain, ff_hot, 550 mV, fast range    011001  011001   0       14.5
 carrier_off   carrier_off, tt, 500 mV, fast range  101     101      0       67.5     122.0  65.1
 range_change  range_change, tt, 500 mV, fast       0101    0111     1       66.5     122.2  151.0
               range then slow
-power_up      power_up, tt, 500 mV, fast range,    01      stopped
+power_up      power_up, tt, 500 mV, fast range,    01      01       1       83.5     121.7  92.2
               first gap 500 us after VDD rises
 ============  ===================================  ======  =======  ======  =======  =====  =====
 
-Times are in ns. The power-up case was stopped after about 90 minutes of one core, before it ended, so it has
-no figures; it is still open. The other cases print these figures too:
+Times are in ns. The cases print these figures too:
+
+* power_up: both bits after the bias has settled are read right, but STROBE rose at 3.2 us, as VDD came up, and
+  once more at 379.6 us, before the bias had settled within 1 mV, with no gap on RF. The chain allows one
+  start-up capture ahead of the first gap and counts the second as the bit error. A decoder must therefore ignore
+  the captures of the first 0.5 ms. DEC settles 186.2 ns before the capture, DCLK rises 7.0 ns after BIT, and
+  the case took 5035 s of CPU.
 
 * chain_550mv: ENV sits at 1357 mV, above VDD. The supply power is 460.6 nW (no power row holds at ff_hot),
   DEC settles 211.3 ns before the capture, DCLK rises 3.0 ns after BIT, and VBN moves 21.1 mV at a gap

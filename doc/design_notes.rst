@@ -115,12 +115,13 @@ slow range) on the extracted leaves (signoff sim of the margin rows, 30 samples)
 Front end: the drawn wiring on SIN slows the gap start
 ------------------------------------------------------
 
-The drawn Schmitt trigger holds 7.7 fF of wiring on its input, and the detector and the top level add 2.6 fF
-more (signoff extract of demod), against the 1 fF that SIN's estimate took. With 10.3 fF on SIN the 20 fF
+The first drawn Schmitt trigger held 7.7 fF of wiring on its input, and the detector and the top level added
+2.6 fF more (signoff extract of demod), against the 1 fF that SIN's estimate took. With 10.3 fF on SIN the 20 fF
 coupling capacitor passes less of ENV's step, and GAP rose 218 ns after the data-0 gap start at tt and 500 mV
 (detector bench, CI run of the schematic front end) against about 115 ns with the estimate (signoff sim, same
 bench). Fix: none for the delay rows, since the front end's three attempts are used; they stand open in
-signoff/pending. The detector and the Schmitt trigger are now simulated from their extraction.
+signoff/pending. The compact Schmitt cell brought SIN down to 8.9 fF (6.2 fF inside the Schmitt trigger, 2.0 fF
+inside the detector, 0.7 fF between them), and both blocks are now simulated from their extraction.
 
 Extraction: Magic makes no device of XD1's well junction
 --------------------------------------------------------
@@ -138,12 +139,20 @@ Schmitt trigger: its drawn wiring makes the gap's end late at ss_cold
 --------------------------------------------------------------------
 
 Simulated from its extraction, the Schmitt trigger carried 5.5 fF of wiring on FC, its current-fed inner node,
-and 6.5 fF on OUTB. At ss_cold FC falls from the clamp level on about 7 nA at a gap's end, because the load
-cascode leaves the four load units about 20 mV of VDS. GAP fell 715 ns after the gap ended (detector bench,
-ss_cold, 500 mV, fast range), the data-0 gaps read as data-1, and the chain lost 4 bits there. Fix: the Schmitt
-cell was redrawn with its signal devices in one cluster, and two more load units with no cascode join FC while
-GAP is high, switched at their sources, so FC falls on about twice the current. Three attempts and the figures
-are in doc/attempts/schmitt_drawn.rst.
+and 6.5 fF on OUTB, with FC's met2 running 18 um beside RW, OUTB and IN (signoff extract of schmitt, every Cw on
+the net summed). At ss_cold FC falls from the clamp level on about 7 nA at a gap's end, because the load cascode
+leaves the four load units about 20 mV of VDS. GAP fell 715 ns after the gap ended (detector bench, ss_cold,
+500 mV, fast range), the data-0 gaps read as data-1, and the chain lost 4 bits there.
+
+Fix, in two parts. The signal devices now form one cluster in the order of their connections, with the VM well
+at its right end, so FC carries 2.3 fF, OUTB 2.6 fF and IN 6.2 fF. That alone still lost 2 bits. One more load,
+XLX (W/L 1/2, no cascode), joins FC while GAP is high through a switch at its source, so FC falls on about twice
+the current at a gap's end. The chain then decoded every bit at ss_cold, 500 mV, fast range, with bit valid
+249.5 ns after the gap end (signoff sim). The gap-state load also lowers the carrier-side threshold a little,
+because it engages while GAP rises and opposes that transition: at tt the threshold moved from 353 to 347 mV
+(Schmitt bench) and the data-0 gap start at 400 mV from 239 to 293 ns (detector bench). OUT now runs 14 um along
+the lower edge to its pin and on to XLS, so GAP carries 5.0 fF instead of 1.4 fF (signoff extract of demod). The
+attempts and their figures are in doc/attempts/schmitt_drawn.rst.
 
 Layout: the Schmitt trigger does not fit its area
 -------------------------------------------------
@@ -154,17 +163,6 @@ of height and its 200 fF hold plate is 10.3 um square, so the cell came out 30.4
 moved between the comparator and the mirror bank, and the strobe inverter moved into the corridor beside the
 Schmitt trigger's output stage, which was redrawn at its right edge. The core is 59.05 x 59.99 um (signoff/core.toml,
 drc, lvs and goals), and GAP carries 1.4 fF of wiring instead of 2.6 fF (signoff extract of demod).
-
-Layout: the Schmitt trigger's signal nodes carry too much wiring
-----------------------------------------------------------------
-
-With its devices spread over the cell's width, the Schmitt trigger put 5.5 fF of wiring on FC, 7.7 fF on IN and
-6.5 fF on OUTB (signoff extract of schmitt, every Cw on the net summed), and FC's met2 ran 18 um beside RW, OUTB
-and IN. At ss_cold FC falls on about 7 nA at a gap's end, so these loads delay GAP's end. Fix: the signal devices
-now form one cluster in the order of their connections, with the VM well at its right end, and IN leaves for its
-pin on met4. FC carries 2.3 fF, IN 6.1 fF and OUTB 2.6 fF (same extraction). OUT now runs 14 um along the lower
-edge to its pin, so GAP carries 3.6 fF instead of 1.4 fF (signoff extract of demod). No bench has been run on the
-new layout yet.
 
 Bias: a RANGE change needs about 100 us
 ---------------------------------------

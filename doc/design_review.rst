@@ -6,10 +6,13 @@ by hand. Each finding below is such a case, with the fix taken into the plan and
 S1 to S3 come from a second reading of the plan. D1 and D2 were found while the first cut was built; their fixes
 changed the detector and the integrator, so they stand here for the next review. F1 to F6 are the review of the
 second front end's plan and its rough prototype. G1 to G5 are the review of the front end that was chosen
-(design B, edge coupling), made from the specification and that front end's written plan alone.
+(design B, edge coupling), made from the specification and that front end's written plan alone. H1 to H4 are
+the review of the plan for the Schmitt trigger's gap-state load and compact layout, made the same way, before the
+change was built.
 
-Figures name their run. "Chain" is benches/chain.sp in the CI run of ``signoff run signoff/demod.toml`` on the
-schematics, fast range unless stated. "Margin" is benches/margin.sp, either through ``signoff sim`` without
+Figures name their run. "Chain" is benches/chain.sp in the CI run of ``signoff run signoff/demod.toml``, fast
+range unless stated; the CI run named here simulates every block from its extraction, and a figure from an
+earlier run with the schematic front end says so. "Margin" is benches/margin.sp, either through ``signoff sim`` without
 mismatch or, where a sample is named, from the 30-sample runs of the same CI run.
 
 .. list-table::
@@ -60,8 +63,8 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - erodes margin_data1
      - The bleed has its own gate line VBL behind a cascode at VCAS, each from its own branch. VBN still moves
        when EN switches the comparator tail on.
-     - Row vbp_kick: VBP moves at most 0.79 mV on any edge (500 mV, both ranges, CI run). VBN still moves
-       12 to 21 mV when EN switches the comparator tail on (record). The 30 us carrier-off case decodes every
+     - Row vbp_kick: VBP moves at most 0.77 mV on any edge (500 mV, both ranges, CI run). VBN still moves
+       9 to 21 mV when EN switches the comparator tail on (record). The 30 us carrier-off case decodes every
        bit (make crossings).
    * - R7
      - Body ties of nfet diodes in deep n-well form a parasitic npn at 500 mV, ff_hot.
@@ -104,8 +107,8 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - would hide a margin_data1 miss
      - The wiring between blocks comes from the drawn core's extraction (signoff/core.toml, cell demod), less
        each leaf's own, into spice/demod.spice, benches/margin.sp and benches/detector.sp.
-     - Margin rows on the extracted leaves with those loads: 115.7 mV (data-0, ss_cold, slow range) and
-       69.6 mV (data-1, ss_cold, fast range), mean less 3 sigma (CI run).
+     - Margin rows on the extracted leaves with those loads: 115.2 mV (data-0, ss_cold, slow range) and
+       70.7 mV (data-1, ss_cold, fast range), mean less 3 sigma (CI run).
    * - D1
      - nfet_01v8_lvt Dickson diodes give ENV under 0.2 V at 300-500 mV.
      - blocks every decode row
@@ -122,22 +125,23 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - The gap end waits for the ladder's slow recovery once the bleed has dragged it below the knee.
      - blocks bit_valid and decode_500mv at ss_cold
      - The bleed has a switch at its source, opened by STROBE while GAP is high, and a trickle of about Iu/3.
-     - Detector rows detector_gap0_end and detector_gap1_end at 500 mV: 75 and 75 ns at tt, 21 and 19 ns at
-       ff_hot, 216 and 212 ns at ss_cold (CI run). The ss_cold ends are open (see G2).
+     - Detector rows detector_gap0_end and detector_gap1_end at 500 mV: 88 and 88 ns at tt, 27 and 24 ns at
+       ff_hot, 235 and 224 ns at ss_cold (CI run). The ss_cold ends are open (see G2 and the Schmitt trigger's
+       gap-state load, H1 to H4).
    * - F2
      - Design B parks the Schmitt's input inside its band, where the first cut's Schmitt drew 0.8 uW.
      - front end power
      - A current-fed Schmitt trigger around a VM replica, a load of 4 Iu on its own line and a clamp on its
        inner node.
-     - Detector bench prints schmitt_rest_na with SIN at rest: 17.8 nA at tt, 29.0 nA at ff_hot (500 mV, CI
+     - Detector bench prints schmitt_rest_na with SIN at rest: 18.6 nA at tt, 29.3 nA at ff_hot (500 mV, CI
        run). The front end's current in a gap at ff_hot is open (see G4).
    * - F3
      - ENV's mean sits under its peak by the last diode's coupled ripple.
      - decode_500mv
      - The last diode is w = 0.42 um. Design B reads edges, so the ripple only has to stay inside the
        Schmitt's band.
-     - Detector bench prints sin_ripple_mv: 17.7 mV peak to peak at tt, 14.4 mV at ss_cold and 10.9 mV at
-       ff_hot (500 mV, CI run), against a band of about 84 mV.
+     - Detector bench prints sin_ripple_mv: 27.2 mV peak to peak at tt, 20.1 mV at ss_cold and 19.7 mV at
+       ff_hot (500 mV, CI run), against a band of at least 88 mV (Schmitt bench).
    * - F4
      - A held peak droops faster than ENV falls at ff_hot.
      - decode_500mv in the slow range at ff_hot
@@ -147,14 +151,14 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - A tailed stage on 20 nA slews too slowly.
      - detector timing
      - Front end budget 50 nA fast; design B couples ENV's edge straight onto SIN.
-     - Row detector_current at 500 mV: 39.9 nA at tt, 34.2 nA at ss_cold, 129.8 nA at ff_hot (CI run). The
+     - Row detector_current at 500 mV: 40.4 nA at tt, 36.5 nA at ss_cold, 140.5 nA at ff_hot (CI run). The
        ff_hot figure is open.
    * - F6
      - The relative stage's input range does not reach ENV above VDD.
      - decode_500mv at tt and ff_hot
      - Design B has no stage on ENV's level: only ENV's edges pass XCC.
-     - Record row detector_550mv: GAP rises 83.6 ns after the data-1 gap starts at ff_hot and 550 mV (CI run),
-       with ENV at 1.38 V. Chain at ff_hot and 550 mV: bit_errors 0 (make crossings).
+     - Record row detector_550mv: GAP rises 114.5 ns after the data-1 gap starts at ff_hot and 550 mV (CI run),
+       with ENV at 1.27 V. Chain at ff_hot and 550 mV: bit_errors 0 (make crossings).
    * - G1
      - The Schmitt's threshold sits 42 mV from VM, and the replica and the first finger (0.147 um2 each) differ
        by about 20 mV sigma.
@@ -167,25 +171,59 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - At ss_cold the restore is several times weaker than planned.
      - decode_500mv at ss_cold
      - The p-side restore devices moved into an n-well on VM (doc/attempts/front_end_B_integration.rst).
-     - Detector rows at ss_cold, 500 mV: starts 168 and 114 ns, ends 216 and 212 ns, with the drawn wiring on
-       SIN (CI run). Chain at ss_cold, 500 mV, fast range: bit_errors 0, t_valid_ns 272.5 (CI run).
+     - Detector rows at ss_cold, 500 mV: starts 171 and 137 ns, ends 235 and 224 ns, on the extracted
+       front end (CI run). Chain at ss_cold, 500 mV, fast range: bit_errors 0, t_valid_ns 249.5 (CI run).
    * - G3
      - VM and VBNL ride up with VDD at power-up and settle slowly on their hold capacitors.
      - silicon hazard at start-up
      - Not changed. The bias start-up time is given in the README, and the power-up case of the crossings is
        meant to decode the first gaps after it.
-     - bias_startup bench: 493 us at tt (make crossings). The power-up chain case was stopped before it ended
-       and is still open.
+     - bias_startup bench: 493 us at tt (make crossings). Power-up chain case at tt, 500 mV (make crossings,
+       on the design before the gap-state load): both bits after 500 us read right, but STROBE rose once more at
+       379.6 us with no gap on RF, so a decoder must ignore the first 0.5 ms.
    * - G4
      - In the slow range at ff_hot nothing limits the fingers' current while ENV droops.
      - power at ff_hot (no row)
      - Not fixed. Listed in signoff/pending with the figure.
-     - Record row detector_slow_current: 115.0 nA at ff_hot and 500 mV, slow range (CI run).
+     - Record row detector_slow_current: 123.4 nA at ff_hot and 500 mV, slow range (CI run).
    * - G5
      - The diodes are pfet_01v8_lvt, the Schmitt trigger is current fed, and XD1's n-well is forward biased on
        every trough.
      - departure from the specification, silicon hazard
      - Kept, with the measured reasons in doc/design_notes.rst and the README's table of departures. The
        ps2dn diode stands in for the n-well junction, which no kit model carries.
-     - Chain at ff_hot and 550 mV with XJ1 in the netlist: bit_errors 0 (make crossings). The drawn
-       detector's extraction carries no such diode (signoff/pending, core:lvs:envelope_detector).
+     - Chain at ff_hot and 550 mV with XJ1 in the netlist: bit_errors 0 (make crossings, schematic front end).
+       Magic makes no device of the junction, so layout/draw.py measures XD1's well and layout/wells.py adds
+       the junction to the detector's extraction, which demod.toml simulates.
+   * - H1
+     - When GAP rises, the switch joins the extra units' node, held at VSS, to FC just past the inverter's trip,
+       and charge sharing pulls FC back under it, so GAP gives a runt pulse that clocks the flop mid-gap.
+     - blocks decoding at every corner
+     - The switch XLS moved to the source of the extra load XLX, so FC only ever sees XLX's drain, and NS is
+       bare diffusion (0.05 fF of wiring).
+     - A runt would show on the detector bench as a GAP fall inside the gap, so as a large negative width error,
+       and on the chain as an extra capture. Detector bench at ss_cold, 500 mV: width errors +63 and +87 ns; chain
+       at ss_cold, 500 mV, fast and slow range: 0 bit errors (CI run).
+   * - H2
+     - The gap-side threshold sits under VM at ff_hot, so inside a long gap the restore, which aims at VM, ends
+       GAP early once ENV stops drooping.
+     - decode_500mv, chiefly in the slow range
+     - Not changed. Listed in signoff/pending (gap_side_threshold) with the figure. The suggested fix, a restore
+       that aims under VM while GAP is high, is not built.
+     - Schmitt bench on the extracted cell: gap-side threshold 615.5 mV against VM 624.4 mV at ff_hot (it was
+       627 against 624 mV without the gap-state load). Detector bench at ff_hot, 500 mV, slow range (4 us data-1
+       gap): both gaps held to their ends (signoff sim).
+   * - H3
+     - The gap-side threshold must stay between VM and SIN's peak at a gap's end, and it rests on minimum-size
+       fingers and replica, about 15 mV sigma.
+     - silicon hazard to the decode rows
+     - Not fixed, as G1. Listed in signoff/pending (schmitt_mismatch) with the figures.
+     - 30-sample mismatch run of the Schmitt bench on the extracted cell: gap-side threshold over VM, mean and
+       sigma, 40.7 and 23.6 mV at tt, 75.8 and 20.3 mV at ss_cold, -14.2 and 35.9 mV at ff_hot; one ss_cold
+       sample never crossed back to the carrier side.
+   * - H4
+     - The plan says the extra current comes out of the clamp's, yet its own ff_hot figure rose by 11 nA.
+     - power
+     - Measured in the chain and the detector bench. The gap-state load draws only while GAP is high.
+     - Chain at tt, 400 mV, fast range: 203.9 nW (CI run), against 210.1 nW in the previous CI run with the schematic front end. Detector
+       bench at ff_hot, 500 mV: 140.5 nA of front-end current (row detector_current, already missed).

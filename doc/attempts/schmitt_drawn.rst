@@ -85,3 +85,24 @@ Chosen: a gap-state load
    The switch moved to the units' sources after review finding H1 (charge sharing from the units' node onto FC
    when GAP rises). Two units rather than one keep 37 mV between the gap-side threshold and SIN's peak at
    ss_cold, where one unit left 16 mV.
+
+Built
+   The compact Schmitt cell (FC 2.3 fF, IN 6.2 fF, OUTB 2.6 fF) had room beside the cascode for one device of
+   two units' W/L, not for two l = 4 units. Both were tried on the compact cell's extraction (detector bench at
+   tt and 400 mV, data-0 and data-1 starts and ends in ns; chain at ss_cold and 500 mV; fast range):
+
+   ======================  =====================  ===================================  ========================
+   gap-state load          detector, tt, 400 mV   chain, ss_cold, 500 mV               chain, tt, 400 mV
+   ======================  =====================  ===================================  ========================
+   none                    239 / 135, 179 / 133   not run                              not run
+   two units, l = 4        446 / 102, 272 / 96    0 errors, t_valid 289.8 ns           0 errors, dec_slack 15 ns
+   one device, W/L 1/2     293 / 103, 213 / 101   0 errors, t_valid 274.5 ns           0 errors, dec_slack 85 ns
+   ======================  =====================  ===================================  ========================
+
+   The gap-state load engages while GAP rises and opposes that transition, so it slows the gap start. The
+   single W/L 1/2 device (XLX, with its switch XLS) was drawn. On the finished layout (signoff sim, fast range
+   unless stated) the chain decoded every bit at ss_cold and 500 mV (t_valid 249.5 ns, GAP start 179 ns, end
+   248 ns), at ss_cold and 500 mV in the slow range (t_valid 791.5 ns), at tt and 400 mV (GAP start 359 ns) and at
+   ff_hot and 500 mV (t_valid 27.5 ns). The detector bench at 500 mV gave starts and ends of 301 / 88 and
+   169 / 88 ns at tt, 171 / 235 and 137 / 224 ns at ss_cold, and 147 / 27 and 135 / 24 ns at ff_hot, where the
+   front end drew 140.5 nA.

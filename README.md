@@ -7,11 +7,10 @@ static pin RANGE selects the fast range (data-0 gap 0.5 us, data-1 gap 1.0 us, s
 in which every timing is four times longer.
 
 The chain is on transistors with a second front end that detects each gap from the envelope's own edges. Every
-block and the core's top cell are drawn. The mirror bank, the integrator and the comparator are simulated from
-their extraction, and the wiring between blocks is taken from the drawn core. It decodes every bit at 400 mV at
-typical (on the extracted core too) and at 500 mV at every corner in both ranges, and it meets power, both
-margins, hysteresis and the bit-valid time. The front end still misses its own timing and current rows, and the
-core is 3.9 um taller than its goal (see Results and signoff/pending).
+block and the core's top cell are drawn, every block is simulated from its extraction, and the wiring between
+blocks is taken from the drawn core. It decodes every bit at 400 mV at typical (on the extracted core too) and
+at 500 mV at every corner in both ranges, and it meets power, both margins, hysteresis and the bit-valid time.
+The front end still misses its own timing and current rows (see Results and signoff/pending).
 
 ## How it works
 
@@ -25,13 +24,16 @@ core is 3.9 um taller than its goal (see Results and signoff/pending).
 While the carrier is on, the Dickson ladder holds ENV at its high level against an 8 Iu bleed, and SIN, which
 ENV drives through a 20 fF MIM capacitor, rests at VM, the centre of the Schmitt trigger's band. GAP is low,
 STROBE high and DIS holds the integrator capacitor at 0 V. When a gap starts, the bleed pulls ENV down and SIN
-follows it. Once SIN is about 42 mV under VM, GAP rises and STROBE opens the bleed's switch, so ENV stops near
-that point (a trickle stays on). The comparator tail switches on and the always-on PMOS source ramps VINT, and a
-data-1 gap ramps VINT past the comparator's trip, so DEC rises. Inside the gap the Schmitt trigger returns SIN
-to VM, where its hysteresis holds GAP. When the carrier returns, ENV climbs back by about the step it fell, SIN
-rises past the upper threshold, GAP falls and STROBE rises, and the flop captures DEC as BIT. One inverter later
-the comparator is parked, and two later VINT is reset, so the capture always wins. DCLK is STROBE delayed by four
-kit delay cells, so a decoder clocked by it sees every bit after it has settled.
+follows it. Once SIN is about 90 mV under VM (tt, Schmitt bench), GAP rises and STROBE opens the bleed's switch,
+so ENV stops near that point (a trickle stays on). The comparator tail switches on and the always-on PMOS
+source ramps VINT, and a data-1 gap ramps VINT past the comparator's trip, so DEC rises. Inside the gap the
+Schmitt trigger returns SIN toward VM, and its hysteresis holds GAP (at ff_hot the gap-side threshold sits 9 mV
+under VM, and ENV's droop keeps SIN below it). When the carrier returns, ENV climbs back by about the step it
+fell and SIN rises past the upper threshold. The Schmitt trigger's inner node then falls on its load, which a
+second load joins while GAP is high so that the fall stays quick at slow corners, GAP falls and STROBE rises,
+and the flop captures DEC as BIT. One inverter later the comparator is parked, and two later VINT is reset, so
+the capture always wins. DCLK is STROBE delayed by four kit delay cells, so a decoder clocked by it sees every
+bit after it has settled.
 
 Because only ENV's edges reach SIN, the front end works whatever ENV's level, which moves from 0.4 V (ss_cold,
 500 mV) to 1.2 V (ff_hot, 500 mV). The Schmitt trigger is current fed from the mirror bank, so it draws a few Iu
@@ -45,7 +47,7 @@ tail 12 Iu while EN is high, the bleed 8 Iu while the carrier is on, and the Sch
 |---|---|---|
 | mirror_bank | spice/mirror_bank.spice | PMOS master of 60 um2 units fed by IREF, range switches, VBN, VBL and VCAS branches |
 | envelope_detector | spice/envelope_detector.spice | two-stage Dickson ladder of pfet_01v8_lvt diodes with 200 fF pumps, a narrow last diode, the STROBE-switched bleed with a trickle, the 20 fF coupling MIM to SIN, the ps2dn diode standing in for XD1's n-well junction |
-| schmitt | spice/schmitt.spice | current-fed Schmitt trigger around a VM replica: restore of SIN to VM, four input fingers, a load on its own line, a clamp, a skewed inverter and an output inverter |
+| schmitt | spice/schmitt.spice | current-fed Schmitt trigger around a VM replica: restore of SIN to VM, four input fingers, a load on its own line with a gap-state load that joins while GAP is high, a clamp, a skewed inverter and an output inverter |
 | integrator | spice/integrator.spice | seven PMOS source units, 12 fF MIM, reset switch, VINT ceiling |
 | comparator | spice/comparator.spice | lvt pair OTA with a switched tail, pfet_01v8_lvt VTH divider, three output inverters |
 | demod | spice/demod.spice | the top: the five blocks, kit inverters, flop and four delay cells, the wiring between blocks from the drawn core |
@@ -65,47 +67,47 @@ tail 12 Iu while EN is high, the bleed 8 Iu while the carrier is on, and the Sch
 ## Results
 
 Every figure below comes from the CI run of `make test`: `signoff run signoff/demod.toml` and `signoff run
-signoff/core.toml`. In demod.toml the mirror bank, the integrator and the comparator are simulated from their
-extraction (capacitance only), the envelope detector and the Schmitt trigger from their schematics with the drawn
-core's wiring on their nets, and the kit cells from the kit's netlists. core.toml simulates the whole core from
+signoff/core.toml`. In demod.toml every block is simulated from its extraction (capacitance only), the envelope
+detector's with XD1's well junction added (see Layout), the wiring between blocks comes from the drawn core, and
+the kit cells are the kit's netlists. core.toml simulates the whole core from
 its flat extraction. Margins are the mean less 3 sigma of 30 mismatch samples. signoff/pending lists every row
 not met.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| decode at 400 mV, typical, fast range | 0 bit errors | 0 | chain, tt, on the extracted core (core.toml) and in demod.toml |
+| decode at 400 mV, typical, fast range | 0 bit errors | 0 | chain, tt, in demod.toml and on the extracted flat core (core.toml) |
 | decode at 500 mV, every corner, both ranges | 0 bit errors | 0 | chain, six runs |
-| power at 1.2 V, 27 C, fast range | at most 250 nW | 212.7 nW | chain, tt, 500 mV (210.1 nW at 400 mV; 244.2 nW on the extracted core at 400 mV) |
-| bit valid after a fast-range gap | at most 500 ns | 272.5 ns | chain, ss_cold, 500 mV (84.5 ns at tt, 21.5 ns at ff_hot) |
-| margin, data-0 | at least 30 mV | 115.7 mV | margin, ss_cold, slow range |
-| margin, data-1 | at least 30 mV | 69.6 mV | margin, ss_cold, fast range |
-| Schmitt hysteresis | at least 30 mV | 96.3 mV | schmitt, ff_hot (on the schematic) |
-| decode at 300 mV (stretch) | 0 bit errors | 6 (unmet) | chain, ss_cold, both ranges; 5 at ff_hot fast; 0 at tt in both ranges and at ff_hot slow |
+| power at 1.2 V, 27 C, fast range | at most 250 nW | 206.2 nW | chain, tt, 500 mV (203.9 nW at 400 mV; 233.4 nW on the extracted flat core at 400 mV) |
+| bit valid after a fast-range gap | at most 500 ns | 249.5 ns | chain, ss_cold, 500 mV (97.5 ns at tt, 27.5 ns at ff_hot) |
+| margin, data-0 | at least 30 mV | 115.2 mV | margin, ss_cold, slow range |
+| margin, data-1 | at least 30 mV | 70.7 mV | margin, ss_cold, fast range |
+| Schmitt hysteresis | at least 30 mV | 88.2 mV | schmitt, ff_hot (127.8 mV at tt, 160.9 mV at ss_cold) |
+| decode at 300 mV (stretch) | 0 bit errors | 7 (unmet) | chain, ss_cold, slow range; 6 at every corner in the fast range, 2 at ff_hot slow, 0 at tt slow |
 | model agreement, bit error rate, decoder rows | | not built | signoff/pending |
 
 The project's own rows:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| data-0 margin, ff, low MIM, 1.15 V | at least 30 mV | 95.8 mV | margin, ff_hot at 1.15 V, slow range |
-| data-1 margin, ff, low MIM, 1.15 V | at least 30 mV | 111.4 mV | margin, ff_hot at 1.15 V, fast range |
-| decision settled before the capture, fast | at least 100 ns | 174.9 ns | chain, ff_hot, 500 mV |
-| decision settled before the capture, slow | at least 400 ns | 881.3 ns | chain, tt, 500 mV |
-| VBP's move on a gap or EN edge | at most 3 mV | 0.79 mV | chain, ff_hot, 500 mV, slow range |
-| GAP rise after a gap starts | at most 100 ns | 218 ns (unmet) | detector, tt, 500 mV; no gap at ss_cold and 400 mV |
-| GAP fall after a gap ends | at most 80 ns | 216 ns (unmet) | detector, ss_cold, 500 mV |
-| GAP width error | within 30 ns of zero | -217 to +98 ns (unmet) | detector, ss_cold |
-| front end current | at most 50 nA | 132.9 nA (unmet) | detector, ff_hot, 400 mV (39.9 nA at tt, 34.2 nA at ss_cold) |
+| data-0 margin, ff, low MIM, 1.15 V | at least 30 mV | 95.3 mV | margin, ff_hot at 1.15 V, slow range |
+| data-1 margin, ff, low MIM, 1.15 V | at least 30 mV | 111.1 mV | margin, ff_hot at 1.15 V, fast range |
+| decision settled before the capture, fast | at least 100 ns | 143.7 ns | chain, ff_hot, 500 mV |
+| decision settled before the capture, slow | at least 400 ns | 866.5 ns | chain, tt, 500 mV |
+| VBP's move on a gap or EN edge | at most 3 mV | 0.77 mV | chain, ff_hot, 500 mV, slow range |
+| GAP rise after a gap starts | at most 100 ns | 301 ns (unmet) | detector, tt, 500 mV, data-0 gap; no gap at ss_cold and 400 mV (ENV 51 mV) |
+| GAP fall after a gap ends | at most 80 ns | 235 ns (unmet) | detector, ss_cold, 500 mV |
+| GAP width error | within 30 ns of zero | -242 to +87 ns (unmet) | detector, ff_hot at 400 mV and ss_cold at 500 mV |
+| front end current | at most 50 nA | 140.5 nA (unmet) | detector, ff_hot, 500 mV (40.4 nA at tt, 36.5 nA at ss_cold) |
 
-The drawn core passes DRC in Magic and KLayout for every cell and matches in LVS except for XJ1, the diode that
-stands in for the first Dickson diode's n-well junction to the substrate, which Magic does not extract. The core
-measures 59.05 x 59.99 um, within its goal of 60 x 60 um (signoff/core.toml, goals).
+The drawn core passes DRC in Magic and KLayout and matches in LVS for every cell and for the top (signoff/core.toml).
+The core measures 59.05 x 59.99 um, within its goal of 60 x 60 um (signoff/core.toml, goals).
 
-The chain bench also prints record figures. At tt, 400 mV, fast range, GAP rises 279 ns after the gap start and
-falls 92 ns after its end, DEC settles 163 ns before the capture, ENV sits at 564 mV, and VBN moves 16.5 mV
-when the comparator tail switches on. The IREF pin sits at 141 mV at ss_cold and 252 mV at tt (iref_mv). A
-fast-range chain run takes 211 to 284 s of CPU on one thread and a slow-range run 818 to 925 s (sim_cpu_s). The
-crossings and the chain's limit cases are in doc/crossings.rst.
+The chain bench also prints record figures. At tt, 400 mV, fast range, GAP rises 359 ns after the gap start and
+falls 99 ns after its end, DEC settles 96 ns before the capture, ENV sits at 505 mV, and VBN moves 16.0 mV when
+the comparator tail switches on. The IREF pin sits at 139 mV at ss_cold and 252 mV at tt (iref_mv). A fast-range
+chain run takes 186 to 197 s of CPU on one thread and a slow-range run 767 to 811 s (sim_cpu_s). `make test`
+took 1420 s on 8 cores in the clean-clone run of .ci/run (SIGNOFF PASS for core.toml, SIGNOFF OPEN for
+demod.toml, exit 0). The crossings and the chain's limit cases are in doc/crossings.rst.
 
 ## Departures from the specification
 
@@ -114,7 +116,7 @@ Each departure has its measured reason in doc/design_notes.rst and its review fi
 | specification | this design | figure behind it |
 |---|---|---|
 | Dickson diodes of nfet_01v8_lvt, bodies on their sources in deep n-well | pfet_01v8_lvt diodes, each n-well on its cathode | ENV never above 0.19 V at 300 to 500 mV with the nfet diodes (hand-run detector bench, tt and both extremes, first cut) |
-| ENV into an inverting six-transistor Schmitt trigger with thresholds inside the envelope swing | ENV's edges coupled through a 20 fF MIM to SIN, into a current-fed Schmitt trigger around VM | the first cut lost 3 bits at tt and 5 at ss_cold at 500 mV, fast range (CI run of the first cut); its GAP rose 342 ns after the gap start at tt, 500 mV, and never at ss_cold, 400 mV (detector bench) |
+| ENV into an inverting six-transistor Schmitt trigger with thresholds inside the envelope swing | ENV's edges coupled through a 20 fF MIM to SIN, into a current-fed Schmitt trigger around VM, whose load grows while GAP is high | the first cut lost 3 bits at tt and 5 at ss_cold at 500 mV, fast range (CI run of the first cut); its GAP rose 342 ns after the gap start at tt, 500 mV, and never at ss_cold, 400 mV (detector bench); without the gap-state load the extracted Schmitt trigger lost 4 bits at ss_cold, 500 mV, fast range (chain, doc/attempts/schmitt_drawn.rst) |
 | comparator VTH from long-channel pfets | pfet_01v8_lvt diodes | pfet_01v8 diodes pass 0.4 pA at tt, so VTH would settle in seconds |
 | OTA with one output inverter | VTH on the mirror-diode side and three output inverters | with VINT on the diode side the trip landed 130 mV above VTH (margin bench, tt, fast range) |
 | integrator of a PMOS source, a MIM and a discharge switch | the same with a pfet diode ceiling on VINT | without it a carrier-off spell left VINT at VDD, kicked VBP by 20 mV, and the first data-0 read as 1 (chain, tt, 400 mV) |
@@ -142,18 +144,24 @@ chain, the margin bench and the detector bench; signoff/core.toml holds the draw
 sizing/tables, and `python3 sizing/size.py` prints the sizing chain that they feed.
 
 After power-up the bias needs about 0.5 ms to settle within 1 mV (493 us at tt, 515 us at ss_cold_hv, bias_startup bench in make crossings), because 5 nA must charge the several pF
-of gate on VBP. A decoder should ignore the gaps before that time. The chain case that decodes the first gaps
-after start-up on transistors was stopped before it ended, so it is still open (doc/crossings.rst).
+of gate on VBP. A decoder must ignore the captures before that time: in the power-up case of make crossings (tt,
+500 mV, on the design before the gap-state load) STROBE rose once at 3.2 us and once more at 379.6 us with no gap
+on RF, and both bits after 500 us were read right (doc/crossings.rst).
 
 ## Layout
 
 `make layout` runs layout/draw.py, which draws every block with gdstk and places them with the kit's inverters,
 flop, delay cells and taps in the core's top cell demod. It writes one GDS a cell to build/gds, and to build/spice
-the copies of the detector's and the top's schematics without their estimated wire loads, which are the copies
-that LVS reads, since signoff refuses ideal elements. Then `signoff run signoff/core.toml` checks every cell in
-DRC (Magic and KLayout) and LVS, extracts it, plants the layout fault, and runs the 400 mV typical decode on the
-extracted flat core. `python3 layout/draw.py demod_partial` still writes the core without its front end, which the first
-floorplan was checked with; no configuration reads it, so make leaves it out.
+the copies of the detector's and the top's schematics that LVS reads, without their estimated wire loads (signoff
+refuses ideal elements) and without XJ1, the junction of XD1's n-well to the substrate, which is a parasitic of
+the drawn well rather than a drawn device. Magic makes no device of that junction, so draw.py measures the well
+and writes the junction, `signoff extract` extracts the detector, and layout/wells.py adds the junction to that
+netlist. signoff/demod.toml simulates the result as the project's own extraction, and matches it against the
+detector's schematic with XJ1, so the hand-sized junction is checked against the drawn well too.
+Then `signoff run signoff/core.toml` checks every cell in DRC (Magic and KLayout) and LVS, extracts it, plants
+the layout fault, and runs the 400 mV typical decode on the extracted flat core. `python3 layout/draw.py
+demod_partial` still writes the core without its front end, which the first floorplan was checked with; no
+configuration reads it, so make leaves it out.
 
 ![core layout](doc/core_layout.png)
 
@@ -185,8 +193,9 @@ FC runs on met2 from XF1 past XLC to the strips of XSW and XK, and on li to XI1'
 li, XSW's gate on met2 and XRSP's gate on poly. IN runs on met2 under the cluster from the finger row to the
 restore devices and leaves on met4 for its pin at the right edge. OUT is the one long signal run, on met4 along the
 lower edge from XI2 to the pin beside the strobe inverter. The bias lines keep to the edges of the cluster. VG and
-VBNL come down the left edge and along the lower edge, and VM and VGP run above the PMOS row. There is room for one
-more switch in the NMOS row left of XLC, but not for four more load units, which would need space at the sinks.
+VBNL come down the left edge and along the lower edge, and VM and VGP run above the PMOS row. The gap-state load
+XLX shares XLC's drain diffusion on its left, so it adds nothing to FC's wiring, and its switch XLS shares a strip
+of XLX's source, so NS is bare diffusion. OUT reaches XLS's gate along the same met4 strip.
 
 The bias sources lie across the top with the replica row under them in the same well. The row holds XF2, XF3,
 XF4, XMR and XF1 in that order with a dummy at each end whose terminals all go to VDD, so XF1 sits between the
@@ -202,14 +211,13 @@ signal nodes below, each the sum of every Cw on the net.
 | net | wiring (fF) | net | wiring (fF) |
 |---|---|---|---|
 | FC | 2.3 | RY | 1.3 |
-| IN | 6.1 | PD | 2.0 |
+| IN | 6.2 | PD | 2.0 |
 | OUTB | 2.6 | NT | 4.5 |
-| RW | 1.6 | OUT | 3.0 |
-| RX | 1.7 | | |
+| RW | 1.6 | OUT | 4.3 |
+| RX | 1.7 | NS | 0.05 |
 
 The top labels its inner nets (SIN, GAP, EN, DIS, DEC, VINT, VBP, VBN, VBL and VCAS, and xdetector_env on a met4 patch
-over the detector's ENV strap). Its LVS does not match while XJ1 is open, so the extraction keeps Magic's names for
-every unlabelled net, and the chain bench probes these nets by name. signoff/core.toml runs the 400 mV typical decode
+over the detector's ENV strap), and the chain bench probes these nets by name. signoff/core.toml runs the 400 mV typical decode
 (decode_400mv_typ_core) on the extracted flat core.
 
 ### Envelope detector
@@ -227,26 +235,30 @@ The extraction (signoff/core.toml, capacitance only) gives the detector's own wi
 | ENV | 4.0 | 2.0 to VSS, 1.1 to SIN (the coupling capacitor's fringe), 0.43 to VBL, 0.27 to the bleed's source |
 | SIN | 2.0 | 1.1 to ENV, 0.78 to VSS (the coupling capacitor's bottom plate) |
 
-The schematic carries the extracted 4.0 fF on ENV, and the top level carries SIN's and GAP's drawn wiring, because
-demod.toml still simulates the detector and the Schmitt trigger from their schematics.
+The schematic carries the extracted 4.0 fF on ENV for the runs that use it, such as the sizing script.
 
-XJ1, the ps2dn diode that stands in for the junction between XD1's n-well and the substrate, has no extracted
-counterpart, so the detector and the top miss it in LVS. Magic's SKY130 tech file makes that device only under
-the photodiode marker and gives an n-well nothing but 0.12 fF/um2 of area capacitance to the substrate. XD1's
-drawn well is 5.3 um2 with 9.2 um of edge, which the extraction turns into about 0.64 fF on n1, and the junction's
-forward conduction is lost. Every other device and net matches. The mismatch stands in signoff/pending.
+XJ1, the ps2dn diode that stands in for the junction between XD1's n-well and the substrate, has no device in
+Magic's extraction: the SKY130 tech file makes that device only under the photodiode marker and gives an n-well
+nothing but 0.12 fF/um2 of area capacitance to the substrate. XD1's drawn well is 5.30 um2 with 9.22 um of edge.
+layout/draw.py folds the edge into the area at the model's saturation current per edge and per area (127.8 um2,
+against 128 um2 in the schematic), which overstates the junction's capacitance by about 10 fF on n1, and
+layout/wells.py adds the junction to the detector's extraction.
 
 ## Open work
 
 signoff/pending lists every row not met and every part not built yet. The front end's own timing and current
-rows stay missed after three recorded attempts (doc/attempts), with their best figures: the Schmitt trigger's
-input carries 10.8 fF of drawn wiring against a 20 fF coupling capacitor, its load cascode starves the load at
-ss_cold, and ENV's droop at ff_hot drives its input fingers hard. The threshold mismatch of the Schmitt trigger
-(review finding G1) and the core's area are open too. The behavioural model, the PWM decoder with its flow, the
-second circuit fault, the logic fault and the datasheet are not built. doc/design_review.rst keeps the review
-findings with the runs that cover them, doc/design_notes.rst the design failures met so far, and doc/crossings.rst
-the crossings and limit cases.
+rows stay missed after three recorded attempts (doc/attempts), with their best figures: its gap starts are slow
+because SIN carries 8.9 fF of drawn wiring against a 20 fF coupling capacitor, its gap ends are slow at ss_cold
+because the load cascode starves the load, and at ff_hot ENV's droop drives its input fingers hard. The Schmitt
+trigger's thresholds rest on minimum-size fingers and replica (review findings G1 and H3), and its gap-side
+threshold sits under VM at ff_hot (H2); both stand in signoff/pending with their figures. make crossings has not
+been run on the present design. The behavioural model, the PWM decoder with its flow, the second circuit fault,
+the logic fault and the datasheet are not built. doc/design_review.rst keeps the review findings with the runs
+that cover them, doc/design_notes.rst the design failures met so far, and doc/crossings.rst the crossings and
+limit cases.
 
 The 300 mV stretch row is limited by the ladder: at ss_cold each pfet_01v8_lvt diode takes most of the
-amplitude, so ENV stays at a few mV (5 mV, detector bench), and at ff_hot in the fast range the front end misses
-the data-0 gaps and marks the data-1 gap 263 ns late (detector bench, CI run).
+amplitude, so ENV stays at a few mV (4 mV, chain, fast range), and at tt in the fast range ENV reaches only
+185 mV (detector bench), so the coupled step leaves SIN short of the carrier-side threshold and no gap is seen.
+The earlier CI run, with the Schmitt trigger simulated from its schematic and without the gap-state load, read
+every bit at tt and 300 mV; this one reads 6 bits wrong there in the fast range and none in the slow range.
