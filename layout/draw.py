@@ -1678,7 +1678,7 @@ def write_junctions(out, block):
 
     ngspice stops with 'timestep too small' once the model's sidewall is forward biased, so the edge is folded into
     the area at the same saturation current (a DC sweep of the model gives 13.3 um2 of area for each um of edge).
-    This overstates the junction's capacitance by about 10 fF, which only slows the first pump node.
+    This overstates the junction's capacitance by about 10 fF on the first pump node.
     """
     lines = [f"* {block.cell.name}: n-well junctions to the substrate, measured by layout/draw.py\n"]
     for name, anode, cathode, (x0, y0, x1, y1) in block.junctions:
