@@ -16,6 +16,7 @@ help:
 	@echo "make test                                unit tests, then signoff run on every configuration"
 	@echo "make tables                              gm/ID and cell delay tables for the sizing script"
 	@echo "make layout                              GDS of the drawn cells, then their DRC, LVS, extraction and rows"
+	@echo "make datasheet                           doc/datasheet.md from the last signoff run and the model"
 	@echo "make crossings                           block benches at the crossings and the chain's limit cases, hours"
 
 # Check the arguments before any simulation starts
@@ -100,8 +101,17 @@ $(CASE_TARGETS): crossing-%:
 		status=$$?; echo "crossings: $*"; grep -v '^Not a sign-off' $(CROSSINGS_OUT)/$*.log; \
 		[ $$status -eq 0 ] || echo "crossings: $* missed a row or failed to run, see $(CROSSINGS_OUT)/$*.log" >&2; exit $$status
 
-model datasheet:
+model:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
+
+# Write the datasheet from the last sign-off reports, running the sign-off first where there are none
+REPORTS := build/signoff/demod/report.json build/signoff/core/report.json
+
+datasheet:
+	@for report in $(REPORTS); do [ -f $$report ] || { \
+		echo "datasheet: no $$report yet, so make signoff runs first (about 25 minutes on 8 cores)"; \
+		$(MAKE) --no-print-directory signoff || exit 1; break; }; done
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build

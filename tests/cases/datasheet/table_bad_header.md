@@ -1,0 +1,2 @@
+| Row | Limit | Worst | Where | Unit | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
