@@ -8,7 +8,7 @@ RANGE_fast := 0
 RANGE_slow := 1
 SIM_OUT := build/sim-typ
 
-.PHONY: help sim-typ corners test unit signoff tables gds layout model datasheet crossings clean
+.PHONY: help sim-typ corners test unit signoff tables gds layout model datasheet crossings plots clean
 
 help:
 	@echo "make sim-typ RANGE=fast|slow [AMP=0.4]   whole chain on transistors at typical"
@@ -17,6 +17,7 @@ help:
 	@echo "make tables                              gm/ID and cell delay tables for the sizing script"
 	@echo "make layout                              GDS of the drawn cells, then their DRC, LVS, extraction and rows"
 	@echo "make crossings                           block benches at the crossings and the chain's limit cases, hours"
+	@echo "make plots                               datasheet plots in doc/ from fresh chain, detector and margin runs"
 
 # Check the arguments before any simulation starts
 sim-typ:
@@ -99,6 +100,34 @@ $(CASE_TARGETS): crossing-%:
 	@signoff sim $(CROSSINGS) $(CASE_$*) -j 1 --out $(CROSSINGS_OUT)/$* > $(CROSSINGS_OUT)/$*.log 2>&1; \
 		status=$$?; echo "crossings: $*"; grep -v '^Not a sign-off' $(CROSSINGS_OUT)/$*.log; \
 		[ $$status -eq 0 ] || echo "crossings: $* missed a row or failed to run, see $(CROSSINGS_OUT)/$*.log" >&2; exit $$status
+
+# Simulate the benches behind the datasheet plots, then draw them
+# The margins and the model's files come from the last signoff run when it left them. A bench that misses a row
+# still leaves its waveforms and logs, so plots.py, not signoff's exit status, decides what can be drawn.
+PLOTS_OUT := build/plots
+LAST_MARGIN := build/signoff/demod/spec/margin
+MODEL_RUNS ?= build/signoff/demod/spec/model
+DETECTOR_AMPS := 0.3,0.35,0.4,0.45,0.5,0.55
+
+plots: gds
+	@mkdir -p $(PLOTS_OUT)
+	@echo "plots: chain at tt, 400 mV, fast range, about 3 minutes"
+	@signoff sim $(CONFIG) chain --corner tt --at amp=0.4 --at range=0 --out $(PLOTS_OUT)/chain \
+		> $(PLOTS_OUT)/chain.log 2>&1 || echo "plots: the chain run missed a row or failed, see $(PLOTS_OUT)/chain.log"
+	@echo "plots: detector at tt, ss_cold and ff_hot, $(DETECTOR_AMPS) V, fast range, about 10 minutes"
+	@signoff sim $(CONFIG) detector --corner tt,ss_cold,ff_hot --at amp=$(DETECTOR_AMPS) --at range=0 -j 2 \
+		--out $(PLOTS_OUT)/detector > $(PLOTS_OUT)/detector.log 2>&1 \
+		|| echo "plots: a detector run missed a row or failed, see $(PLOTS_OUT)/detector.log"
+	@if ls $(LAST_MARGIN)/*_sample_*/run.log > /dev/null 2>&1; then \
+		echo "plots: margins from the last signoff run in $(LAST_MARGIN)"; margin=$(LAST_MARGIN); \
+	else \
+		echo "plots: margin at ss_cold, ff_hot and tt, 30 samples, both ranges"; margin=$(PLOTS_OUT)/margin/spec/margin; \
+		signoff sim $(CONFIG) margin --corner ss_cold,ff_hot,tt --samples 30 --at range=0,1 -j 2 \
+			--out $(PLOTS_OUT)/margin > $(PLOTS_OUT)/margin.log 2>&1 \
+			|| echo "plots: a margin run missed a row or failed, see $(PLOTS_OUT)/margin.log"; \
+	fi; \
+	$(PYTHON) doc/plots.py --chain $(PLOTS_OUT)/chain/spec/chain/tt_amp_0.4_range_0.0 \
+		--detector $(PLOTS_OUT)/detector/spec/detector --margin $$margin --model $(MODEL_RUNS)
 
 model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2

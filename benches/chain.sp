@@ -51,16 +51,16 @@ xnext dclk bit 0 0 vload vload next sky130_fd_sc_hd__dfxtp_1
 * (55 ps, 18040 points a microsecond at tt), which halves the run time against a 55 ps ceiling.
 .tran 1n {tstop} 0 111p
 
-.save v(envelope) v(strobe) v(bit) v(dclk) v(xdemod.xdetector.env) v(xdemod.gap) v(xdemod.dec) v(xdemod.vint)
+.save v(envelope) v(strobe) v(bit) v(dclk) v(xdemod.xdetector.env) v(xdemod.sin) v(xdemod.gap) v(xdemod.dec) v(xdemod.vint)
 + v(xdemod.vbn) v(xdemod.vbp) v(iref) i(Vdd)
 
 .control
 run
 rusage time
-linearize v(envelope) v(strobe) v(bit) v(dclk) v(xdemod.xdetector.env) v(xdemod.gap) v(xdemod.dec) v(xdemod.vint) v(xdemod.vbn) v(xdemod.vbp) v(iref)
+linearize v(envelope) v(strobe) v(bit) v(dclk) v(xdemod.xdetector.env) v(xdemod.sin) v(xdemod.gap) v(xdemod.dec) v(xdemod.vint) v(xdemod.vbn) v(xdemod.vbp) v(iref)
 set wr_singlescale
 set wr_vecnames
-wrdata chain.dat v(envelope) v(strobe) v(bit) v(dclk) v(xdemod.xdetector.env) v(xdemod.gap) v(xdemod.dec) v(xdemod.vint) v(xdemod.vbn) v(xdemod.vbp) v(iref)
+wrdata chain.dat v(envelope) v(strobe) v(bit) v(dclk) v(xdemod.xdetector.env) v(xdemod.sin) v(xdemod.gap) v(xdemod.dec) v(xdemod.vint) v(xdemod.vbn) v(xdemod.vbp) v(iref)
 * Leave here, or batch mode runs the transient a second time.
 quit
 .endc
