@@ -16,6 +16,7 @@ help:
 	@echo "make test                                unit tests, then signoff run on every configuration"
 	@echo "make tables                              gm/ID and cell delay tables for the sizing script"
 	@echo "make layout                              GDS of the drawn cells, then their DRC, LVS, extraction and rows"
+	@echo "make model RANGE=fast|slow AMP=0.3..0.5  the behavioural model's margins and bit error rate at each corner"
 	@echo "make datasheet                           doc/datasheet.md from the last signoff run and the model"
 	@echo "make crossings                           block benches at the crossings and the chain's limit cases, hours"
 	@echo "make plots                               datasheet plots in doc/ from fresh chain, detector and margin runs"
@@ -130,8 +131,20 @@ plots: gds
 	$(PYTHON) doc/plots.py --chain $(PLOTS_OUT)/chain/spec/chain/tt_amp_0.4_range_0.0 \
 		--detector $(PLOTS_OUT)/detector/spec/detector --margin $$margin --model $(MODEL_RUNS)
 
+# Simulate the model's blocks at each corner, then print its margins and bit error rate at AMP
+MODEL_OUT := build/model
+MODEL_CORNERS := tt,ss_cold,ff_hot
+
 model:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
+	@case "$(RANGE)" in fast|slow) ;; *) echo "model: RANGE must be fast or slow, not '$(RANGE)'" >&2; exit 2;; esac
+	@$(PYTHON) -c 'import sys; a = float(sys.argv[1]); sys.exit(0 if 0.3 <= a <= 0.5 else 1)' '$(AMP)' 2>/dev/null \
+		|| { echo "model: AMP is the carrier peak in volts, 0.3 to 0.5 (the model's range), not '$(AMP)'" >&2; exit 2; }
+	@$(MAKE) --no-print-directory gds
+	@echo "model: block simulations at $(MODEL_CORNERS), $(RANGE) range; a fast run takes about 5 minutes, a slow one about 20"
+	@signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --at range=$(RANGE_$(RANGE)) --at amp=$(AMP) -j 3 \
+		--out $(MODEL_OUT) > $(MODEL_OUT).log 2>&1; \
+		status=$$?; grep -h '^model: [a-z_]*, ' $(MODEL_OUT)/spec/model/*/command.log || status=1; \
+		[ $$status -eq 0 ] || echo "model: a block simulation failed, see $(MODEL_OUT).log" >&2; exit $$status
 
 # Write the datasheet from the last sign-off reports, running the sign-off first where there are none
 REPORTS := build/signoff/demod/report.json build/signoff/core/report.json
