@@ -132,6 +132,8 @@ plots: gds
 		--detector $(PLOTS_OUT)/detector/spec/detector --margin $$margin --model $(MODEL_RUNS)
 
 # Simulate the model's blocks at each corner, then print its margins and bit error rate at AMP
+# signoff sim also judges the model's rows and exits non-zero on a missed one, so make judges the command's own
+# lines instead: every corner must print its prediction.
 MODEL_OUT := build/model
 MODEL_CORNERS := tt,ss_cold,ff_hot
 
@@ -141,10 +143,12 @@ model:
 		|| { echo "model: AMP is the carrier peak in volts, 0.3 to 0.5 (the model's range), not '$(AMP)'" >&2; exit 2; }
 	@$(MAKE) --no-print-directory gds
 	@echo "model: block simulations at $(MODEL_CORNERS), $(RANGE) range; a fast run takes about 5 minutes, a slow one about 20"
+	@rm -rf $(MODEL_OUT)
 	@signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --at range=$(RANGE_$(RANGE)) --at amp=$(AMP) -j 3 \
-		--out $(MODEL_OUT) > $(MODEL_OUT).log 2>&1; \
-		status=$$?; grep -h '^model: [a-z_]*, ' $(MODEL_OUT)/spec/model/*/command.log || status=1; \
-		[ $$status -eq 0 ] || echo "model: a block simulation failed, see $(MODEL_OUT).log" >&2; exit $$status
+		--out $(MODEL_OUT) > $(MODEL_OUT).log 2>&1 || true
+	@lines=$$(grep -h '^model: [a-z_]*, ' $(MODEL_OUT)/spec/model/*/command.log 2>/dev/null); echo "$$lines"; \
+		[ $$(echo "$$lines" | grep -c '^model: ') -eq 3 ] \
+		|| { echo "model: a corner gave no prediction, see $(MODEL_OUT).log" >&2; exit 1; }
 
 # Write the datasheet from the last sign-off reports, running the sign-off first where there are none
 REPORTS := build/signoff/demod/report.json build/signoff/core/report.json

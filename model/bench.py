@@ -237,7 +237,7 @@ def main():
               + f"bit error rate {item['ber']:.3g}", file=sys.stderr)
         print(f"ber_asked = {item['ber']:.4g}")
 
-    result = {"corner": corner, "range": range_name, "noise_is_estimate": True, "params": params,
+    result = {"corner": corner, "range": range_pin, "range_name": range_name, "noise_is_estimate": True, "params": params,
               "amplitudes_v": list(AMPLITUDES), "ber": [item["ber"] for item in predictions],
               "predictions": predictions, "cpu_s": cpu}
     if at[0.4]["detected"]:

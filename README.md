@@ -10,7 +10,9 @@ The chain is on transistors with a second front end that detects each gap from t
 block and the core's top cell are drawn, every block is simulated from its extraction, and the wiring between
 blocks is taken from the drawn core. It decodes every bit at 400 mV at typical (on the extracted core too) and
 at 500 mV at every corner in both ranges, and it meets power, both margins, hysteresis and the bit-valid time.
-The front end still misses its own timing and current rows (see Results and signoff/pending).
+The front end still misses its own timing and current rows (see Results and signoff/pending). A behavioural
+model built from block simulations predicts the decision margins and the bit error rate against amplitude, and a
+PWM symbol decoder in SystemVerilog turns BIT and DCLK into bytes. The datasheet is doc/datasheet.md.
 
 ## How it works
 
@@ -63,6 +65,73 @@ tail 12 Iu while EN is high, the bleed 8 Iu while the carrier is on, and the Sch
 | STROBE | out | rises at each gap end, clocks the capture flop |
 | DCLK | out | STROBE delayed past the flop's clock-to-Q, for the decoder |
 | VDD, VSS | supply | 1.15 to 1.25 V, 0 to 70 C |
+
+## PWM decoder
+
+rtl/pwm_decoder.sv decodes the bit stream on DCLK into bytes. Its first flop takes BIT with nothing in front of
+its D pin, so the DCLK delay only has to cover that flop's setup. The rest of the decoder works one edge behind,
+on that flop's output.
+
+| port | direction | width | description |
+|---|---|---|---|
+| BIT | input | 1 | data bit held after each gap, registered on DCLK's rising edge by exactly one flop |
+| DCLK | input | 1 | decoder clock, one rise a symbol, at most 400 kHz |
+| RST_N | input | 1 | asynchronous reset, active low; release it between DCLK edges |
+| DATA | output | 8 | last byte received with good parity, 0 after reset |
+| VALID | output | 1 | high for one DCLK period when a frame ends with good parity |
+| ERR | output | 1 | high for one DCLK period when a frame ends with bad parity |
+
+| bits | content | decoder action |
+|---|---|---|
+| 1 to 4 | start pattern 1011 | searched for on every DCLK edge; all four bits must come after the previous frame's parity bit |
+| 5 to 12 | data, MSB first | taken one bit per DCLK edge |
+| 13 | even parity bit (data and parity hold an even number of ones) | on the edge that registers it, VALID rises and DATA takes the new byte, or ERR rises and DATA keeps its value |
+| next | | VALID or ERR falls on the next DCLK edge, the parity bit is dropped, and the search starts again |
+
+A frame ends on the DCLK edge that registers its parity bit, because DCLK only ticks on a gap and no later edge
+is guaranteed. The outputs are decoded from registers, settle within 100 ns of DCLK rising and can glitch before
+that, so you should sample them on DCLK. Asserting RST_N clears DATA, VALID and ERR and abandons any partial
+frame. After power-up, hold RST_N until the bias has settled (about 0.5 ms, see Using it).
+
+The testbench (tb/) drives the RTL and a reference model written apart from it in Python (tb/decoder_stimulus.py)
+with the same frames, taken through the behavioural model's symbol stream so that BIT and DCLK have the chain's
+timing. Its cases are good frames, a parity error, a broken start pattern, a frame whose last data bit differs
+from its parity bit, back-to-back frames and a reset in the middle of a frame. It compares DATA, VALID and ERR
+after every DCLK edge and again just before the next one, and counts every output bit that is X or Z after reset.
+
+flow/run.sh takes the decoder through the stock OpenROAD flow on sky130hd with the slow Liberty
+ss_n40C_1v28 (the lowest supply the PDK characterises, still above this design's 1.15 V) and the fast Liberty
+ff_n40C_1v95, a 5 % derate and 0.1 ns of hold margin. The SDC clocks DCLK at 400 kHz. BIT's input delay is
+referenced to the DCLK edge before it: BIT settles 2.05 ns ahead of the next edge in the worst chain run
+(dclk_lead_ns, ss_cold, 500 mV, slow range), so its maximum input delay is the period less 2.05 ns. The
+decoder's first flop (sky130_fd_sc_hd__dfrtp_1) needs 1.45 ns of setup in the slow Liberty, which leaves 0.60 ns
+of that lead. On transistors at 1.15 V and 0 C the same flop, fed by the chain's flop and clocked through the
+chain's last delay cell, needs 0.72 ns (flop_setup bench, row decoder_first_flop_setup).
+
+## Behavioural model
+
+model/demod_model.py predicts each gap's integrator peak from three block simulations made at the same corner by
+the model bench (model/bench.py):
+
+| block simulation | what the model takes from it |
+|---|---|
+| front end (mirror bank, detector, Schmitt trigger, strobe loads) on the chain's pattern 011001 at 300, 400 and 500 mV | each gap's start delay and end delay, and SIN's slope where GAP switches |
+| .noise at SIN with the carrier off | SIN's rms noise from one symbol's frequency up, referred through SIN's slope to a jitter on each GAP edge |
+| mirror bank, integrator and comparator from one real-edged gap, once nominal and as 20 mismatch instances (seed 1) | VINT's step response, the strobe delay, the dynamic trip, and the spread of the ramp's slope and of the trip |
+
+GAP is high for the gap width less the start delay plus the end delay, and the peak is VINT's step response at
+that time plus the strobe delay. The step response stands in for Iint t / Cint, because the ramp's capacitance
+grows once the comparator pair takes its tail current above VTH (0.73 V/us below 0.3 V, 0.65 V/us above, chain at
+tt). The data-0 margin is the trip less a data-0 peak, the data-1 margin a data-1 peak less the trip. A symbol is
+read wrong when the width jitter carries its peak across the trip, on a chip at the mean less 3 sigma of the
+mismatch spread, and a gap that the front end never marks is read at random (0.5). The noise is an estimate,
+because ngspice has no periodic noise analysis. Between simulated amplitudes the delays are interpolated, and an
+amplitude next to one with no gap counts as missed.
+
+The main figure is the decision margin of each gap of the chain's pattern at tt, 400 mV, fast range: at tt the
+model bench also runs the whole chain and compares its six VINT peaks, on the same trip, with the model's
+(margin_error_mv, row model_agreement). `make model RANGE=slow AMP=0.3` runs the same bench at the three corners
+and prints the margins and bit error rate at that amplitude.
 
 ## Results
 
