@@ -132,17 +132,29 @@ def read_model(build):
     return predictions
 
 
+def margin_text(prediction, key):
+    """A predicted margin, or why there is none."""
+    if prediction[key] is None:
+        if prediction.get("detected", True):
+            raise DatasheetError(f"model at {prediction['amplitude_v']} V: {key} is empty though a gap was marked")
+        return "no gap marked"
+    return f"{prediction[key]:.1f}"
+
+
 def model_table(predictions):
     """Predicted margins at 400 mV and bit error rate against amplitude, a line a corner."""
     amplitudes = None
     lines = []
     for corner, model in predictions.items():
-        for key in ("amplitudes_v", "ber", "margin0_mv", "margin1_mv"):
+        for key in ("amplitudes_v", "ber", "predictions"):
             if key not in model:
                 raise DatasheetError(f"model at {corner}: no '{key}'")
         if len(model["amplitudes_v"]) != len(model["ber"]):
             raise DatasheetError(f"model at {corner}: {len(model['ber'])} BER values for "
                                  f"{len(model['amplitudes_v'])} amplitudes")
+        at_400 = [item for item in model["predictions"] if abs(item["amplitude_v"] - 0.4) < 1e-9]
+        if len(at_400) != 1:
+            raise DatasheetError(f"model at {corner}: no prediction at 400 mV")
         if amplitudes is None:
             amplitudes = model["amplitudes_v"]
             lines.append("| corner | data-0 margin at 400 mV (mV) | data-1 margin at 400 mV (mV) | "
@@ -150,7 +162,7 @@ def model_table(predictions):
             lines.append("|---" * (3 + len(amplitudes)) + "|")
         elif model["amplitudes_v"] != amplitudes:
             raise DatasheetError(f"model at {corner}: amplitudes differ from the other corners")
-        lines.append(f"| {corner} | {model['margin0_mv']:.1f} | {model['margin1_mv']:.1f} | "
+        lines.append(f"| {corner} | {margin_text(at_400[0], 'margin0_mv')} | {margin_text(at_400[0], 'margin1_mv')} | "
                      + " | ".join(f"{value:.2g}" for value in model["ber"]) + " |")
     return lines
 

@@ -183,3 +183,15 @@ cut). With its input parked inside its band at ff_hot, that Schmitt trigger drew
 coupled through a 20 fF MIM to SIN, the bleed is switched off in a gap, and a current-fed Schmitt trigger around a
 VM replica holds the state (doc/attempts/front_end_B.rst); the chain then decodes every bit at 500 mV at every
 corner in both ranges (CI run).
+
+Model: a linear ramp and a lone detector gap missed the chain by 113 mV
+-----------------------------------------------------------------------
+
+The model's first cut took GAP's delays from one data-0 and one data-1 gap after a carrier-on lead-in, and the
+peak as Iint t / Cint from the ramp's slope below 0.3 V. Against the chain at tt, 400 mV, fast range, its margins
+were off by up to 113.1 mV (model bench, margin_error_mv). Two causes were found in the same run. The front end
+marks its first gaps later than the following ones (data-0 start delay 359 ns on the chain's first gap, 193 to
+203 ns on the later ones), and VINT's slope falls from 0.73 V/us below 0.3 V to 0.65 V/us above, once the
+comparator pair takes its tail current. Fix: the model's front-end deck runs the chain's whole pattern, the model
+predicts each gap from that gap's own delays, and the peak is read from VINT's step response in the integrator
+bench. The error fell to 14.25 mV (model bench at tt).

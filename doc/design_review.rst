@@ -80,7 +80,9 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - DCLK is STROBE through four sky130_fd_sc_hd__dlygate4sd3_1; two left DCLK 0.6 ns ahead of BIT at
        ss_cold (doc/design_notes.rst).
      - Chain prints dclk_lead_ns (DCLK rise after BIT settles): 6.0 ns at tt, 400 mV; 3.0 ns at ff_hot,
-       500 mV; 1.5 ns at ss_cold, 500 mV, slow range. The decoder and its bench are not built; see S2.
+       500 mV; 2.05 ns at ss_cold, 500 mV, slow range. The decoder ends a frame on the DCLK edge that
+       registers the parity bit, and decoder_tb holds a frame whose last data bit differs from its parity bit
+       (row decoder_bench).
    * - R9
      - 900 MHz chain runs take 25-45 minutes of CI.
      - erodes the 30-minute aim
@@ -98,9 +100,12 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - DCLK covers the flop's clock-to-Q but not the decoder's BIT path at 1.15 V, so parity can use the
        previous bit.
      - would block decoder_bench
-     - Not built yet. The rule (DCLK delay at least clock-to-Q plus the decoder's BIT path and setup at
-       ss_cold, on transistors) stands in signoff/pending under the decoder.
-     - Chain prints dclk_lead_ns at every corner.
+     - BIT reaches exactly one flop of the decoder, with no logic in front of its D pin, so the lead only has
+       to cover that flop's setup.
+     - Chain prints dclk_lead_ns at every corner. Row decoder_first_flop_setup (flop_setup bench, the
+       decoder's dfrtp_1 fed by the chain's flop and clocked through its last delay cell) holds the setup on
+       transistors under 1 ns at every corner; the flow's SDC times BIT from the DCLK edge before with the
+       2.05 ns lead (row decoder_setup).
    * - S3
      - Once blocks are drawn, a leaf's extraction holds none of the wiring between blocks, so the corner rows
        lose it.

@@ -66,14 +66,31 @@ def test_garbled_report_fails(tmp_path):
         datasheet.read_report(tmp_path, "demod")
 
 
-def test_model_amplitudes_must_match_values(tmp_path):
-    predictions = {"tt": {"amplitudes_v": [0.3, 0.4], "ber": [0.5], "margin0_mv": 1.0, "margin1_mv": 2.0}}
+def prediction(amplitude, margin0, margin1, detected=True):
+    return {"amplitude_v": amplitude, "detected": detected, "margin0_mv": margin0, "margin1_mv": margin1}
+
+
+def test_model_amplitudes_must_match_values():
+    predictions = {"tt": {"amplitudes_v": [0.3, 0.4], "ber": [0.5], "predictions": [prediction(0.4, 1.0, 2.0)]}}
     with pytest.raises(datasheet.DatasheetError, match="1 BER values for 2 amplitudes"):
         datasheet.model_table(predictions)
 
 
 def test_model_table_line():
-    predictions = {"tt": {"amplitudes_v": [0.3, 0.5], "ber": [0.5, 2e-9], "margin0_mv": 101.26, "margin1_mv": 80.04}}
+    predictions = {"tt": {"amplitudes_v": [0.3, 0.5], "ber": [0.5, 2e-9],
+                          "predictions": [prediction(0.4, 101.26, 80.04)]}}
     lines = datasheet.model_table(predictions)
     assert lines[0].count("BER at") == 2
     assert lines[2] == "| tt | 101.3 | 80.0 | 0.5 | 2e-09 |"
+
+
+def test_lost_gap_is_named_and_an_empty_margin_fails():
+    predictions = {"ss_cold": {"amplitudes_v": [0.4], "ber": [0.5],
+                               "predictions": [prediction(0.4, None, None, detected=False)]}}
+    assert datasheet.model_table(predictions)[2] == "| ss_cold | no gap marked | no gap marked | 0.5 |"
+    predictions["ss_cold"]["predictions"] = [prediction(0.4, None, 50.0)]
+    with pytest.raises(datasheet.DatasheetError, match="empty"):
+        datasheet.model_table(predictions)
+    del predictions["ss_cold"]["predictions"]
+    with pytest.raises(datasheet.DatasheetError, match="no 'predictions'"):
+        datasheet.model_table(predictions)

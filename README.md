@@ -192,9 +192,10 @@ Each departure has its measured reason in doc/design_notes.rst and its review fi
 
 ## Using it
 
-You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under PDK_ROOT, Python 3 with numpy, scipy,
-matplotlib, pytest and gdstk, and the sign-off command `signoff`, which judges every row of the specification.
-`.ci/run` installs the Python packages.
+You need ngspice, Magic, netgen and KLayout, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts
+under FLOW_HOME, the SKY130 PDK under PDK_ROOT, Python 3 with numpy, scipy, matplotlib, pytest and gdstk, and the
+sign-off command `signoff`, which judges every row of the specification. `.ci/run` installs the Python packages
+and checks that the tools are on PATH.
 
 ```
 make sim-typ RANGE=fast          # the whole chain on transistors at typical, 400 mV; prints the bits read
@@ -202,6 +203,9 @@ make sim-typ RANGE=slow AMP=0.5  # the slow range at 500 mV, about four times lo
 make layout                      # GDS of the drawn cells, then their DRC, LVS, extraction and rows
 make test                        # unit tests, the GDS, then signoff run on every configuration in signoff/
 make crossings                   # block benches at the crossings and the chain's limit cases, outside CI
+make model RANGE=slow AMP=0.3    # the model's margins and bit error rate at each corner, from fresh block runs
+make datasheet                   # doc/datasheet.md from the last signoff run (runs the sign-off first if none)
+make plots                       # the datasheet's plots in doc/, from fresh chain, detector and margin runs
 ```
 
 `make test` is the project's test command and the one CI runs. The last line of `signoff run` is its verdict,
@@ -315,16 +319,27 @@ layout/wells.py adds the junction to the detector's extraction.
 
 ## Open work
 
-signoff/pending lists every row not met and every part not built yet. The front end's own timing and current
-rows stay missed after three recorded attempts (doc/attempts), with their best figures: its gap starts are slow
-because SIN carries 8.9 fF of drawn wiring against a 20 fF coupling capacitor, its gap ends are slow at ss_cold
-because the load cascode starves the load, and at ff_hot ENV's droop drives its input fingers hard. The Schmitt
-trigger's thresholds rest on minimum-size fingers and replica (review findings G1 and H3), and its gap-side
-threshold sits under VM at ff_hot (H2); both stand in signoff/pending with their figures. make crossings has not
-been run on the present design. The behavioural model, the PWM decoder with its flow, the second circuit fault,
-the logic fault and the datasheet are not built. doc/design_review.rst keeps the review findings with the runs
-that cover them, doc/design_notes.rst the design failures met so far, and doc/crossings.rst the crossings and
-limit cases.
+signoff/pending lists every row not met and every item still open, and CI prints it. The front end's own timing
+and current rows stay missed after three recorded attempts (doc/attempts), with their best figures: its gap
+starts are slow because SIN carries 8.9 fF of drawn wiring against a 20 fF coupling capacitor, its gap ends are
+slow at ss_cold because the load cascode starves the load, and at ff_hot ENV's droop drives its input fingers
+hard. Four items of behaviour stay open with their figures. The Schmitt trigger's thresholds rest on
+minimum-size fingers and replica (review findings G1 and H3), its gap-side threshold sits under VM at ff_hot
+(H2), the bias takes about 0.5 ms to settle after power-up, and make crossings has not been run on the present
+design, whose last crossings run, on the design before the gap-state load, missed gaps at sf, fs and
+ss_cap_low. doc/design_review.rst keeps the review findings with the runs that cover them, doc/design_notes.rst
+the design failures met so far, and doc/crossings.rst the crossings and limit cases.
+
+These figures miss a budget of the plan but no row, so they are not in signoff/pending:
+
+| item | figure |
+|---|---|
+| VBN kick | VBN moves 12 to 21 mV when EN switches the comparator tail on (chain, 500 mV); VBP stays within 0.8 mV (row vbp_kick) |
+| comparator tail headroom | at ss_cold the tail has 44 to 62 mV of VDS at the trip in the fast range (margin bench, 30 samples), under the 4 UT it needs for saturation, because VTH at VDD/3 leaves little room above the lvt pair's VGS; the margins are met there |
+| OTA node | 8.6 fF (AC check at tt) against 5 fF planned, plus 2.25 fF of drawn wiring, so the decision takes 100 to 130 ns after VINT crosses VTH against 100 ns planned |
+| VCAS branch | the mirror bank's VCAS branch (XMP9, XMN6) still draws 1 Iu, but no detector device uses VCAS any more |
+| Schmitt load cascode | XLC leaves NT about 50 mV at tt and 20 mV at ss_cold (sizing script, detector bench), under the 4 UT that the load units need; the gap-state load takes up FC's fall at a gap's end, but the carrier-side threshold still rests on the starved load |
+| skewed inverter | the hvt pfet XI1P passes about 18 nA with its input at the clamp level (sizing table at tt) |
 
 The 300 mV stretch row is limited by the ladder: at ss_cold each pfet_01v8_lvt diode takes most of the
 amplitude, so ENV stays at a few mV (4 mV, chain, fast range), and at tt in the fast range ENV reaches only
