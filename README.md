@@ -135,8 +135,9 @@ and prints the margins and bit error rate at that amplitude.
 
 ## Results
 
-Every figure below comes from the CI run of `make test`: `signoff run signoff/demod.toml` and `signoff run
-signoff/core.toml`. In demod.toml every block is simulated from its extraction (capacitance only), the envelope
+Every figure below comes from the clean-clone CI run of `make test` on commit 70b507a: `signoff run
+signoff/demod.toml` (SIGNOFF OPEN, only the front end's own rows failed, all on signoff/pending) and `signoff run
+signoff/core.toml` (SIGNOFF PASS). In demod.toml every block is simulated from its extraction (capacitance only), the envelope
 detector's with XD1's well junction added (see Layout), the wiring between blocks comes from the drawn core, and
 the kit cells are the kit's netlists. core.toml simulates the whole core from
 its flat extraction. Margins are the mean less 3 sigma of 30 mismatch samples. signoff/pending lists every row
@@ -152,7 +153,13 @@ not met.
 | margin, data-1 | at least 30 mV | 70.7 mV | margin, ss_cold, fast range |
 | Schmitt hysteresis | at least 30 mV | 88.2 mV | schmitt, ff_hot (127.8 mV at tt, 160.9 mV at ss_cold) |
 | decode at 300 mV (stretch) | 0 bit errors | 7 (unmet) | chain, ss_cold, slow range; 6 at every corner in the fast range, 2 at ff_hot slow, 0 at tt slow |
-| model agreement, bit error rate, decoder rows | | not built | signoff/pending |
+| model against transistors, decision margin, tt, 400 mV, fast range | at most 15 mV | 14.25 mV | model bench, the worst of the chain's six gaps |
+| model bit error rate at 300 mV (stretch) | below 1e-6 | 0.5 (unmet) | model bench, every corner, fast range: the front end marks no gap at 300 mV |
+| decoder bench failures | 0 | 0 | decoder_tb, Icarus |
+| decoder outputs unknown after reset | 0 | 0 | decoder_tb, Icarus |
+| decoder routing violations | 0 | 0 | decoder_flow, OpenROAD flow (96 s of wall time, 94 cells after synthesis) |
+| decoder setup slack, slow and fast, 5 % derate | at least 0 ns | 0.33 ns | decoder_flow, slow Liberty, on BIT's path |
+| decoder hold slack, slow and fast, 5 % derate | at least 0 ns | 0.30 ns | decoder_flow, fast Liberty |
 
 The project's own rows:
 
@@ -163,6 +170,7 @@ The project's own rows:
 | decision settled before the capture, fast | at least 100 ns | 143.7 ns | chain, ff_hot, 500 mV |
 | decision settled before the capture, slow | at least 400 ns | 866.5 ns | chain, tt, 500 mV |
 | VBP's move on a gap or EN edge | at most 3 mV | 0.77 mV | chain, ff_hot, 500 mV, slow range |
+| decoder's first flop setup on transistors | at most 1 ns | 0.72 ns | flop_setup, ss_cold (0.19 ns at tt, 0.09 ns at ff_hot) |
 | GAP rise after a gap starts | at most 100 ns | 301 ns (unmet) | detector, tt, 500 mV, data-0 gap; no gap at ss_cold and 400 mV (ENV 51 mV) |
 | GAP fall after a gap ends | at most 80 ns | 235 ns (unmet) | detector, ss_cold, 500 mV |
 | GAP width error | within 30 ns of zero | -242 to +87 ns (unmet) | detector, ff_hot at 400 mV and ss_cold at 500 mV |
@@ -175,8 +183,12 @@ The chain bench also prints record figures. At tt, 400 mV, fast range, GAP rises
 falls 99 ns after its end, DEC settles 96 ns before the capture, ENV sits at 505 mV, and VBN moves 16.0 mV when
 the comparator tail switches on. The IREF pin sits at 139 mV at ss_cold and 252 mV at tt (iref_mv). A fast-range
 chain run takes 186 to 197 s of CPU on one thread and a slow-range run 767 to 811 s (sim_cpu_s). `make test`
-took 1420 s on 8 cores in the clean-clone run of .ci/run (SIGNOFF PASS for core.toml, SIGNOFF OPEN for
-demod.toml, exit 0). The crossings and the chain's limit cases are in doc/crossings.rst.
+took 1489 s on 8 cores in the clean-clone run of .ci/run on 70b507a, and the whole run 24 min 53 s. That run's last
+step, `make datasheet`, stopped because the model marks no gap at ss_cold and 400 mV and the datasheet script
+expected a margin there; the script now names such a corner, and a second clean-clone run was started on the
+fix. All three planted faults were caught in the first run (schmitt_switch_polarity by hysteresis,
+range_switch_gate by margin_data1_ff_low_supply, decoder_odd_parity by decoder_bench). The model bench took 528 s
+of CPU at tt, with its chain run, and the decoder flow 96 s of wall time. The crossings and the chain's limit cases are in doc/crossings.rst.
 
 ## Departures from the specification
 
