@@ -342,6 +342,10 @@ design, whose last crossings run, on the design before the gap-state load, misse
 ss_cap_low. doc/design_review.rst keeps the review findings with the runs that cover them, doc/design_notes.rst
 the design failures met so far, and doc/crossings.rst the crossings and limit cases.
 
+The model predicts a data-1 margin of only 2.7 mV at ff_hot and 400 mV in the fast range (bit error rate 0.37,
+model bench of the CI run), because the front end marks the data-1 gaps late there. No row binds at that point,
+and no chain was run there to confirm it. At ss_cold and 400 mV the front end marks no gap at all.
+
 These figures miss a budget of the plan but no row, so they are not in signoff/pending:
 
 | item | figure |
