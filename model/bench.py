@@ -60,7 +60,7 @@ def run_deck(folder, name, text):
     return log
 
 
-def integrator_figures(waves, instance, gap_start, gap_stop, vdd):
+def integrator_figures(waves, instance, gap_start, vdd):
     """Source current, ramp slope and capacitance, ramp lag, strobe delay and dynamic trip of one instance."""
     time = waves["x"]
     half = vdd / 2
@@ -173,14 +173,13 @@ def main():
     # Integrator and comparator: the nominal instance, then the spread of the mismatch instances
     s = decks.stretch(range_pin)
     gap_start = decks.RAMP_START * s
-    gap_stop = gap_start + decks.RAMP_WIDTH * s
     waves = read_wrdata(folder / "ramp.dat", ["gap1", "vint1", "dec1", "strobe1", "i(vsupply1)", "xcmp1.vth"])
-    nominal = integrator_figures(waves, 1, gap_start, gap_stop, vdd)
+    nominal = integrator_figures(waves, 1, gap_start, vdd)
     columns = ["gap1"]
     for k in range(1, MISMATCH_INSTANCES + 1):
         columns += [f"vint{k}", f"dec{k}", f"strobe{k}", f"i(vsupply{k})", f"xcmp{k}.vth"]
     waves = read_wrdata(folder / "ramp_mismatch.dat", columns)
-    spread = [integrator_figures(waves, k, gap_start, gap_stop, vdd) for k in range(1, MISMATCH_INSTANCES + 1)]
+    spread = [integrator_figures(waves, k, gap_start, vdd) for k in range(1, MISMATCH_INSTANCES + 1)]
     slopes = np.array([item["slope_v_per_s"] for item in spread])
     trips = np.array([item["trip_v"] for item in spread])
 
@@ -248,7 +247,7 @@ def main():
         if not at[AGREEMENT_AMPLITUDE]["detected"]:
             raise BenchError("the model marks no gap at 400 mV, so there is nothing to compare")
         waves = read_wrdata(folder / "chain.dat", ["strobe", "xdemod.vint"])
-        peaks = chain_peaks(waves, decks.chain_times(range_pin), vdd)
+        peaks = chain_peaks(waves, gaps, vdd)
         error = margin_error(at[AGREEMENT_AMPLITUDE]["margins_mv"], peaks, nominal["trip_v"])
         result["chain_peaks_mv"] = [(bit, 1e3 * peak) for bit, peak in peaks]
         result["margin_error_mv"] = error

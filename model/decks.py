@@ -17,10 +17,6 @@ RAMP_WIDTH = 1.5e-6
 RAMP_STOP = 2.2e-6
 RAMP_MAX_STEP = 5e-9
 
-# Slow ramp of VINT for the comparator's near-static trip, a twentieth of the integrator's slope
-SLOW_RAMP_V_PER_S = 0.035e6
-SLOW_RAMP_HOLD = 0.3e-6
-SLOW_RAMP_MAX_STEP = 20e-9
 GAP_EDGE = 20e-9
 GAP_SOURCE_OHM = "10k"
 
@@ -51,19 +47,11 @@ def mismatch_header(header_text, seed):
     return "\n".join(lines) + "\n"
 
 
-def ramp_deck(header, netlist, vdd, range_pin, instances, data_file, slow=False):
-    """Mirror bank, integrator and comparator instances from one real-edged GAP.
-
-    With slow set, GAP stays high and every VINT follows one slow bench ramp instead, which gives each comparator's
-    trip with little overshoot. Both decks hold the same instances in the same order, so with one seed the kit
-    draws the same mismatch for each.
-    """
+def ramp_deck(header, netlist, vdd, range_pin, instances, data_file):
+    """Mirror bank, integrator and comparator instances from one real-edged GAP."""
     s = stretch(range_pin)
     t0, width, stop, edge = RAMP_START * s, RAMP_WIDTH * s, RAMP_STOP * s, GAP_EDGE * s
     pwl = f"0 0 {t0:.6g} 0 {t0 + edge:.6g} {vdd} {t0 + width:.6g} {vdd} {t0 + width + edge:.6g} 0"
-    sweep = slow
-    ramp_low, ramp_high = 0.25 * vdd, 0.55 * vdd
-    ramp_time = (ramp_high - ramp_low) / (SLOW_RAMP_V_PER_S / s)
     lines = [
         "* Integrator and comparator instances for the model",
         f".include {header}",
@@ -73,11 +61,8 @@ def ramp_deck(header, netlist, vdd, range_pin, instances, data_file, slow=False)
         "* supply, range pin and GAP",
         f"Vdd vdd 0 {vdd}",
         f"Vrange range 0 {range_pin * vdd}",
-        f"Vgap gap_src 0 DC {vdd}" if sweep else f"Vgap gap_src 0 PWL({pwl})",
+        f"Vgap gap_src 0 PWL({pwl})",
     ]
-    if sweep:
-        lines.append(f"Vsweep vsweep 0 PWL(0 {ramp_low:.4g} {SLOW_RAMP_HOLD * s:.6g} {ramp_low:.4g} "
-                     f"{SLOW_RAMP_HOLD * s + ramp_time:.6g} {ramp_high:.4g})")
     for k in range(1, instances + 1):
         lines += [
             "",
@@ -102,17 +87,10 @@ def ramp_deck(header, netlist, vdd, range_pin, instances, data_file, slow=False)
             f"Cw_vbp{k} vbp{k} 0 13.3f",
             f"Cw_vbn{k} vbn{k} 0 10.4f",
         ]
-        if sweep:
-            lines.append(f"Eprobe{k} vint{k} 0 vsweep 0 1")
     k_range = range(1, instances + 1)
-    if sweep:
-        vectors = "v(vsweep) " + " ".join(f"v(dec{k}) v(xcmp{k}.vth)" for k in k_range)
-        analysis = [f"tran {1e-9 * s:.4g} {SLOW_RAMP_HOLD * s + ramp_time:.6g} 0 {SLOW_RAMP_MAX_STEP * s:.4g}",
-                    "rusage time"]
-    else:
-        vectors = "v(gap1) " + " ".join(f"v(strobe{k}) v(vint{k}) v(dec{k}) v(xcmp{k}.vth) i(vsupply{k})"
-                                        for k in k_range)
-        analysis = [f"tran {1e-9 * s:.4g} {stop:.6g} 0 {RAMP_MAX_STEP * s:.4g}", "rusage time"]
+    vectors = "v(gap1) " + " ".join(f"v(strobe{k}) v(vint{k}) v(dec{k}) v(xcmp{k}.vth) i(vsupply{k})"
+                                    for k in k_range)
+    analysis = [f"tran {1e-9 * s:.4g} {stop:.6g} 0 {RAMP_MAX_STEP * s:.4g}", "rusage time"]
     lines += [
         "",
         f".save {vectors}",
@@ -127,6 +105,32 @@ def ramp_deck(header, netlist, vdd, range_pin, instances, data_file, slow=False)
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def front_end(vdd, range_pin):
+    """Bias, detector, Schmitt trigger and the strobe chain's loads, as the detector and noise decks share them."""
+    return f"""* supplies, reference and range pin
+Vdd vdd 0 {vdd}
+Vlogic vlogic 0 {vdd}
+Iref iref 0 5n
+Vrange range 0 {range_pin * vdd}
+Xbias iref range vbp vbn vbl vcas vdd 0 mirror_bank
+
+* front end
+Xdetector rf sin strobe vbl vcas vdd 0 envelope_detector
+Xtrigger sin gap vbp vbn vdd 0 schmitt
+
+* strobe and its loads in the chain
+Xstrobe gap 0 0 vlogic vlogic strobe sky130_fd_sc_hd__inv_1
+Xenable strobe 0 0 vlogic vlogic enable sky130_fd_sc_hd__inv_1
+Xflop strobe 0 0 0 vlogic vlogic bit sky130_fd_sc_hd__dfxtp_1
+Xdelay strobe 0 0 vlogic vlogic dclk1 sky130_fd_sc_hd__dlygate4sd3_1
+
+* wiring between the drawn blocks, as in the top level
+Cw_sin sin 0 0.7f
+Cw_gap gap 0 0.6f
+Cw_strobe strobe 0 10.1f
+"""
 
 
 def detector_deck(header, netlist, vdd, range_pin, amp, data_file):
@@ -148,28 +152,7 @@ Venvelope envelope 0 pwl({' '.join(points)})
 Bcarrier source 0 v={{{amp}*v(envelope)*sin(2*pi*{CARRIER_HZ:.6g}*time)}}
 Rsource source rf 50
 
-* supplies, reference and range pin
-Vdd vdd 0 {vdd}
-Vlogic vlogic 0 {vdd}
-Iref iref 0 5n
-Vrange range 0 {range_pin * vdd}
-Xbias iref range vbp vbn vbl vcas vdd 0 mirror_bank
-
-* front end
-Xdetector rf sin strobe vbl vcas vdd 0 envelope_detector
-Xtrigger sin gap vbp vbn vdd 0 schmitt
-
-* strobe and its loads in the chain
-Xstrobe gap 0 0 vlogic vlogic strobe sky130_fd_sc_hd__inv_1
-Xenable strobe 0 0 vlogic vlogic enable sky130_fd_sc_hd__inv_1
-Xflop strobe 0 0 0 vlogic vlogic bit sky130_fd_sc_hd__dfxtp_1
-Xdelay strobe 0 0 vlogic vlogic dclk1 sky130_fd_sc_hd__dlygate4sd3_1
-
-* wiring between the drawn blocks, as in the top level
-Cw_sin sin 0 0.7f
-Cw_gap gap 0 0.6f
-Cw_strobe strobe 0 10.1f
-
+{front_end(vdd, range_pin)}
 .save v(gap) v(sin)
 .tran 1n {stop:.6g} 0 111p
 
@@ -197,24 +180,7 @@ def noise_deck(header, netlist, vdd, range_pin, data_file):
 Vrf source 0 dc 0 ac 1
 Rsource source rf 50
 
-* supplies, reference and range pin
-Vdd vdd 0 {vdd}
-Vlogic vlogic 0 {vdd}
-Iref iref 0 5n
-Vrange range 0 {range_pin * vdd}
-Xbias iref range vbp vbn vbl vcas vdd 0 mirror_bank
-
-* front end
-Xdetector rf sin strobe vbl vcas vdd 0 envelope_detector
-Xtrigger sin gap vbp vbn vdd 0 schmitt
-Xstrobe gap 0 0 vlogic vlogic strobe sky130_fd_sc_hd__inv_1
-Xenable strobe 0 0 vlogic vlogic enable sky130_fd_sc_hd__inv_1
-Xflop strobe 0 0 0 vlogic vlogic bit sky130_fd_sc_hd__dfxtp_1
-Xdelay strobe 0 0 vlogic vlogic dclk1 sky130_fd_sc_hd__dlygate4sd3_1
-Cw_sin sin 0 0.7f
-Cw_gap gap 0 0.6f
-Cw_strobe strobe 0 10.1f
-
+{front_end(vdd, range_pin)}
 * Start the Schmitt trigger on its carrier side, as it stands when a gap starts
 .nodeset v(gap)=0
 

@@ -145,7 +145,7 @@ def ramp_waves(slope, trip, lag=10e-9):
 
 
 def test_integrator_figures_of_a_known_ramp():
-    figures = bench.integrator_figures(ramp_waves(0.7e6, 0.45), 1, 0.5e-6, 2.0e-6, 1.2)
+    figures = bench.integrator_figures(ramp_waves(0.7e6, 0.45), 1, 0.5e-6, 1.2)
     assert figures["slope_v_per_s"] == pytest.approx(0.7e6, rel=1e-3)
     assert figures["cint_f"] == pytest.approx(50e-15, rel=1e-3)
     assert figures["ramp_lag_ns"] == pytest.approx(10.0, abs=0.2)
@@ -156,7 +156,7 @@ def test_integrator_figures_of_a_known_ramp():
 
 def test_integrator_without_a_decision_fails():
     with pytest.raises(measure.MeasureError):
-        bench.integrator_figures(ramp_waves(0.7e6, 5.0), 1, 0.5e-6, 2.0e-6, 1.2)
+        bench.integrator_figures(ramp_waves(0.7e6, 5.0), 1, 0.5e-6, 1.2)
 
 
 GAPS = [(2.5e-6, 3.0e-6, 0), (5.0e-6, 6.0e-6, 1)]
