@@ -153,7 +153,7 @@ Times are in ns. The cases print these figures too:
 * power_up: both bits after the bias has settled are read right, but STROBE rose at 3.2 us, as VDD came up, and
   once more at 379.6 us, before the bias had settled within 1 mV, with no gap on RF. The chain allows one
   start-up capture ahead of the first gap and counts the second as the bit error. A decoder must therefore ignore
-  the captures of the first 0.5 ms. DEC settles 186.2 ns before the capture, DCLK rises 7.0 ns after BIT, and
+  the captures until the bias and VTH have settled (see Bias start-up). DEC settles 186.2 ns before the capture, DCLK rises 7.0 ns after BIT, and
   the case took 5035 s of CPU.
 
 * chain_550mv: ENV sits at 1357 mV, above VDD. The supply power is 460.6 nW (no power row holds at ff_hot),
@@ -171,19 +171,23 @@ Bias start-up
 ~~~~~~~~~~~~~
 
 benches/limits/bias_startup.sp ramps VDD and the 5 nA reference from 0 over 5 us with the extracted mirror bank,
-integrator and comparator on the bias lines, fast range, and prints when each line last crosses 1 mV from its
-level at 3 ms. A hand run of the tt deck shows both lines at that level from 1 ms on.
+integrator and comparator on the bias lines, fast range, and prints when each line, and the comparator's threshold
+VTH, last crosses 1 mV from its level at 3 ms. The table comes from ``signoff sim crossings/crossings.toml
+bias_startup`` on the netlists of commit 3b0cc7e.
 
-===========  ==========  ==========  ==========  ==========
-corner       VBP settle  VBN settle  VBP level   VBN level
-===========  ==========  ==========  ==========  ==========
-tt           492.9       485.2       253.7       453.1
-ss_cold_hv   514.5       507.3       241.0       501.3
-ff_hot_lv    463.4       456.6       296.3       388.0
-===========  ==========  ==========  ==========  ==========
+===========  ==========  ==========  ==========  ==========  ==========  ==========
+corner       VBP settle  VBN settle  VTH settle  VBP level   VBN level   VTH level
+===========  ==========  ==========  ==========  ==========  ==========  ==========
+tt           492.9       485.2       50.3        253.7       453.1       400.0
+ss_cold      515.0       507.7       1500.2      141.0       501.3       383.3
+ss_cold_hv   514.5       507.3       725.7       241.0       501.3       416.7
+ff_hot_lv    463.4       456.6       10.9        296.3       388.0       383.3
+===========  ==========  ==========  ==========  ==========  ==========  ==========
 
-Settle times are in us and levels in mV. The power-up case therefore waits 500 us (``TWAIT`` in the Makefile)
-before its first gap.
+Settle times are in us and levels in mV. VTH settles late when cold, because its divider of long pfet_01v8_lvt
+diodes passes little current at 0 C. At ss_cold it is still 44.6 mV low at 500 us, which takes most of the
+data-0 margin, so RST_N must be held for 1.5 ms after power-up at 0 C. The power-up case waits 500 us
+(``TWAIT`` in the Makefile) before its first gap, which covers VBP, VBN and VTH at tt, the corner it runs at.
 
 Misses
 ------
@@ -210,7 +214,7 @@ Misses
   the switch, VBP is at 288.7 mV, so the integrator still runs faster than the slow range's current: VINT
   reaches 645 mV and DEC rises 1.36 us into the 2 us gap. The data-1 gap after it, 20.5 us after the switch,
   reads right. RANGE is a static pin, so this case says that the first slow symbols after a range change
-  cannot be trusted for about 100 us.
+  cannot be trusted for about 100 us at tt. The other bias lines, and other corners, take longer.
 * Chain, carrier_off and range_change (tt, 500 mV): GAP rises 122.0 and 122.2 ns after the start of the first
   gap after carrier start, and 110.7 ns after the data-0 gap that follows the carrier-off, against the
   detector rows' 100 ns. The other fast-range gaps rise 88.7 and 91.4 ns after their starts. Every bit is

@@ -168,9 +168,9 @@ Bias: a RANGE change needs about 100 us
 ---------------------------------------
 
 After RANGE rises, VBP moves from 253.7 to 335.2 mV through the master diode's small conductance and several pF
-of gate, and it needs about 100 us to settle within 1 mV. A slow data-0 gap 10.5 us after the change read as 1
-(range_change case, tt, 500 mV, make crossings). Fix: none in the circuit. RANGE is a static pin, and the README's
-pin table gives the settling time.
+of gate, and at tt it needs about 100 us to settle within 1 mV. The other bias lines, and other corners, take
+longer. A slow data-0 gap 10.5 us after the change read as 1 (range_change case, tt, 500 mV, make crossings).
+Fix: none in the circuit. RANGE is a static pin, and the README's pin table says so.
 
 Front end: a threshold fixed against VSS cannot follow ENV
 ----------------------------------------------------------

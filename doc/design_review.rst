@@ -185,7 +185,8 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
        meant to decode the first gaps after it.
      - bias_startup bench: 493 us at tt (make crossings). Power-up chain case at tt, 500 mV (make crossings,
        on the design before the gap-state load): both bits after 500 us read right, but STROBE rose once more at
-       379.6 us with no gap on RF, so a decoder must ignore the first 0.5 ms.
+       379.6 us with no gap on RF. VTH settles after 1.5 ms at ss_cold (bias_startup), so RST_N must be held
+       that long.
    * - G4
      - In the slow range at ff_hot nothing limits the fingers' current while ENV droops.
      - power at ff_hot (no row)
@@ -232,3 +233,8 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - Measured in the chain and the detector bench. The gap-state load draws only while GAP is high.
      - Chain at tt, 400 mV, fast range: 203.9 nW (CI run), against 210.1 nW in the previous CI run with the schematic front end. Detector
        bench at ff_hot, 500 mV: 140.5 nA of front-end current (row detector_current, already missed).
+   * - J1
+     - Documents claimed decoding at every corner and a settled bias after 0.5 ms.
+     - blocks a release
+     - Narrowed; the failing crossing is listed in signoff/pending.
+     - Chain, ff_hot_lv, slow, 500 mV: 011001 read 000000. VTH settles after 1.5 ms at ss_cold (bias_startup).

@@ -9,7 +9,9 @@ in which every timing is four times longer.
 The chain is on transistors with a second front end that detects each gap from the envelope's own edges. Every
 block and the core's top cell are drawn, every block is simulated from its extraction, and the wiring between
 blocks is taken from the drawn core. It decodes every bit at 400 mV at typical (on the extracted core too) and
-at 500 mV at every corner in both ranges, and it meets power, both margins, hysteresis and the bit-valid time.
+at 500 mV in both ranges at the three locked corners (tt, ss_cold and ff_hot), and it meets power, both margins,
+hysteresis and the bit-valid time. At the crossing of fast process and 70 C with the 1.15 V supply it fails in the
+slow range (see Open work).
 The front end still misses its own timing and current rows (see Results and signoff/pending). A behavioural
 model built from block simulations predicts the decision margins and the bit error rate against amplitude, and a
 PWM symbol decoder in SystemVerilog turns BIT and DCLK into bytes. The datasheet is doc/datasheet.md.
@@ -60,7 +62,7 @@ tail 12 Iu while EN is high, the bleed 8 Iu while the carrier is on, and the Sch
 |---|---|---|
 | RF | in | carrier from the antenna, 300 to 500 mV peak through 50 ohm |
 | IREF | in | 5 nA reference current sunk by the tag's reference, which must keep sinking it with the pin at 0.14 V (ss_cold, 1.15 V, 0 C; 0.25 V at tt; chain bench, iref_mv) |
-| RANGE | in | static range select, 0 fast, VDD slow; after a change the bias needs about 100 us, and a slow data-0 read 10.5 us after the change came out as 1 (range_change case, make crossings) |
+| RANGE | in | static range select, 0 fast, VDD slow; after a change VBP needs about 100 us at tt, and the other bias lines, and other corners, take longer; a slow data-0 read 10.5 us after the change came out as 1 (range_change case, make crossings) |
 | BIT | out | held data bit, valid after each gap |
 | STROBE | out | rises at each gap end, clocks the capture flop |
 | DCLK | out | STROBE delayed past the flop's clock-to-Q, for the decoder |
@@ -91,7 +93,8 @@ on that flop's output.
 A frame ends on the DCLK edge that registers its parity bit, because DCLK only ticks on a gap and no later edge
 is guaranteed. The outputs are decoded from registers, settle within 100 ns of DCLK rising and can glitch before
 that, so you should sample them on DCLK. Asserting RST_N clears DATA, VALID and ERR and abandons any partial
-frame. After power-up, hold RST_N until the bias has settled (about 0.5 ms, see Using it).
+frame. After power-up, hold RST_N until the comparator's threshold VTH has settled, which takes 1.5 ms at 0 C
+(see Using it).
 
 The testbench (tb/) drives the RTL and a reference model written apart from it in Python (tb/decoder_stimulus.py)
 with the same frames, taken through the behavioural model's symbol stream so that BIT and DCLK have the chain's
@@ -146,8 +149,8 @@ not met.
 | row | limit | worst figure | where |
 |---|---|---|---|
 | decode at 400 mV, typical, fast range | 0 bit errors | 0 | chain, tt, in demod.toml and on the extracted flat core (core.toml) |
-| decode at 500 mV, every corner, both ranges | 0 bit errors | 0 | chain, six runs |
-| power at 1.2 V, 27 C, fast range | at most 250 nW | 206.2 nW | chain, tt, 500 mV (203.9 nW at 400 mV; 233.4 nW on the extracted flat core at 400 mV) |
+| decode at 500 mV, every corner, both ranges | 0 bit errors | 0 | chain, six runs at the three locked corners; the crossing of ff, 1.15 V and 70 C fails in the slow range (signoff/pending) |
+| power at 1.2 V, 27 C, fast range | at most 250 nW | 233.4 nW | chain, tt, 400 mV, on the extracted flat core (core.toml); the per-block runs of demod.toml read lower, 206.2 nW at 500 mV and 203.9 nW at 400 mV |
 | bit valid after a fast-range gap | at most 500 ns | 249.5 ns | chain, ss_cold, 500 mV (97.5 ns at tt, 27.5 ns at ff_hot) |
 | margin, data-0 | at least 30 mV | 115.2 mV | margin, ss_cold, slow range |
 | margin, data-1 | at least 30 mV | 70.7 mV | margin, ss_cold, fast range |
@@ -228,10 +231,14 @@ chain, the margin bench and the detector bench; signoff/core.toml holds the draw
 `make corners` runs the specification rows alone. `make tables` regenerates the gm/ID and cell delay tables in
 sizing/tables, and `python3 sizing/size.py` prints the sizing chain that they feed.
 
-After power-up the bias needs about 0.5 ms to settle within 1 mV (493 us at tt, 515 us at ss_cold_hv, bias_startup bench in make crossings), because 5 nA must charge the several pF
-of gate on VBP. A decoder must ignore the captures before that time: in the power-up case of make crossings (tt,
-500 mV, on the design before the gap-state load) STROBE rose once at 3.2 us and once more at 379.6 us with no gap
-on RF, and both bits after 500 us were read right (doc/crossings.rst).
+After power-up VBP and VBN need about 0.5 ms to settle within 1 mV (493 us at tt, 515 us at ss_cold), because
+5 nA must charge the several pF of gate on VBP. The comparator's threshold VTH, on its pfet_01v8_lvt divider,
+settles later when cold: 1.5 ms at ss_cold, where it is still 44.6 mV low at 500 us, and 726 us at ss_cold_hv,
+against 50 us at tt. A VTH that low takes most of the data-0 margin, so you must hold RST_N until VTH has settled
+(1.5 ms at 0 C) and ignore the captures before that time. These figures come from the bias_startup bench
+(`signoff sim crossings/crossings.toml bias_startup`). In the power-up case of make crossings (tt, 500 mV, on the
+design before the gap-state load) STROBE rose once at 3.2 us and once more at 379.6 us with no gap on RF, and both
+bits after 500 us were read right (doc/crossings.rst).
 
 ## Layout
 
@@ -336,10 +343,13 @@ and current rows stay missed after three recorded attempts (doc/attempts), with 
 starts are slow because SIN carries 8.9 fF of drawn wiring against a 20 fF coupling capacitor, its gap ends are
 slow at ss_cold because the load cascode starves the load, and at ff_hot ENV's droop drives its input fingers
 hard. Four items of behaviour stay open with their figures. The Schmitt trigger's thresholds rest on
-minimum-size fingers and replica (review findings G1 and H3), its gap-side threshold sits under VM at ff_hot
-(H2), the bias takes about 0.5 ms to settle after power-up, and make crossings has not been run on the present
-design, whose last crossings run, on the design before the gap-state load, missed gaps at sf, fs and
-ss_cap_low. doc/design_review.rst keeps the review findings with the runs that cover them, doc/design_notes.rst
+minimum-size fingers and replica (review findings G1 and H3). With mismatch at ss_cold the carrier-side
+threshold can sit above VM, so GAP can rise with the carrier steady and a data-0 can be read as 1; a chain run
+with mismatch failed so. Its gap-side threshold sits under VM at ff_hot (H2), and at ff, 1.15 V, 70 C the chain
+fails in the slow range: GAP ends early inside each gap and a data-1 is read as 0. That case is listed in
+signoff/pending as a failing row. VTH takes 1.5 ms to settle after power-up at 0 C, and make crossings has not
+been run on the present design, whose last crossings run, on the design before the gap-state load, missed gaps
+at sf, fs and ss_cap_low. doc/design_review.rst keeps the review findings with the runs that cover them, doc/design_notes.rst
 the design failures met so far, and doc/crossings.rst the crossings and limit cases.
 
 The model predicts a data-1 margin of only 2.7 mV at ff_hot and 400 mV in the fast range (bit error rate 0.37,
