@@ -61,17 +61,18 @@ layout: gds
 # Run each block's bench at the crossings, then the chain's limit cases; outside CI
 CROSSINGS := crossings/crossings.toml
 CROSSINGS_OUT := build/crossings
-BLOCK_CORNERS := ss_cold_hv,ff_hot_lv,sf,fs,ss_cap_low,ff_cap_high
+BLOCK_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_hv,sf,fs,ss_cap_low,ff_cap_high
 BLOCK_BENCHES := schmitt margin detector
 
 # At most CROSSINGS_JOBS ngspice runs at once; the power-up case starts last and takes about 2 hours
 CROSSINGS_JOBS ?= 3
-CHAIN_CASES ?= chain_550mv carrier_off range_change power_up
+CHAIN_CASES ?= chain_550mv chain_slow_ff_low_supply carrier_off range_change power_up
 
 # Wait for the bias to settle within 1 mV at tt (bias_startup) before the first gap
 TWAIT := 500u
 
 CASE_chain_550mv := chain --corner ff_hot --at amp=0.55 --at range=0
+CASE_chain_slow_ff_low_supply := chain --corner ff_hot_lv --at amp=0.5 --at range=1
 CASE_carrier_off := carrier_off --corner tt --at amp=0.5 --at range=0
 CASE_range_change := range_change --corner tt --at amp=0.5
 CASE_power_up := power_up --corner tt --at amp=0.5 --at range=0 --at twait=$(TWAIT)

@@ -5,17 +5,19 @@ Schmitt trigger thresholds and hysteresis
 .include ../spice/schmitt.spice
 
 .param vdd=1.2
-.param vbottom=0.2 vtop=1.0 tramp=4u rsource=10k
+.param vbottom=0.2 vtop=1.0 tramp=16m tstep=1u rsource=10k range=0
 
 * supplies: bias, trigger (measured)
 Vdd vdd 0 {vdd}
 Vtrigger vtrigger 0 {vdd}
 
-* bias from the mirror bank and its 5 nA reference, fast range
+* bias from the mirror bank and its 5 nA reference
 Iref iref 0 5n
-Xbias iref 0 vbp vbn vbl vcas vdd 0 mirror_bank
+Vrange range 0 {range*vdd}
+Xbias iref range vbp vbn vbl vcas vdd 0 mirror_bank
 
 * triangle through a source resistance
+* The ramp is slow enough that halving its rate moves the thresholds by under 1 mV, so the band is the static one.
 Vin source 0 pwl(0 {vbottom} {tramp} {vtop} {2*tramp} {vbottom})
 Rin source in {rsource}
 
@@ -28,7 +30,7 @@ Xidle rest rest_out vbp vbn vdd 0 schmitt
 Xrest rest 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 .save v(in) v(gap) v(xidle.vm) i(vtrigger)
-.tran 2n {2*tramp} 0 2n
+.tran {tstep} {2*tramp} 0 {tstep}
 
 * thresholds at the output midpoint
 .meas tran vt_high_mv find par('v(in)*1000') when v(gap)={vdd/2} fall=1
@@ -38,15 +40,11 @@ Xrest rest 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * band centre against VM
 .meas tran vm_mv find par('v(xidle.vm)*1000') at={tramp/2}
 .meas tran centre_offset_mv param='(vt_high_mv+vt_low_mv)/2-vm_mv'
-
-* output edges
-.meas tran gap_fall_time trig v(gap) val={0.9*vdd} fall=1 targ v(gap) val={0.1*vdd} fall=1
-.meas tran gap_rise_time trig v(gap) val={0.1*vdd} rise=1 td={tramp} targ v(gap) val={0.9*vdd} rise=1 td={tramp}
-.meas tran gap_fall_ns param='gap_fall_time*1e9'
-.meas tran gap_rise_ns param='gap_rise_time*1e9'
+.meas tran gap_side_mv param='vt_high_mv-vm_mv'
+.meas tran carrier_side_mv param='vt_low_mv-vm_mv'
 
 * supply current with IN parked at either end and crossing the band
-.meas tran idle_high_na find par('-i(vtrigger)*1e9') at={tramp-50n}
-.meas tran idle_low_na find par('-i(vtrigger)*1e9') at={2*tramp-50n}
+.meas tran idle_high_na find par('-i(vtrigger)*1e9') at={tramp-50u}
+.meas tran idle_low_na find par('-i(vtrigger)*1e9') at={2*tramp-50u}
 .meas tran peak_na max par('-i(vtrigger)*1e9') from=0 to={2*tramp}
 .end

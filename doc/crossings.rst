@@ -4,22 +4,23 @@ Crossings
 The locked corners move process, supply, temperature and the passives together. ss_cold is slow process at
 1.15 V and 0 C with high resistors and MIM, and ff_hot is fast process at 1.25 V and 70 C with low ones. A block
 that depends on only one of these can therefore meet every locked corner and still fail inside the
-specification's ranges. The crossings pull them apart. Each block's bench runs at the six crossing corners
-below, and the whole chain runs four limit cases that no CI bench holds: a large carrier at ff_hot, a long
-carrier-off, a RANGE change and a power-up.
+specification's ranges. The crossings pull them apart. Each block's bench runs at the seven crossing corners
+below, and the whole chain runs five limit cases that no CI bench holds: a large carrier at ff_hot, the slow range at
+ff_hot_lv, a long carrier-off, a RANGE change and a power-up.
 
 ===========  =======  =====  ====  =================
 corner       process  VDD    temp  resistors and MIM
 ===========  =======  =====  ====  =================
 ss_cold_hv   ss       1.25   0     high
 ff_hot_lv    ff       1.15   70    low
+ss_hot_hv    ss       1.25   70    nominal
 sf           sf       1.2    27    nominal
 fs           fs       1.2    27    nominal
 ss_cap_low   ss       1.15   0     low
 ff_cap_high  ff       1.25   70    high
 ===========  =======  =====  ====  =================
 
-The chain's limit cases run at tt and ff_hot. crossings/crossings.toml holds the corners, the benches and the rows
+The chain's limit cases run at tt, ff_hot and ff_hot_lv. crossings/crossings.toml holds the corners, the benches and the rows
 that the block benches are held to, which are the rows and limits that signoff/demod.toml holds them to at
 the locked corners.
 
@@ -39,13 +40,13 @@ build/crossings/NAME.log and its runs to build/crossings/NAME/. A single case ca
 ``make crossing-carrier_off``.
 The target exits non-zero when a row is missed or a run fails, and the log says which.
 
-In the runs on this page the mirror bank, the integrator and the comparator are simulated from their extraction
-(capacitance only), the envelope detector and the Schmitt trigger are schematics, and the kit cells are the kit's
-own netlists. Every figure comes from the runs that ``make crossings`` makes, on the netlists of commit 61a95a2,
-except where a hand run is named and the power-up case, which ran on commit f9ecc5d. crossings/crossings.toml now
-simulates every block from its extraction, as signoff/demod.toml does, and the Schmitt trigger has since gained
-its gap-state load and a compact layout (doc/attempts/schmitt_drawn.rst). make crossings has not been run on that
-design, so the figures here are the earlier design's.
+Every block is simulated from its extraction (capacitance only), the envelope detector with XD1's well junction
+added, and the kit cells are the kit's own netlists. The Schmitt and detector benches, the bias start-up and the
+chain case at ff_hot_lv in the slow range ran with ``signoff sim crossings/crossings.toml`` on the netlists of
+commit HASH, which resized the Schmitt trigger's gap-state load and clamp. The margin bench and the other chain
+cases ran with ``make crossings`` on earlier designs (commit 61a95a2, the power-up case on commit f9ecc5d), with the
+envelope detector and the Schmitt trigger as schematics, before the gap-state load and the compact Schmitt layout.
+The mirror bank, integrator and comparator that the margin bench holds have not changed since.
 
 Block benches at the crossings
 ------------------------------
@@ -53,23 +54,39 @@ Block benches at the crossings
 Schmitt trigger
 ~~~~~~~~~~~~~~~
 
-benches/schmitt.sp, a 0.2 to 1.0 V triangle over 4 us through 10 kohm, fast-range bias. The Schmitt is a
-schematic and the mirror bank is extracted. The row is hysteresis, at least 30 mV.
+benches/schmitt.sp, a 0.2 to 1.0 V triangle over 16 ms through 10 kohm, slow enough that halving its rate moves
+the band by under 1 mV, so the thresholds are the static ones. Both ranges' bias is run. The row is hysteresis,
+at least 30 mV. The gap and carrier sides are the thresholds less VM of an idle copy, which the ramp does not drag.
+The locked corners are in the table too.
 
-===========  ==========  ===========  ============  ==============
-corner       hysteresis  low thresh.  high thresh.  band centre
-                                                    less VM
-===========  ==========  ===========  ============  ==============
-ss_cold_hv   152.6       386.9        539.4         20.8
-ff_hot_lv    46.2        433.8        480.0         -68.7
-sf           158.4       271.3        429.6         -8.9
-fs           63.9        338.7        402.7         -162.1
-ss_cap_low   162.4       277.7        440.1         11.9
-ff_cap_high  91.3        539.7        631.0         -39.5
-===========  ==========  ===========  ============  ==============
+===========  =====  ==========  ===========  ============  =========  ============
+corner       range  hysteresis  low thresh.  high thresh.  gap side   carrier side
+===========  =====  ==========  ===========  ============  =========  ============
+tt           fast   57.2        410.3        467.5         29.4       -27.8
+tt           slow   50.6        484.6        535.1         27.9       -22.7
+ss_cold      fast   36.7        327.5        364.2         16.7       -20.0
+ss_cold      slow   33.4        398.4        431.8         24.4       -8.9
+ff_hot       fast   55.6        594.1        649.7         24.9       -30.7
+ff_hot       slow   44.9        676.7        721.7         25.5       -19.5
+ss_cold_hv   fast   37.7        430.9        468.6         26.1       -11.6
+ss_cold_hv   slow   34.3        501.9        536.2         30.1       -4.3
+ff_hot_lv    fast   52.9        488.6        541.5         15.6       -37.2
+ff_hot_lv    slow   39.9        574.5        614.4         17.3       -22.6
+ss_hot_hv    fast   50.5        553.8        604.3         36.5       -14.0
+ss_hot_hv    slow   45.4        630.9        676.2         39.9       -5.5
+sf           fast   56.1        320.9        377.0         17.2       -38.9
+sf           slow   49.7        395.4        445.1         19.3       -30.3
+fs           fast   84.9        433.3        518.2         -14.7      -99.6
+fs           slow   61.3        534.7        596.0         -6.6       -67.9
+ss_cap_low   fast   36.6        327.5        364.2         16.7       -19.9
+ss_cap_low   slow   33.4        398.4        431.8         24.4       -9.0
+ff_cap_high  fast   55.7        594.2        649.9         25.0       -30.7
+ff_cap_high  slow   44.9        676.7        721.7         25.5       -19.4
+===========  =====  ==========  ===========  ============  =========  ============
 
-All figures are in mV. The row is met at every crossing, at worst 46.2 mV at ff_hot_lv. At fs the band sits
-162 mV under VM, which the detector bench shows to matter (see Misses).
+All figures are in mV. The row is met everywhere, at worst 33.4 mV at ss_cold and ss_cap_low in the slow range.
+The gap side sits over VM at every corner but fs, where the band sits 57 mV under VM (fast range), against
+171 mV before the clamp was resized.
 
 Decision margin
 ~~~~~~~~~~~~~~~
@@ -100,31 +117,36 @@ the margins are met there all the same.
 Detector
 ~~~~~~~~
 
-benches/detector.sp, the envelope detector and the Schmitt trigger as schematics with the extracted mirror bank,
-one symbol of carrier from carrier-off, then a data-0 gap and a data-1 gap, fast range. Delays and width errors
-are in ns, the front end's current in nA and ENV's level before the first gap in mV. "none" marks a gap edge
-that GAP never showed.
+benches/detector.sp, the mirror bank, envelope detector and Schmitt trigger from their extraction, one symbol of
+carrier from carrier-off, then a data-0 gap and a data-1 gap, fast range. Delays and width errors are in ns, the
+front end's current in nA and ENV's level before the first gap in mV. "none" marks a gap edge that GAP never
+showed.
 
 =================  =====  =====  =====  =====  ======  ======  =======  ========
 run                gap0   gap1   end0   end1   width0  width1  current  ENV high
 =================  =====  =====  =====  =====  ======  ======  =======  ========
 limit              100    100    80     80     +-30    +-30    50
-ss_cold_hv 400     69.7   none   498.0  none   428.3   none    36.2     95
-ss_cold_hv 500     78.7   54.9   190.7  182.7  112.0   127.8   37.2     405
-ff_hot_lv 400      88.6   79.7   -2.3   -4.2   -90.8   -83.9   103.7    887
-ff_hot_lv 500      61.1   55.7   -1.6   -4.1   -62.8   -59.7   105.7    1207
-sf 400             none   none   none   none   none    none    29.3     119
-sf 500             128.3  100.8  103.6  101.4  -24.6   0.5     43.1     453
-fs 400             none   none   none   none   none    none    36.8     862
-fs 500             119.7  114.4  none   none   none    none    48.2     1186
-ss_cap_low 400     none   none   none   none   none    none    27.1     61
-ss_cap_low 500     88.0   69.9   205.7  193.0   117.7   123.1   35.5     382
-ff_cap_high 400    77.3   68.9   20.5   17.4   -56.8   -51.5   131.7    902
-ff_cap_high 500    55.5   49.6   17.8   13.7   -37.7   -35.9   128.4    1226
+ss_cold_hv 400     none   none   none   none   none    none    29.3     48
+ss_cold_hv 500     162.8  114.8  283.4  279.0  120.6   164.2   37.4     342
+ff_hot_lv 400      269.3  222.9  45.5   44.7   -223.8  -178.2  77.4     820
+ff_hot_lv 500      148.6  135.2  43.3   40.7   -105.3  -94.5   79.8     1120
+ss_hot_hv 400      135.0  101.9  214.3  215.2  79.3    113.4   43.7     381
+ss_hot_hv 500      177.9  105.7  177.5  186.1  -0.4    80.4    42.0     694
+sf 400             none   none   none   none   none    none    28.8     67
+sf 500             247.1  197.0  148.6  150.2  -98.5   -46.8   40.8     373
+fs 400             224.7  178.9  40.8   34.6   -183.9  -144.4  46.4     809
+fs 500             145.6  126.0  47.0   35.4   -98.6   -90.6   51.0     1116
+ss_cap_low 400     none   none   none   none   none    none    27.6     47
+ss_cap_low 500     162.5  139.1  327.0  304.9  164.5   165.8   35.7     311
+ff_cap_high 400    207.2  169.2  67.4   67.4   -139.8  -101.8  95.4     849
+ff_cap_high 500    129.7  114.5  64.0   62.0   -65.6   -52.5   95.5     1157
 =================  =====  =====  =====  =====  ======  ======  =======  ========
 
-Only ff_hot_lv and ff_cap_high detect every gap edge at both amplitudes, and both miss the current and the
-width rows.
+At 400 mV the ladder leaves ENV at 47 to 67 mV at ss_cold_hv, sf and ss_cap_low, and no gap is seen; 400 mV is
+held at typical alone by the decode rows. Every other run marks every gap edge, fs included, which before the
+clamp was resized showed no gap at 400 mV and a GAP that fell inside each gap at 500 mV. The starts, ends, widths
+and current miss the detector rows as they do at the locked corners. The ends are latest where the load cascode
+starves the load (283 to 327 ns at ss_cold_hv and ss_cap_low, 500 mV).
 
 Chain limit cases
 -----------------
@@ -141,6 +163,8 @@ case          run                                  sent    read     bit     t_va
                                                                     errors           delay  end
 ============  ===================================  ======  =======  ======  =======  =====  =====
 chain_550mv   chain, ff_hot, 550 mV, fast range    011001  011001   0       14.5     66.5   13.7
+chain_slow    chain, ff_hot_lv, 500 mV, slow       011001  011001   0       109.1    179.8  104.9
+              range
 carrier_off   carrier_off, tt, 500 mV, fast range  101     101      0       67.5     122.0  65.1
 range_change  range_change, tt, 500 mV, fast       0101    0111     1       66.5     122.2  151.0
               range then slow
@@ -148,7 +172,14 @@ power_up      power_up, tt, 500 mV, fast range,    01      01       1       83.5
               first gap 500 us after VDD rises
 ============  ===================================  ======  =======  ======  =======  =====  =====
 
-Times are in ns. The cases print these figures too:
+Times are in ns. chain_slow is make's case chain_slow_ff_low_supply. It ran on commit HASH and the other cases on the earlier designs named above.
+The cases print these figures too:
+
+* chain_slow: this case failed before the Schmitt trigger's clamp and gap-state load were resized,
+  reading 011001 as 000000 with 38 bit errors that count the extra captures (netlists of commit 3b0cc7e), because
+  GAP fell inside each gap once the restore brought SIN back to VM. The resize mends it. DEC settles 1201.4 ns
+  before the capture, DCLK rises 4.4 ns after BIT, and the case took 1040 s of CPU. Its t_valid spans slow-range
+  gaps, which the 500 ns limit does not cover.
 
 * power_up: both bits after the bias has settled are read right, but STROBE rose at 3.2 us, as VDD came up, and
   once more at 379.6 us, before the bias had settled within 1 mV, with no gap on RF. The chain allows one
@@ -192,30 +223,16 @@ data-0 margin, so RST_N must be held for 1.5 ms after power-up at 0 C. The power
 Misses
 ------
 
-* Detector, ss_cold_hv and ss_cap_low at 400 mV: the ladder gives ENV 95 and 61 mV, so the data-1 gap is never
-  seen (ss_cold_hv) or no gap at all (ss_cap_low). 400 mV is held at typical alone by the decode rows, but the
-  detector rows ask for it at every corner.
-* Detector, sf at 400 mV: ENV reaches only 119 mV and no gap is seen. At 500 mV ENV is 453 mV and GAP rises
-  128.3 ns (data-0) and 100.8 ns (data-1) after the gap starts and falls 103.6 and 101.4 ns after it ends,
-  against 100 and 80 ns.
-* Detector, fs: at 400 mV no gap is seen although ENV is 862 mV. At 500 mV GAP rises 119.7 and 114.4 ns after
-  each gap starts and falls again 144 and 149 ns later, long before the carrier returns, so GAP is about as
-  wide for a data-1 gap as for a data-0 gap (hand run of the fs, 500 mV deck with GAP, SIN, VM and ENV
-  written out). In the gap SIN falls 87 mV under VM and the restore pulls it back while ENV is still low. The
-  Schmitt bench puts the band's centre 162 mV under VM at fs, against -69 to +21 mV at the other crossings.
-* Detector, ss_cold_hv and ss_cap_low at 500 mV: GAP falls 183 to 206 ns after each gap ends against 80 ns,
-  so GAP is 112 to 128 ns too wide against 30 ns. ss_cold_hv at 400 mV shows 498 ns for the data-0 gap.
-* Detector, ff_hot_lv and ff_cap_high: the front end draws 103.7 to 131.7 nA against 50 nA, the ff_hot miss
-  that doc/attempts/front_end_B.rst traces to ENV's droop in a gap pulling SIN and VM down. GAP rises 50 to
-  89 ns late but falls within 21 ns of the gap's end, so it is 36 to 91 ns short against 30 ns.
-* Chain, range_change (tt, 500 mV): the first slow-range data-0 gap reads as 1. After RANGE rises, VBP needs
+* Detector: see the Detector section. No gap is seen at 400 mV where ENV stays under 70 mV, and the starts, ends,
+  widths and front-end current miss their rows at every crossing, as at the locked corners.
+* Chain, range_change (tt, 500 mV, earlier design): the first slow-range data-0 gap reads as 1. After RANGE rises, VBP needs
   about 100 us to settle within 1 mV of its slow-range level (335.2 mV from 253.7 mV, hand run of
   benches/limits/bias_startup.sp at tt with RANGE stepped to VDD at 1 ms). At the first slow gap, 10.5 us after
   the switch, VBP is at 288.7 mV, so the integrator still runs faster than the slow range's current: VINT
   reaches 645 mV and DEC rises 1.36 us into the 2 us gap. The data-1 gap after it, 20.5 us after the switch,
   reads right. RANGE is a static pin, so this case says that the first slow symbols after a range change
   cannot be trusted for about 100 us at tt. The other bias lines, and other corners, take longer.
-* Chain, carrier_off and range_change (tt, 500 mV): GAP rises 122.0 and 122.2 ns after the start of the first
+* Chain, carrier_off and range_change (tt, 500 mV, earlier design): GAP rises 122.0 and 122.2 ns after the start of the first
   gap after carrier start, and 110.7 ns after the data-0 gap that follows the carrier-off, against the
   detector rows' 100 ns. The other fast-range gaps rise 88.7 and 91.4 ns after their starts. Every bit is
   read right in carrier_off.
@@ -230,3 +247,5 @@ Not run
 * Mismatch was run on the margin bench alone. The Schmitt and detector figures are single runs.
 * The detector bench ran in the fast range only. Each chain limit case ran at the one corner in its table
   row, so the power-up case and the carrier-off ran at tt alone.
+* The margin bench and the chain cases chain_550mv, carrier_off, range_change and power_up were not rerun after
+  the Schmitt trigger's resize.

@@ -152,7 +152,38 @@ the current at a gap's end. The chain then decoded every bit at ss_cold, 500 mV,
 because it engages while GAP rises and opposes that transition: at tt the threshold moved from 353 to 347 mV
 (Schmitt bench) and the data-0 gap start at 400 mV from 239 to 293 ns (detector bench). OUT now runs 14 um along
 the lower edge to its pin and on to XLS, so GAP carries 5.0 fF instead of 1.4 fF (signoff extract of demod). The
-attempts and their figures are in doc/attempts/schmitt_drawn.rst.
+attempts and their figures are in doc/attempts/schmitt_drawn.rst. XLX has since shrunk to about a fifth of a
+unit's W/L (next note).
+
+Schmitt trigger: the static band is under 30 mV at the ss corners
+------------------------------------------------------------------
+
+The Schmitt bench used to ramp IN over 4 us, faster than the trigger settles at nA bias, so it read each threshold
+late and gave 88 to 161 mV. Ramped slowly enough that the figure no longer moves, the extracted cell gave 26.1 mV
+at ss_cold and 28.0 mV at ff_hot_lv in the slow range. At ss_cold the cascode starves the load to about half its
+current while XLX (then W/L 1/2) carried as much again, so four fingers balanced the loads only 5.5 mV over VM. At
+ff, 70 C the clamp XK (pfet_01v8_lvt, 0.42/0.35) conducts near VSG 0 and took 43 nA at the skewed inverter's trip,
+which pulled both thresholds under VM. There the chain read 011001 as 000000 in the slow range at 500 mV, because
+the restore brought SIN back to VM inside each gap and GAP fell early.
+
+Fix: XLX is now W 0.42, L 2 and XK W 1.5, L 0.45, on the same nets. The band is 33.4 mV at its least (ss_cold,
+slow range, 16 ms ramp), the gap-side threshold sits over VM at every locked corner and crossing of supply and
+temperature, and the slow-range chain at ff, 1.15 V, 70 C decodes every bit. The cost is a later gap end, because
+FC stops higher in a gap and falls on less current (detector bench at ss_cold, 500 mV: 235 to about 300 ns). The
+attempts are in doc/attempts/schmitt_static_band.rst.
+
+Model: the front-end and ramp decks missed the chain's start-up
+----------------------------------------------------------------
+
+After the Schmitt fix the model bench's agreement at tt, 400 mV came out at 45.7 mV against the 15 mV limit,
+where it had been 14.25 mV. The chain starts from carrier off. At carrier start the comparator tail's switching
+kicks VBN, which moves VM, and the reset of VINT from its ceiling leaves VBP about 1 mV low for tens of us. The
+front-end deck carried no integrator or comparator, so its first gaps started 80 ns before the chain's, and the
+ramp deck started from rest, so its ramp ran 2 % slow with a deeper pedestal. The old agreement held only because
+the two errors cancelled. Fix: the front-end deck carries the integrator, comparator and top-level wiring on the
+bias lines, and the ramp deck starts from carrier off and places its gap where the chain's first data-1 gap
+starts. The gap delays then agreed within 3 ns gap by gap, and the agreement came out at 3.1 mV (signoff sim of
+the model bench at tt).
 
 Layout: the Schmitt trigger does not fit its area
 -------------------------------------------------

@@ -8,7 +8,8 @@ changed the detector and the integrator, so they stand here for the next review.
 second front end's plan and its rough prototype. G1 to G5 are the review of the front end that was chosen
 (design B, edge coupling), made from the specification and that front end's written plan alone. H1 to H4 are
 the review of the plan for the Schmitt trigger's gap-state load and compact layout, made the same way, before the
-change was built.
+change was built. J1 corrects the documents, and K1 is the resize of the gap-state load and the clamp, whose plan
+was reviewed the same way.
 
 Figures name their run. "Chain" is benches/chain.sp in the CI run of ``signoff run signoff/demod.toml``, fast
 range unless stated; the CI run named here simulates every block from its extraction, and a figure from an
@@ -214,19 +215,18 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - The gap-side threshold sits under VM at ff_hot, so inside a long gap the restore, which aims at VM, ends
        GAP early once ENV stops drooping.
      - decode_500mv, chiefly in the slow range
-     - Not changed. Listed in signoff/pending (gap_side_threshold) with the figure. The suggested fix, a restore
-       that aims under VM while GAP is high, is not built.
-     - Schmitt bench on the extracted cell: gap-side threshold 615.5 mV against VM 624.4 mV at ff_hot (it was
-       627 against 624 mV without the gap-state load). Detector bench at ff_hot, 500 mV, slow range (4 us data-1
-       gap): both gaps held to their ends (signoff sim).
+     - Fixed by K1: XK's leakage at the trip had pulled the gap-side threshold under VM. The restore that aims
+       under VM while GAP is high is not built. Mismatch stays open (gap_side_threshold).
+     - Schmitt bench on the extracted cell, 16 ms ramp: gap-side threshold 24.9 mV over VM at ff_hot and 15.6 mV
+       at ff_hot_lv. Chain at ff_hot_lv, 500 mV, slow range: no error (make crossings case).
    * - H3
      - The gap-side threshold must stay between VM and SIN's peak at a gap's end, and it rests on minimum-size
        fingers and replica, about 15 mV sigma.
      - silicon hazard to the decode rows
      - Not fixed, as G1. Listed in signoff/pending (schmitt_mismatch) with the figures.
-     - 30-sample mismatch run of the Schmitt bench on the extracted cell: gap-side threshold over VM, mean and
-       sigma, 40.7 and 23.6 mV at tt, 75.8 and 20.3 mV at ss_cold, -14.2 and 35.9 mV at ff_hot; one ss_cold
-       sample never crossed back to the carrier side.
+     - 30-sample mismatch run of the Schmitt bench on the extracted cell, 16 ms ramp, fast range: gap-side
+       threshold over VM, mean and sigma, 32.7 and 20.1 mV at tt, 20.1 and 19.4 mV at ss_cold, 26.9 and 19.7 mV
+       at ff_hot.
    * - H4
      - The plan says the extra current comes out of the clamp's, yet its own ff_hot figure rose by 11 nA.
      - power
@@ -238,3 +238,8 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - blocks a release
      - Narrowed; the failing crossing is listed in signoff/pending.
      - Chain, ff_hot_lv, slow, 500 mV: 011001 read 000000. VTH settles after 1.5 ms at ss_cold (bias_startup).
+   * - K1
+     - Static hysteresis 26 mV at ss_cold; gap side under VM at ff, 1.15 V, 70 C.
+     - blocks hysteresis row
+     - XLX 0.42/2, XK 1.5/0.45. Mismatch spread left open (schmitt_mismatch).
+     - Schmitt bench, 16 ms ramp: 33.4 mV least. Chain at ff_hot_lv, slow: no error.

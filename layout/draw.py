@@ -902,7 +902,7 @@ def schmitt():
     sw, gates = block.mos(11.6, high, 0.42, 0.15, kind="p", across=True)
     sw_pad = (centre(gates[0]), high - 0.36)
     gate_pad(block, gates[0], *sw_pad)
-    clamp, gates = block.mos(12.75, high, 0.42, 0.35, kind="p", lvt=True, across=True)
+    clamp, gates = block.mos(12.75, high, 1.5, 0.45, kind="p", lvt=True, across=True)
     clamp_pad = (centre(gates[0]), high - 0.36)
     gate_pad(block, gates[0], *clamp_pad)
     block.box("li", 12.13, 3.875, 12.99, 4.045)
@@ -964,10 +964,9 @@ def schmitt():
     # gap-state load XLX and its switch XLS, left of XLC on one diffusion
     # XLX shares XLC's drain and NS is diffusion only, which keeps wiring off both nodes. XLX's gate stands
     # 0.43 um from XLC's because Magic wants 0.415 um between an lvt and a standard gate on one diffusion.
-    block.box("diff", 8.23, low, 10.6, low + 1.0)
-    block.box("diff", 7.49, low, 8.23, low + 0.42)
+    block.box("diff", 7.49, low, 10.6, low + 0.42)
     block.box("nsdm", 7.365, low - 0.125, 10.6, low + 1.125)
-    block.box("poly", 8.48, low - 0.13, 10.48, low + 1.13)
+    block.box("poly", 8.48, low - 0.13, 10.48, low + 0.55)
 
     # VBNL: XLX's gate over to XLC's pad on poly
     block.box("poly", 10.15, 0.975, 10.48, low)

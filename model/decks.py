@@ -11,17 +11,20 @@ SYMBOL = 2.5e-6
 GAP_WIDTH = {0: 0.5e-6, 1: 1.0e-6}
 CARRIER_HZ = 900e6
 
-# Ramp deck: one long gap from the resting state runs the ramp past the decision
-RAMP_START = 0.5e-6
+# Chain deck: pattern after one symbol of lead-in
+CHAIN_PATTERN = "011001"
+
+# Ramp deck: one long gap runs the ramp past the decision
+# The chain starts from carrier off, and the reset of VINT from its ceiling leaves VBP about 1 mV low for tens of
+# us, so the ramp deck starts the same way and places its gap where the chain's first data-1 gap starts.
+RAMP_CARRIER_ON = 50e-9
+RAMP_START = SYMBOL * (1 + CHAIN_PATTERN.index("1"))
 RAMP_WIDTH = 1.5e-6
-RAMP_STOP = 2.2e-6
+RAMP_STOP = RAMP_START + RAMP_WIDTH + 0.2e-6
 RAMP_MAX_STEP = 5e-9
 
 GAP_EDGE = 20e-9
 GAP_SOURCE_OHM = "10k"
-
-# Chain deck: pattern after one symbol of lead-in
-CHAIN_PATTERN = "011001"
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
 
@@ -50,15 +53,16 @@ def mismatch_header(header_text, seed):
 def ramp_deck(header, netlist, vdd, range_pin, instances, data_file):
     """Mirror bank, integrator and comparator instances from one real-edged GAP."""
     s = stretch(range_pin)
-    t0, width, stop, edge = RAMP_START * s, RAMP_WIDTH * s, RAMP_STOP * s, GAP_EDGE * s
-    pwl = f"0 0 {t0:.6g} 0 {t0 + edge:.6g} {vdd} {t0 + width:.6g} {vdd} {t0 + width + edge:.6g} 0"
+    on, t0, width, stop, edge = RAMP_CARRIER_ON * s, RAMP_START * s, RAMP_WIDTH * s, RAMP_STOP * s, GAP_EDGE * s
+    pwl = (f"0 {vdd} {on:.6g} {vdd} {on + edge:.6g} 0 {t0:.6g} 0 {t0 + edge:.6g} {vdd} {t0 + width:.6g} {vdd} "
+           f"{t0 + width + edge:.6g} 0")
     lines = [
         "* Integrator and comparator instances for the model",
         f".include {header}",
         f".include {netlist}",
         f".include {KIT_CELLS}",
         "",
-        "* supply, range pin and GAP",
+        "* supply, range pin and GAP, high from carrier off until the carrier comes",
         f"Vdd vdd 0 {vdd}",
         f"Vrange range 0 {range_pin * vdd}",
         f"Vgap gap_src 0 PWL({pwl})",
@@ -108,7 +112,8 @@ def ramp_deck(header, netlist, vdd, range_pin, instances, data_file):
 
 
 def front_end(vdd, range_pin):
-    """Bias, detector, Schmitt trigger and the strobe chain's loads, as the detector and noise decks share them."""
+    """Bias, detector, Schmitt trigger and the loads that the chain hangs on them, as the detector and noise decks
+    share them."""
     return f"""* supplies, reference and range pin
 Vdd vdd 0 {vdd}
 Vlogic vlogic 0 {vdd}
@@ -122,14 +127,29 @@ Xtrigger sin gap vbp vbn vdd 0 schmitt
 
 * strobe and its loads in the chain
 Xstrobe gap 0 0 vlogic vlogic strobe sky130_fd_sc_hd__inv_1
-Xenable strobe 0 0 vlogic vlogic enable sky130_fd_sc_hd__inv_1
-Xflop strobe 0 0 0 vlogic vlogic bit sky130_fd_sc_hd__dfxtp_1
+Xenable strobe 0 0 vlogic vlogic en sky130_fd_sc_hd__inv_1
+Xreset en 0 0 vlogic vlogic dis sky130_fd_sc_hd__inv_1
+Xflop strobe dec 0 0 vlogic vlogic bit sky130_fd_sc_hd__dfxtp_1
 Xdelay strobe 0 0 vlogic vlogic dclk1 sky130_fd_sc_hd__dlygate4sd3_1
+
+* integrator and comparator on VBP and VBN
+* The comparator's tail kicks VBN as EN switches, which moves the Schmitt trigger's VM through the first gaps
+* after the carrier starts, so the gap delays need them.
+Xint dis vbp vint vdd 0 integrator
+Xcmp vint en vbn dec vdd 0 comparator
 
 * wiring between the drawn blocks, as in the top level
 Cw_sin sin 0 0.7f
 Cw_gap gap 0 0.6f
 Cw_strobe strobe 0 10.1f
+Cw_en en 0 3.0f
+Cw_dis dis 0 5.0f
+Cw_vint vint 0 0.9f
+Cw_dec dec 0 1.6f
+Cw_vbp vbp 0 13.3f
+Cw_vbn vbn 0 10.4f
+Cw_vbl vbl 0 5.9f
+Cw_vcas vcas 0 5.9f
 """
 
 

@@ -108,6 +108,8 @@ KICK_W = 0.42
 KICK_L = 1
 INVERTER_L = 0.15
 SKEWED_W = 1.68
+CLAMP_W = 1.5
+CLAMP_L = 0.45
 OUTPUT_W = 0.84
 SCHMITT_CURRENT = 50e-9
 LOGIC_EDGE = 20e-9
@@ -793,19 +795,21 @@ def size_schmitt(lvt, nfet, pfet, plvt, hvt):
 
     # speed FC's fall at a gap's end
     show("gap-state load (nfet_01v8)", [
-        "target: FC falls from the clamp level to the skewed inverter's trip on about twice the starved load's "
-        "current at ss_cold, with the drawn wiring on FC",
-        f"the cascode leaves the {LOAD_UNITS} units about 20 mV of VDS at ss_cold, so they carry about half their "
-        "current; two units' W/L with no cascode joins while GAP is high, switched at its source",
-        "one device of W/L 1/2 rather than two l = 4 units, which do not fit beside XLC and slowed the gap start at "
-        "tt and 400 mV by 150 ns on the detector bench; four units lost a data-0 gap's end there (attempt record)",
-        place("schmitt", ["XLX"], "nfet_01v8", 1, 2),
+        "target: FC falls faster at a gap's end at ss_cold, while the gap-side threshold keeps the static band at "
+        f"least {HYSTERESIS_MIN * 1e3:g} mV wide",
+        f"the cascode leaves the {LOAD_UNITS} units about 15 mV of VDS at ss_cold, so they carry about half their "
+        "current; a device of about a fifth of a unit's W/L with no cascode joins while GAP is high, switched at "
+        "its source",
+        "at W/L 1/2 it carried as much as the starved load, and the Schmitt bench's static band was 26 mV at "
+        "ss_cold (attempt record)",
+        place("schmitt", ["XLX"], "nfet_01v8", W_MIN, 2),
         place("schmitt", ["XLS"], "nfet_01v8", W_MIN, SWITCH_L),
     ])
 
     # place the clamp and the skewed inverter's trip
     excess = FINGERS * REPLICA_UNITS * IU_FAST - LOAD_UNITS * IU_FAST
-    clamp = plvt.point(FINGER_L, "id_w", excess / W_MIN)
+    clamp_table_l = min(plvt.lengths_from(CLAMP_L))
+    clamp = plvt.point(clamp_table_l, "id_w", excess / CLAMP_W)
     level = VM_BENCH + clamp["vgs"]
     grid = np.linspace(0.2, 1.0, 801)
     pull_down = np.array([nfet.point(INVERTER_L, "vgs", v)["id_w"] * W_MIN for v in grid])
@@ -817,14 +821,17 @@ def size_schmitt(lvt, nfet, pfet, plvt, hvt):
     fall = fc_cap * (level - trip) / (LOAD_UNITS * IU_FAST)
     show("FC clamp and skewed inverter (pfet_01v8_lvt, pfet_01v8_hvt, nfet_01v8)", [
         f"clamp: the fingers' excess in a gap, {FINGERS} x {REPLICA_UNITS} Iu - {LOAD_UNITS} Iu = "
-        f"{excess * 1e9:g} nA, at L {FINGER_L} um, W {W_MIN} um: VSG {clamp['vgs']:.3f} V, so FC stops near "
-        f"{level:.2f} V (VM {VM_BENCH} V, VSB 0; its body on VDD puts FC higher)",
-        place("schmitt", ["XK"], "pfet_01v8_lvt", W_MIN, FINGER_L),
+        f"{excess * 1e9:g} nA, at W {CLAMP_W} um on the table's L {clamp_table_l:g} um (the netlist's L is "
+        f"{CLAMP_L} um): VSG {clamp['vgs']:.3f} V, so FC stops near {level:.2f} V (VM {VM_BENCH} V, VSB 0; its body "
+        "on VDD puts FC higher)",
+        "L from the Schmitt bench at ff, 1.15 V, 70 C: at L 0.35 um the clamp passed 43 nA at the skewed inverter's "
+        "trip and both thresholds sat under VM; W 1.5 um keeps the clamp level at 0 C (attempt record)",
+        place("schmitt", ["XK"], "pfet_01v8_lvt", CLAMP_W, CLAMP_L),
         f"skewed inverter: hvt pull-up W {SKEWED_W} um against a minimum nfet, trip ~ {trip:.2f} V at tt (table "
         f"currents at |VDS| 0.6 V), {'under' if trip < level else 'OVER'} the clamp level",
         f"pull-up at the clamp level: {crowbar * 1e9:.2f} nA (tt); FC falls from the clamp to the trip at "
         f"{LOAD_UNITS} Iu in {fall * 1e9:.0f} ns ({fc_cap * 1e15:.2f} fF of inverter gates, junctions left out) of the "
-        f"{END_DELAY * 1e9:g} ns end delay, where the detector bench gives 77-82 ns at tt and 400 mV",
+        f"{END_DELAY * 1e9:g} ns end delay; the detector bench's ends are in the README's results",
         "hvt from the detector bench: with a regular pfet here (and regular-Vt fingers) it conducts at the clamp "
         "level at 70 C, 321 nA at ff_hot and 500 mV (front end B record)",
         place("schmitt", ["XI1P"], "pfet_01v8_hvt", SKEWED_W, INVERTER_L),

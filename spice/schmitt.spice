@@ -42,7 +42,7 @@ XF2 PD IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1
 XF3 PD IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ replica size
 XF4 PD IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ replica size
 XSW FC OUTB PD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ hysteresis switch, minimum
-XK FC VM VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ clamp, takes the fingers' excess in a gap so FC stops one VSG above VM
+XK FC VM VSS VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.45 as=0.44 ad=0.44 ps=3.58 pd=3.58 $ clamp, FC stops one VSG above VM; l 0.45 so it passes little at the skewed inverter's trip at 70 C, w 1.5 holds its level at 0 C
 
 * load bias
 * The load has its own line, so the load units' gate charge, which moves as FC swings, never reaches VBN.
@@ -61,7 +61,7 @@ XLC FC VBNL NT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.5
 * With the drawn wiring FC falls too slowly at ss_cold when a gap ends, so one more load joins FC while GAP is
 * high. It has no cascode, and its switch sits at its source so that no node of its own shares charge with FC
 * when GAP rises.
-XLX FC VBNL NS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units' W/L; two l = 4 units slowed the gap start at tt and 400 mV by 150 ns and do not fit beside XLC
+XLX FC VBNL NS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ about a fifth of a unit's W/L, small beside the starved load at ss_cold so the gap side stays over VM
 XLS NS OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, minimum
 
 * skewed inverter

@@ -10,8 +10,8 @@ The chain is on transistors with a second front end that detects each gap from t
 block and the core's top cell are drawn, every block is simulated from its extraction, and the wiring between
 blocks is taken from the drawn core. It decodes every bit at 400 mV at typical (on the extracted core too) and
 at 500 mV in both ranges at the three locked corners (tt, ss_cold and ff_hot), and it meets power, both margins,
-hysteresis and the bit-valid time. At the crossing of fast process and 70 C with the 1.15 V supply it fails in the
-slow range (see Open work).
+hysteresis and the bit-valid time. It also decodes the slow range at 500 mV at the crossing of fast process and
+70 C with the 1.15 V supply (make crossings).
 The front end still misses its own timing and current rows (see Results and signoff/pending). A behavioural
 model built from block simulations predicts the decision margins and the bit error rate against amplitude, and a
 PWM symbol decoder in SystemVerilog turns BIT and DCLK into bytes. The datasheet is doc/datasheet.md.
@@ -28,11 +28,12 @@ PWM symbol decoder in SystemVerilog turns BIT and DCLK into bytes. The datasheet
 While the carrier is on, the Dickson ladder holds ENV at its high level against an 8 Iu bleed, and SIN, which
 ENV drives through a 20 fF MIM capacitor, rests at VM, the centre of the Schmitt trigger's band. GAP is low,
 STROBE high and DIS holds the integrator capacitor at 0 V. When a gap starts, the bleed pulls ENV down and SIN
-follows it. Once SIN is about 90 mV under VM (tt, Schmitt bench), GAP rises and STROBE opens the bleed's switch,
-so ENV stops near that point (a trickle stays on). The comparator tail switches on and the always-on PMOS
+follows it. Once SIN has fallen past the carrier-side threshold (28 mV under VM at tt, static, Schmitt bench) and
+the inner node FC has slewed up to the skewed inverter's trip, GAP rises and STROBE opens the bleed's switch, so
+ENV stops near that point (a trickle stays on). The comparator tail switches on and the always-on PMOS
 source ramps VINT, and a data-1 gap ramps VINT past the comparator's trip, so DEC rises. Inside the gap the
-Schmitt trigger returns SIN toward VM, and its hysteresis holds GAP (at ff_hot the gap-side threshold sits 9 mV
-under VM, and ENV's droop keeps SIN below it). When the carrier returns, ENV climbs back by about the step it
+Schmitt trigger returns SIN toward VM, and its hysteresis holds GAP, because the gap-side threshold sits over
+VM (by 15.6 mV at least at the locked corners and the crossings of supply and temperature, doc/crossings.rst). When the carrier returns, ENV climbs back by about the step it
 fell and SIN rises past the upper threshold. The Schmitt trigger's inner node then falls on its load, which a
 second load joins while GAP is high so that the fall stays quick at slow corners, GAP falls and STROBE rises,
 and the flop captures DEC as BIT. One inverter later the comparator is parked, and two later VINT is reset, so
@@ -118,9 +119,12 @@ the model bench (model/bench.py):
 
 | block simulation | what the model takes from it |
 |---|---|
-| front end (mirror bank, detector, Schmitt trigger, strobe loads) on the chain's pattern 011001 at 300, 400 and 500 mV | each gap's start delay and end delay, and SIN's slope where GAP switches |
+| front end (mirror bank, detector, Schmitt trigger, strobe loads, and the integrator and comparator on the bias lines) on the chain's pattern 011001 at 300, 400 and 500 mV | each gap's start delay and end delay, and SIN's slope where GAP switches |
 | .noise at SIN with the carrier off | SIN's rms noise from one symbol's frequency up, referred through SIN's slope to a jitter on each GAP edge |
-| mirror bank, integrator and comparator from one real-edged gap, once nominal and as 20 mismatch instances (seed 1) | VINT's step response, the strobe delay, the dynamic trip, and the spread of the ramp's slope and of the trip |
+| mirror bank, integrator and comparator from one real-edged gap placed as the chain's first data-1 gap after carrier off, once nominal and as 20 mismatch instances (seed 1) | VINT's step response, the strobe delay, the dynamic trip, and the spread of the ramp's slope and of the trip |
+
+Both decks start from carrier off, as the chain does. At carrier start the comparator tail's switching kicks VBN
+and the reset of VINT from its ceiling leaves VBP about 1 mV low for tens of us, and both move the first gaps.
 
 GAP is high for the gap width less the start delay plus the end delay, and the peak is VINT's step response at
 that time plus the strobe delay. The step response stands in for Iint t / Cint, because the ramp's capacitance
@@ -149,7 +153,7 @@ not met.
 | row | limit | worst figure | where |
 |---|---|---|---|
 | decode at 400 mV, typical, fast range | 0 bit errors | 0 | chain, tt, in demod.toml and on the extracted flat core (core.toml) |
-| decode at 500 mV, every corner, both ranges | 0 bit errors | 0 | chain, six runs at the three locked corners; the crossing of ff, 1.15 V and 70 C fails in the slow range (signoff/pending) |
+| decode at 500 mV, every corner, both ranges | 0 bit errors | 0 | chain, six runs at the three locked corners; the slow range at ff, 1.15 V, 70 C also decodes (make crossings) |
 | power at 1.2 V, 27 C, fast range | at most 250 nW | 233.4 nW | chain, tt, 400 mV, on the extracted flat core (core.toml); the per-block runs of demod.toml read lower, 206.2 nW at 500 mV and 203.9 nW at 400 mV |
 | bit valid after a fast-range gap | at most 500 ns | 249.5 ns | chain, ss_cold, 500 mV (97.5 ns at tt, 27.5 ns at ff_hot) |
 | margin, data-0 | at least 30 mV | 115.2 mV | margin, ss_cold, slow range |
@@ -345,11 +349,11 @@ slow at ss_cold because the load cascode starves the load, and at ff_hot ENV's d
 hard. Four items of behaviour stay open with their figures. The Schmitt trigger's thresholds rest on
 minimum-size fingers and replica (review findings G1 and H3). With mismatch at ss_cold the carrier-side
 threshold can sit above VM, so GAP can rise with the carrier steady and a data-0 can be read as 1; a chain run
-with mismatch failed so. Its gap-side threshold sits under VM at ff_hot (H2), and at ff, 1.15 V, 70 C the chain
-fails in the slow range: GAP ends early inside each gap and a data-1 is read as 0. That case is listed in
-signoff/pending as a failing row. VTH takes 1.5 ms to settle after power-up at 0 C, and make crossings has not
-been run on the present design, whose last crossings run, on the design before the gap-state load, missed gaps
-at sf, fs and ss_cap_low. doc/design_review.rst keeps the review findings with the runs that cover them, doc/design_notes.rst
+with mismatch failed so. The gap-side threshold sits over VM at every locked corner and crossing of supply and
+temperature, so the slow-range chain at ff, 1.15 V, 70 C decodes, but under mismatch it can fall under VM, and at
+fs it sits 14.7 mV under (H2). VTH takes 1.5 ms to settle after power-up at 0 C. make crossings has run its
+Schmitt and detector benches and the slow-range case at ff, 1.15 V, 70 C on the present design. The margin bench
+and the other chain cases ran on earlier designs. doc/design_review.rst keeps the review findings with the runs that cover them, doc/design_notes.rst
 the design failures met so far, and doc/crossings.rst the crossings and limit cases.
 
 The model predicts a data-1 margin of only 2.7 mV at ff_hot and 400 mV in the fast range (bit error rate 0.37,
