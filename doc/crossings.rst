@@ -43,7 +43,7 @@ The target exits non-zero when a row is missed or a run fails, and the log says 
 Every block is simulated from its extraction (capacitance only), the envelope detector with XD1's well junction
 added, and the kit cells are the kit's own netlists. The Schmitt and detector benches, the bias start-up and the
 chain case at ff_hot_lv in the slow range ran with ``signoff sim crossings/crossings.toml`` on the netlists of
-commit HASH, which resized the Schmitt trigger's gap-state load and clamp. The margin bench and the other chain
+commit 3839584, which resized the Schmitt trigger's gap-state load and clamp. The margin bench and the other chain
 cases ran with ``make crossings`` on earlier designs (commit 61a95a2, the power-up case on commit f9ecc5d), with the
 envelope detector and the Schmitt trigger as schematics, before the gap-state load and the compact Schmitt layout.
 The mirror bank, integrator and comparator that the margin bench holds have not changed since.
@@ -172,7 +172,7 @@ power_up      power_up, tt, 500 mV, fast range,    01      01       1       83.5
               first gap 500 us after VDD rises
 ============  ===================================  ======  =======  ======  =======  =====  =====
 
-Times are in ns. chain_slow is make's case chain_slow_ff_low_supply. It ran on commit HASH and the other cases on the earlier designs named above.
+Times are in ns. chain_slow is make's case chain_slow_ff_low_supply. It ran on commit 3839584 and the other cases on the earlier designs named above.
 The cases print these figures too:
 
 * chain_slow: this case failed before the Schmitt trigger's clamp and gap-state load were resized,
