@@ -5,7 +5,7 @@ Schmitt trigger thresholds and hysteresis
 .include ../spice/schmitt.spice
 
 .param vdd=1.2
-.param vbottom=0.2 vtop=1.0 tramp=16m tstep=1u rsource=10k range=0
+.param vbottom=0.2 vtop=1.0 tramp=8m tstep=1u rsource=10k range=0
 
 * supplies: bias, trigger (measured)
 Vdd vdd 0 {vdd}

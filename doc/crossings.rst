@@ -41,9 +41,10 @@ build/crossings/NAME.log and its runs to build/crossings/NAME/. A single case ca
 The target exits non-zero when a row is missed or a run fails, and the log says which.
 
 Every block is simulated from its extraction (capacitance only), the envelope detector with XD1's well junction
-added, and the kit cells are the kit's own netlists. The Schmitt and detector benches, the bias start-up and the
-chain case at ff_hot_lv in the slow range ran with ``signoff sim crossings/crossings.toml`` on the netlists of
-commit 3839584, which resized the Schmitt trigger's gap-state load and clamp. The margin bench and the other chain
+added, and the kit cells are the kit's own netlists. The Schmitt and detector benches and the chain cases at
+ff_hot_lv in the slow range and at ss_hot_hv ran with ``signoff sim crossings/crossings.toml`` on the netlists of
+commit 3839584, which resized the Schmitt trigger's gap-state load and clamp, the Schmitt bench with the 8 ms ramp
+that followed it. The margin bench and the other chain
 cases ran with ``make crossings`` on earlier designs (commit 61a95a2, the power-up case on commit f9ecc5d), with the
 envelope detector and the Schmitt trigger as schematics, before the gap-state load and the compact Schmitt layout.
 The mirror bank, integrator and comparator that the margin bench holds have not changed since.
@@ -54,7 +55,7 @@ Block benches at the crossings
 Schmitt trigger
 ~~~~~~~~~~~~~~~
 
-benches/schmitt.sp, a 0.2 to 1.0 V triangle over 16 ms through 10 kohm, slow enough that halving its rate moves
+benches/schmitt.sp, a 0.2 to 1.0 V triangle over 8 ms through 10 kohm, slow enough that halving its rate moves
 the band by under 1 mV, so the thresholds are the static ones. Both ranges' bias is run. The row is hysteresis,
 at least 30 mV. The gap and carrier sides are the thresholds less VM of an idle copy, which the ramp does not drag.
 The locked corners are in the table too.
@@ -62,29 +63,29 @@ The locked corners are in the table too.
 ===========  =====  ==========  ===========  ============  =========  ============
 corner       range  hysteresis  low thresh.  high thresh.  gap side   carrier side
 ===========  =====  ==========  ===========  ============  =========  ============
-tt           fast   57.2        410.3        467.5         29.4       -27.8
-tt           slow   50.6        484.6        535.1         27.9       -22.7
-ss_cold      fast   36.7        327.5        364.2         16.7       -20.0
-ss_cold      slow   33.4        398.4        431.8         24.4       -8.9
-ff_hot       fast   55.6        594.1        649.7         24.9       -30.7
-ff_hot       slow   44.9        676.7        721.7         25.5       -19.5
-ss_cold_hv   fast   37.7        430.9        468.6         26.1       -11.6
-ss_cold_hv   slow   34.3        501.9        536.2         30.1       -4.3
-ff_hot_lv    fast   52.9        488.6        541.5         15.6       -37.2
-ff_hot_lv    slow   39.9        574.5        614.4         17.3       -22.6
-ss_hot_hv    fast   50.5        553.8        604.3         36.5       -14.0
-ss_hot_hv    slow   45.4        630.9        676.2         39.9       -5.5
-sf           fast   56.1        320.9        377.0         17.2       -38.9
-sf           slow   49.7        395.4        445.1         19.3       -30.3
-fs           fast   84.9        433.3        518.2         -14.7      -99.6
-fs           slow   61.3        534.7        596.0         -6.6       -67.9
-ss_cap_low   fast   36.6        327.5        364.2         16.7       -19.9
-ss_cap_low   slow   33.4        398.4        431.8         24.4       -9.0
-ff_cap_high  fast   55.7        594.2        649.9         25.0       -30.7
-ff_cap_high  slow   44.9        676.7        721.7         25.5       -19.4
+tt           fast   57.4        410.2        467.6         29.5       -27.9
+tt           slow   51.0        484.2        535.3         28.0       -23.0
+ss_cold      fast   37.1        327.2        364.2         16.8       -20.3
+ss_cold      slow   34.0        398.0        432.0         24.7       -9.3
+ff_hot       fast   56.0        594.0        649.9         25.1       -30.9
+ff_hot       slow   45.5        676.2        721.8         25.6       -19.9
+ss_cold_hv   fast   38.0        430.7        468.7         26.2       -11.8
+ss_cold_hv   slow   34.9        501.5        536.4         30.2       -4.6
+ff_hot_lv    fast   53.3        488.4        541.8         15.9       -37.5
+ff_hot_lv    slow   40.1        574.1        614.2         17.1       -23.0
+ss_hot_hv    fast   50.5        553.8        604.4         36.5       -14.0
+ss_hot_hv    slow   45.7        630.6        676.4         40.0       -5.7
+sf           fast   56.6        320.7        377.3         17.5       -39.1
+sf           slow   50.4        394.9        445.4         19.6       -30.8
+fs           fast   84.9        433.2        518.1         -14.8      -99.7
+fs           slow   61.7        534.7        596.4         -6.2       -67.9
+ss_cap_low   fast   37.1        327.2        364.3         16.8       -20.2
+ss_cap_low   slow   34.0        398.0        432.0         24.7       -9.3
+ff_cap_high  fast   55.9        594.0        649.9         25.1       -30.8
+ff_cap_high  slow   45.5        676.2        721.8         25.6       -20.0
 ===========  =====  ==========  ===========  ============  =========  ============
 
-All figures are in mV. The row is met everywhere, at worst 33.4 mV at ss_cold and ss_cap_low in the slow range.
+All figures are in mV. The row is met everywhere, at worst 34.0 mV at ss_cold and ss_cap_low in the slow range.
 The gap side sits over VM at every corner but fs, where the band sits 57 mV under VM (fast range), against
 171 mV before the clamp was resized.
 
@@ -223,6 +224,11 @@ data-0 margin, so RST_N must be held for 1.5 ms after power-up at 0 C. The power
 Misses
 ------
 
+* Chain at ss_hot_hv, 500 mV, fast range (commit 3839584): every bit is read right with t_valid 205.5 ns, but
+  DCLK rises only 1.06 ns after BIT settles, under the 2.05 ns that the decoder flow's SDC takes as the least
+  lead. The decoder's first flop needs 0.25 ns of setup there on transistors (flop_setup bench, against 0.35 ns
+  at ss_cold_hv and 0.19 ns at tt), so the capture holds, but the flow's input delay is optimistic at this
+  crossing. Listed in signoff/pending (dclk_lead_ss_hot).
 * Detector: see the Detector section. No gap is seen at 400 mV where ENV stays under 70 mV, and the starts, ends,
   widths and front-end current miss their rows at every crossing, as at the locked corners.
 * Chain, range_change (tt, 500 mV, earlier design): the first slow-range data-0 gap reads as 1. After RANGE rises, VBP needs

@@ -166,8 +166,8 @@ ff, 70 C the clamp XK (pfet_01v8_lvt, 0.42/0.35) conducts near VSG 0 and took 43
 which pulled both thresholds under VM. There the chain read 011001 as 000000 in the slow range at 500 mV, because
 the restore brought SIN back to VM inside each gap and GAP fell early.
 
-Fix: XLX is now W 0.42, L 2 and XK W 1.5, L 0.45, on the same nets. The band is 33.4 mV at its least (ss_cold,
-slow range, 16 ms ramp), the gap-side threshold sits over VM at every locked corner and crossing of supply and
+Fix: XLX is now W 0.42, L 2 and XK W 1.5, L 0.45, on the same nets. The band is 34.0 mV at its least (ss_cold,
+slow range, 8 ms ramp), the gap-side threshold sits over VM at every locked corner and crossing of supply and
 temperature, and the slow-range chain at ff, 1.15 V, 70 C decodes every bit. The cost is a later gap end, because
 FC stops higher in a gap and falls on less current (detector bench at ss_cold, 500 mV: 235 to about 300 ns). The
 attempts are in doc/attempts/schmitt_static_band.rst.

@@ -12,8 +12,9 @@ change was built. J1 corrects the documents, and K1 is the resize of the gap-sta
 was reviewed the same way.
 
 Figures name their run. "Chain" is benches/chain.sp in the CI run of ``signoff run signoff/demod.toml``, fast
-range unless stated; the CI run named here simulates every block from its extraction, and a figure from an
-earlier run with the schematic front end says so. "Margin" is benches/margin.sp, either through ``signoff sim`` without
+range unless stated. "CI run" in rows R1 to H4 is the clean-clone run on commit 70b507a, before the Schmitt
+trigger's resize (K1); it simulates every block from its extraction, and a figure from an earlier run with the
+schematic front end says so. "Margin" is benches/margin.sp, either through ``signoff sim`` without
 mismatch or, where a sample is named, from the 30-sample runs of the same CI run.
 
 .. list-table::
@@ -217,15 +218,15 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - decode_500mv, chiefly in the slow range
      - Fixed by K1: XK's leakage at the trip had pulled the gap-side threshold under VM. The restore that aims
        under VM while GAP is high is not built. Mismatch stays open (gap_side_threshold).
-     - Schmitt bench on the extracted cell, 16 ms ramp: gap-side threshold 24.9 mV over VM at ff_hot and 15.6 mV
+     - Schmitt bench on the extracted cell, 8 ms ramp: gap-side threshold 25.1 mV over VM at ff_hot and 15.9 mV
        at ff_hot_lv. Chain at ff_hot_lv, 500 mV, slow range: no error (make crossings case).
    * - H3
      - The gap-side threshold must stay between VM and SIN's peak at a gap's end, and it rests on minimum-size
        fingers and replica, about 15 mV sigma.
      - silicon hazard to the decode rows
      - Not fixed, as G1. Listed in signoff/pending (schmitt_mismatch) with the figures.
-     - 30-sample mismatch run of the Schmitt bench on the extracted cell, 16 ms ramp, fast range: gap-side
-       threshold over VM, mean and sigma, 32.7 and 20.1 mV at tt, 20.1 and 19.4 mV at ss_cold, 26.9 and 19.7 mV
+     - 30-sample mismatch run of the Schmitt bench on the extracted cell, 8 ms ramp, fast range: gap-side
+       threshold over VM, mean and sigma, 32.7 and 20.1 mV at tt, 20.2 and 19.4 mV at ss_cold, 26.9 and 19.7 mV
        at ff_hot.
    * - H4
      - The plan says the extra current comes out of the clamp's, yet its own ff_hot figure rose by 11 nA.
@@ -242,4 +243,4 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - Static hysteresis 26 mV at ss_cold; gap side under VM at ff, 1.15 V, 70 C.
      - blocks hysteresis row
      - XLX 0.42/2, XK 1.5/0.45. Mismatch spread left open (schmitt_mismatch).
-     - Schmitt bench, 16 ms ramp: 33.4 mV least. Chain at ff_hot_lv, slow: no error.
+     - Schmitt bench, 8 ms ramp: 34.0 mV least. Chain at ff_hot_lv, slow: no error.

@@ -26,7 +26,8 @@ What failed
    gap once the restore brought SIN back to VM.
 
    Going from 4 to 8 ms moved the band of the repaired cell by up to 1.05 mV (ss_cold, slow range), and from 8 to
-   16 ms by at most 0.68 mV, so the bench now ramps over 16 ms.
+   16 ms by at most 0.68 mV, so the bench now ramps over 8 ms. Over 16 ms the planted fault of the hysteresis
+   switch, which makes the trigger oscillate between its crossed thresholds, took 1589 s of CPU at ss_cold.
 
 Cause
    Zero-volt sources on FC's branches of a copy of the schematic, read 5 mV of IN before each switching point of
@@ -82,9 +83,9 @@ Built
    4.6 mV and the gap side 17 mV from VM at the worst corners, inside the threshold spread of the minimum-size
    replica and fingers; the change moves neither, and both stay listed under schmitt_mismatch.
 
-   Schmitt bench on the extracted cell, 16 ms ramp: the band is 33.4 mV at its least (ss_cold and ss_cap_low,
-   slow range) and the gap-side threshold is 15.6 mV over VM at its least among the specification's crossings
-   (ff_hot_lv, fast range). At fs the gap side stays 14.7 mV under VM. The chain at ff_hot_lv, 500 mV, slow range
+   Schmitt bench on the extracted cell, 8 ms ramp: the band is 34.0 mV at its least (ss_cold and ss_cap_low,
+   slow range) and the gap-side threshold is 15.9 mV over VM at its least among the specification's crossings
+   (ff_hot_lv, fast range). At fs the gap side stays 14.8 mV under VM. The chain at ff_hot_lv, 500 mV, slow range
    decoded 011001 with no error (t_valid 109.1 ns, crossings/crossings.toml).
 
    The model bench's agreement at tt, 400 mV then came out at 45.7 mV against 14.25 mV before. Its front-end deck

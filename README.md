@@ -33,7 +33,7 @@ the inner node FC has slewed up to the skewed inverter's trip, GAP rises and STR
 ENV stops near that point (a trickle stays on). The comparator tail switches on and the always-on PMOS
 source ramps VINT, and a data-1 gap ramps VINT past the comparator's trip, so DEC rises. Inside the gap the
 Schmitt trigger returns SIN toward VM, and its hysteresis holds GAP, because the gap-side threshold sits over
-VM (by 15.6 mV at least at the locked corners and the crossings of supply and temperature, doc/crossings.rst). When the carrier returns, ENV climbs back by about the step it
+VM (by 15.9 mV at least at the locked corners and the crossings of supply and temperature, doc/crossings.rst). When the carrier returns, ENV climbs back by about the step it
 fell and SIN rises past the upper threshold. The Schmitt trigger's inner node then falls on its load, which a
 second load joins while GAP is high so that the fall stays quick at slow corners, GAP falls and STROBE rises,
 and the flop captures DEC as BIT. One inverter later the comparator is parked, and two later VINT is reset, so
@@ -351,7 +351,7 @@ minimum-size fingers and replica (review findings G1 and H3). With mismatch at s
 threshold can sit above VM, so GAP can rise with the carrier steady and a data-0 can be read as 1; a chain run
 with mismatch failed so. The gap-side threshold sits over VM at every locked corner and crossing of supply and
 temperature, so the slow-range chain at ff, 1.15 V, 70 C decodes, but under mismatch it can fall under VM, and at
-fs it sits 14.7 mV under (H2). VTH takes 1.5 ms to settle after power-up at 0 C. make crossings has run its
+fs it sits 14.8 mV under (H2). VTH takes 1.5 ms to settle after power-up at 0 C. make crossings has run its
 Schmitt and detector benches and the slow-range case at ff, 1.15 V, 70 C on the present design. The margin bench
 and the other chain cases ran on earlier designs. doc/design_review.rst keeps the review findings with the runs that cover them, doc/design_notes.rst
 the design failures met so far, and doc/crossings.rst the crossings and limit cases.
