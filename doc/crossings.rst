@@ -225,7 +225,7 @@ Misses
 ------
 
 * Chain at ss_hot_hv, 500 mV, fast range (commit 3839584): every bit is read right with t_valid 205.5 ns, but
-  DCLK rises only 1.06 ns after BIT settles, under the 2.05 ns that the decoder flow's SDC takes as the least
+  DCLK rises only 1.06 ns after BIT settles, under the 1.99 ns that the decoder flow's SDC takes as the least
   lead. The decoder's first flop needs 0.25 ns of setup there on transistors (flop_setup bench, against 0.35 ns
   at ss_cold_hv and 0.19 ns at tt), so the capture holds, but the flow's input delay is optimistic at this
   crossing. Listed in signoff/pending (dclk_lead_ss_hot).

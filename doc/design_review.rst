@@ -107,7 +107,7 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - Chain prints dclk_lead_ns at every corner. Row decoder_first_flop_setup (flop_setup bench, the
        decoder's dfrtp_1 fed by the chain's flop and clocked through its last delay cell) holds the setup on
        transistors under 1 ns at every corner; the flow's SDC times BIT from the DCLK edge before with the
-       2.05 ns lead (row decoder_setup).
+       least lead at the locked corners, 1.99 ns since K1 (row decoder_setup).
    * - S3
      - Once blocks are drawn, a leaf's extraction holds none of the wiring between blocks, so the corner rows
        lose it.

@@ -19,9 +19,9 @@ MISMATCH_SIGMAS = 3.0
 
 # Nominal chain timing at tt, 400 mV, fast range (chain bench); the decoder bench reads its symbols with these
 NOMINAL = {
-    "gap_end_delay_ns": 96.0,
+    "gap_end_delay_ns": 143.0,
     "strobe_to_dclk_ns": 8.0,
-    "dclk_lead_ns": 6.0,
+    "dclk_lead_ns": 7.0,
     "bit_error_probability": 0.0,
 }
 

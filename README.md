@@ -106,9 +106,9 @@ after every DCLK edge and again just before the next one, and counts every outpu
 flow/run.sh takes the decoder through the stock OpenROAD flow on sky130hd with the slow Liberty
 ss_n40C_1v28 (the lowest supply the PDK characterises, still above this design's 1.15 V) and the fast Liberty
 ff_n40C_1v95, a 5 % derate and 0.1 ns of hold margin. The SDC clocks DCLK at 400 kHz. BIT's input delay is
-referenced to the DCLK edge before it: BIT settles 2.05 ns ahead of the next edge in the worst chain run
-(dclk_lead_ns, ss_cold, 500 mV, slow range), so its maximum input delay is the period less 2.05 ns. The
-decoder's first flop (sky130_fd_sc_hd__dfrtp_1) needs 1.45 ns of setup in the slow Liberty, which leaves 0.60 ns
+referenced to the DCLK edge before it: BIT settles 1.99 ns ahead of the next edge in the worst chain run at the locked corners
+(dclk_lead_ns, ss_cold, 500 mV, slow range), so its maximum input delay is the period less 1.99 ns. The
+decoder's first flop (sky130_fd_sc_hd__dfrtp_1) needs 1.45 ns of setup in the slow Liberty, which leaves 0.54 ns
 of that lead. On transistors at 1.15 V and 0 C the same flop, fed by the chain's flop and clocked through the
 chain's last delay cell, needs 0.72 ns (flop_setup bench, row decoder_first_flop_setup).
 
