@@ -43,8 +43,8 @@ The target exits non-zero when a row is missed or a run fails, and the log says 
 Every block is simulated from its extraction (capacitance only), the envelope detector with XD1's well junction
 added, and the kit cells are the kit's own netlists. The Schmitt and detector benches and the chain cases at
 ff_hot_lv in the slow range and at ss_hot_hv ran with ``signoff sim crossings/crossings.toml`` on the netlists of
-commit 3839584, which resized the Schmitt trigger's gap-state load and clamp, the Schmitt bench with the 8 ms ramp
-that followed it. The margin bench and the other chain
+commit NEWHASH, which resized the Schmitt trigger's load cascode, gap-state load and clamp, the Schmitt bench with
+its 8 ms ramp. The margin bench and the other chain
 cases ran with ``make crossings`` on earlier designs (commit 61a95a2, the power-up case on commit f9ecc5d), with the
 envelope detector and the Schmitt trigger as schematics, before the gap-state load and the compact Schmitt layout.
 The mirror bank, integrator and comparator that the margin bench holds have not changed since.
@@ -63,30 +63,30 @@ The locked corners are in the table too.
 ===========  =====  ==========  ===========  ============  =========  ============
 corner       range  hysteresis  low thresh.  high thresh.  gap side   carrier side
 ===========  =====  ==========  ===========  ============  =========  ============
-tt           fast   57.4        410.2        467.6         29.5       -27.9
-tt           slow   51.0        484.2        535.3         28.0       -23.0
-ss_cold      fast   37.1        327.2        364.2         16.8       -20.3
-ss_cold      slow   34.0        398.0        432.0         24.7       -9.3
-ff_hot       fast   56.0        594.0        649.9         25.1       -30.9
-ff_hot       slow   45.5        676.2        721.8         25.6       -19.9
-ss_cold_hv   fast   38.0        430.7        468.7         26.2       -11.8
-ss_cold_hv   slow   34.9        501.5        536.4         30.2       -4.6
-ff_hot_lv    fast   53.3        488.4        541.8         15.9       -37.5
-ff_hot_lv    slow   40.1        574.1        614.2         17.1       -23.0
-ss_hot_hv    fast   50.5        553.8        604.4         36.5       -14.0
-ss_hot_hv    slow   45.7        630.6        676.4         40.0       -5.7
-sf           fast   56.6        320.7        377.3         17.5       -39.1
-sf           slow   50.4        394.9        445.4         19.6       -30.8
-fs           fast   84.9        433.2        518.1         -14.8      -99.7
-fs           slow   61.7        534.7        596.4         -6.2       -67.9
-ss_cap_low   fast   37.1        327.2        364.3         16.8       -20.2
-ss_cap_low   slow   34.0        398.0        432.0         24.7       -9.3
-ff_cap_high  fast   55.9        594.0        649.9         25.1       -30.8
-ff_cap_high  slow   45.5        676.2        721.8         25.6       -20.0
+tt           fast   57.6        405.5        463.1         25.0       -32.6
+tt           slow   51.3        480.1        531.5         24.2       -27.1
+ss_cold      fast   40.6        313.4        353.9         6.5        -34.1
+ss_cold      slow   37.6        385.4        423.0         15.6       -21.9
+ff_hot       fast   54.4        593.0        647.3         22.5       -31.9
+ff_hot       slow   44.3        675.1        719.5         23.3       -21.0
+ss_cold_hv   fast   41.5        417.2        458.7         16.2       -25.3
+ss_cold_hv   slow   38.4        489.3        527.6         21.5       -16.9
+ff_hot_lv    fast   51.8        487.4        539.1         13.3       -38.5
+ff_hot_lv    slow   39.1        573.1        612.2         15.1       -24.0
+ss_hot_hv    fast   52.8        542.3        595.1         27.3       -25.5
+ss_hot_hv    slow   47.8        620.2        668.0         31.6       -16.1
+sf           fast   54.7        319.7        374.4         14.5       -40.2
+sf           slow   48.8        394.0        442.8         17.0       -31.7
+fs           fast   83.8        428.0        511.8         -21.1      -104.9
+fs           slow   65.2        524.6        589.9         -12.7      -77.9
+ss_cap_low   fast   40.6        313.3        354.0         6.5        -34.1
+ss_cap_low   slow   37.6        385.4        423.0         15.7       -21.9
+ff_cap_high  fast   54.3        593.1        647.3         22.5       -31.8
+ff_cap_high  slow   43.7        675.7        719.5         23.3       -20.4
 ===========  =====  ==========  ===========  ============  =========  ============
 
-All figures are in mV. The row is met everywhere, at worst 34.0 mV at ss_cold and ss_cap_low in the slow range.
-The gap side sits over VM at every corner but fs, where the band sits 57 mV under VM (fast range), against
+All figures are in mV. The row is met everywhere, at worst 37.6 mV at ss_cold and ss_cap_low in the slow range.
+The gap side sits over VM at every corner but fs, where the band sits 63 mV under VM (fast range), against
 171 mV before the clamp was resized.
 
 Decision margin
@@ -127,27 +127,27 @@ showed.
 run                gap0   gap1   end0   end1   width0  width1  current  ENV high
 =================  =====  =====  =====  =====  ======  ======  =======  ========
 limit              100    100    80     80     +-30    +-30    50
-ss_cold_hv 400     none   none   none   none   none    none    29.3     48
-ss_cold_hv 500     162.8  114.8  283.4  279.0  120.6   164.2   37.4     342
-ff_hot_lv 400      269.3  222.9  45.5   44.7   -223.8  -178.2  77.4     820
-ff_hot_lv 500      148.6  135.2  43.3   40.7   -105.3  -94.5   79.8     1120
-ss_hot_hv 400      135.0  101.9  214.3  215.2  79.3    113.4   43.7     381
-ss_hot_hv 500      177.9  105.7  177.5  186.1  -0.4    80.4    42.0     694
-sf 400             none   none   none   none   none    none    28.8     67
-sf 500             247.1  197.0  148.6  150.2  -98.5   -46.8   40.8     373
-fs 400             224.7  178.9  40.8   34.6   -183.9  -144.4  46.4     809
-fs 500             145.6  126.0  47.0   35.4   -98.6   -90.6   51.0     1116
-ss_cap_low 400     none   none   none   none   none    none    27.6     47
-ss_cap_low 500     162.5  139.1  327.0  304.9  164.5   165.8   35.7     311
-ff_cap_high 400    207.2  169.2  67.4   67.4   -139.8  -101.8  95.4     849
-ff_cap_high 500    129.7  114.5  64.0   62.0   -65.6   -52.5   95.5     1157
+ss_cold_hv 400     none   none   none   none   none    none    30.4     48
+ss_cold_hv 500     182.8  135.3  246.7  243.8  63.9    108.5   38.7     342
+ff_hot_lv 400      323.1  259.1  43.6   43.7   -279.4  -215.5  76.4     820
+ff_hot_lv 500      161.8  147.3  42.6   40.2   -119.2  -107.1  79.9     1120
+ss_hot_hv 400      167.6  131.8  184.0  183.9  16.5    52.1    44.2     380
+ss_hot_hv 500      203.9  127.6  156.1  163.0  -47.8   35.4    42.7     693
+sf 400             none   none   none   none   none    none    29.3     74
+sf 500             226.1  198.7  159.1  149.6  -67.0   -49.1   41.7     376
+fs 400             308.7  242.8  34.4   27.0   -274.3  -215.8  46.2     809
+fs 500             171.5  150.5  42.5   30.8   -129.0  -119.7  50.9     1116
+ss_cap_low 400     none   none   none   none   none    none    28.8     38
+ss_cap_low 500     195.9  168.4  280.5  262.6  84.6    94.2    36.8     309
+ff_cap_high 400    217.2  182.9  69.5   67.2   -147.7  -115.7  95.5     849
+ff_cap_high 500    136.6  122.0  66.1   62.0   -70.5   -60.0   95.7     1157
 =================  =====  =====  =====  =====  ======  ======  =======  ========
 
-At 400 mV the ladder leaves ENV at 47 to 67 mV at ss_cold_hv, sf and ss_cap_low, and no gap is seen; 400 mV is
+At 400 mV the ladder leaves ENV at 38 to 74 mV at ss_cold_hv, sf and ss_cap_low, and no gap is seen; 400 mV is
 held at typical alone by the decode rows. Every other run marks every gap edge, fs included, which before the
 clamp was resized showed no gap at 400 mV and a GAP that fell inside each gap at 500 mV. The starts, ends, widths
 and current miss the detector rows as they do at the locked corners. The ends are latest where the load cascode
-starves the load (283 to 327 ns at ss_cold_hv and ss_cap_low, 500 mV).
+starves the load (244 to 281 ns at ss_cold_hv and ss_cap_low, 500 mV).
 
 Chain limit cases
 -----------------
@@ -164,7 +164,7 @@ case          run                                  sent    read     bit     t_va
                                                                     errors           delay  end
 ============  ===================================  ======  =======  ======  =======  =====  =====
 chain_550mv   chain, ff_hot, 550 mV, fast range    011001  011001   0       14.5     66.5   13.7
-chain_slow    chain, ff_hot_lv, 500 mV, slow       011001  011001   0       109.1    179.8  104.9
+chain_slow    chain, ff_hot_lv, 500 mV, slow       011001  011001   0       108.5    198.1  104.5
               range
 carrier_off   carrier_off, tt, 500 mV, fast range  101     101      0       67.5     122.0  65.1
 range_change  range_change, tt, 500 mV, fast       0101    0111     1       66.5     122.2  151.0
@@ -173,13 +173,13 @@ power_up      power_up, tt, 500 mV, fast range,    01      01       1       83.5
               first gap 500 us after VDD rises
 ============  ===================================  ======  =======  ======  =======  =====  =====
 
-Times are in ns. chain_slow is make's case chain_slow_ff_low_supply. It ran on commit 3839584 and the other cases on the earlier designs named above.
+Times are in ns. chain_slow is make's case chain_slow_ff_low_supply. It ran on commit NEWHASH and the other cases on the earlier designs named above.
 The cases print these figures too:
 
 * chain_slow: this case failed before the Schmitt trigger's clamp and gap-state load were resized,
   reading 011001 as 000000 with 38 bit errors that count the extra captures (netlists of commit 3b0cc7e), because
-  GAP fell inside each gap once the restore brought SIN back to VM. The resize mends it. DEC settles 1201.4 ns
-  before the capture, DCLK rises 4.4 ns after BIT, and the case took 1040 s of CPU. Its t_valid spans slow-range
+  GAP fell inside each gap once the restore brought SIN back to VM. The resize mends it. DEC settles 1185.5 ns
+  before the capture, DCLK rises 4.0 ns after BIT, and the case took 816 s of CPU. Its t_valid spans slow-range
   gaps, which the 500 ns limit does not cover.
 
 * power_up: both bits after the bias has settled are read right, but STROBE rose at 3.2 us, as VDD came up, and
@@ -224,12 +224,12 @@ data-0 margin, so RST_N must be held for 1.5 ms after power-up at 0 C. The power
 Misses
 ------
 
-* Chain at ss_hot_hv, 500 mV, fast range (commit 3839584): every bit is read right with t_valid 205.5 ns, but
-  DCLK rises only 1.06 ns after BIT settles, under the 1.99 ns that the decoder flow's SDC takes as the least
+* Chain at ss_hot_hv, 500 mV, fast range (commit NEWHASH): every bit is read right with t_valid 178.5 ns, but
+  DCLK rises only 1.01 ns after BIT settles, under the 1.99 ns that the decoder flow's SDC takes as the least
   lead. The decoder's first flop needs 0.25 ns of setup there on transistors (flop_setup bench, against 0.35 ns
   at ss_cold_hv and 0.19 ns at tt), so the capture holds, but the flow's input delay is optimistic at this
   crossing. Listed in signoff/pending (dclk_lead_ss_hot).
-* Detector: see the Detector section. No gap is seen at 400 mV where ENV stays under 70 mV, and the starts, ends,
+* Detector: see the Detector section. No gap is seen at 400 mV where ENV stays under 75 mV, and the starts, ends,
   widths and front-end current miss their rows at every crossing, as at the locked corners.
 * Chain, range_change (tt, 500 mV, earlier design): the first slow-range data-0 gap reads as 1. After RANGE rises, VBP needs
   about 100 us to settle within 1 mV of its slow-range level (335.2 mV from 253.7 mV, hand run of

@@ -152,8 +152,8 @@ the current at a gap's end. The chain then decoded every bit at ss_cold, 500 mV,
 because it engages while GAP rises and opposes that transition: at tt the threshold moved from 353 to 347 mV
 (Schmitt bench) and the data-0 gap start at 400 mV from 239 to 293 ns (detector bench). OUT now runs 14 um along
 the lower edge to its pin and on to XLS, so GAP carries 5.0 fF instead of 1.4 fF (signoff extract of demod). The
-attempts and their figures are in doc/attempts/schmitt_drawn.rst. XLX has since shrunk to about a fifth of a
-unit's W/L (next note).
+attempts and their figures are in doc/attempts/schmitt_drawn.rst. XLX has since shrunk to about one unit's W/L,
+and the cascode has widened (next note).
 
 Schmitt trigger: the static band is under 30 mV at the ss corners
 ------------------------------------------------------------------
@@ -166,11 +166,14 @@ ff, 70 C the clamp XK (pfet_01v8_lvt, 0.42/0.35) conducts near VSG 0 and took 43
 which pulled both thresholds under VM. There the chain read 011001 as 000000 in the slow range at 500 mV, because
 the restore brought SIN back to VM inside each gap and GAP fell early.
 
-Fix: XLX is now W 0.42, L 2 and XK W 1.5, L 0.45, on the same nets. The band is 34.0 mV at its least (ss_cold,
-slow range, 8 ms ramp), the gap-side threshold sits over VM at every locked corner and crossing of supply and
-temperature, and the slow-range chain at ff, 1.15 V, 70 C decodes every bit. The cost is a later gap end, because
-FC stops higher in a gap and falls on less current (detector bench at ss_cold, 500 mV: 235 to about 300 ns). The
-attempts are in doc/attempts/schmitt_static_band.rst.
+Fix, in two steps. XLX at W 0.42, L 2 and XK at W 1.5, L 0.45 gave a band of 34.0 mV at its least, but FC then
+fell on less current at a gap's end, and at ss_cold the data-0 peaks of the chain came within 9 mV of the trip
+(chain, 500 mV, fast range, trip read where DEC rises in the data-1 gaps). The load cascode XLC is therefore wider
+(W 1.3), so the starved load carries more at the ss corners, and XLX is W 0.42, L 1.5. The band is 37.6 mV at its
+least (ss_cold, slow range, 8 ms ramp), the gap-side threshold sits over VM at every locked corner and crossing of
+supply and temperature, the data-0 margin read the same way is 46 mV at ss_cold (61 mV before the change), and
+the slow-range chain at ff, 1.15 V, 70 C decodes every bit. The attempts are in
+doc/attempts/schmitt_static_band.rst.
 
 Model: the front-end and ramp decks missed the chain's start-up
 ----------------------------------------------------------------
@@ -183,7 +186,7 @@ ramp deck started from rest, so its ramp ran 2 % slow with a deeper pedestal. Th
 the two errors cancelled. Fix: the front-end deck carries the integrator, comparator and top-level wiring on the
 bias lines, and the ramp deck starts from carrier off and places its gap where the chain's first data-1 gap
 starts. The gap delays then agreed within 3 ns gap by gap, and the agreement came out at 3.1 mV (signoff sim of
-the model bench at tt).
+the model bench at tt, on the first drawn fix).
 
 Layout: the Schmitt trigger does not fit its area
 -------------------------------------------------

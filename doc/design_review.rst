@@ -218,7 +218,7 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - decode_500mv, chiefly in the slow range
      - Fixed by K1: XK's leakage at the trip had pulled the gap-side threshold under VM. The restore that aims
        under VM while GAP is high is not built. Mismatch stays open (gap_side_threshold).
-     - Schmitt bench on the extracted cell, 8 ms ramp: gap-side threshold 25.1 mV over VM at ff_hot and 15.9 mV
+     - Schmitt bench on the extracted cell, 8 ms ramp: gap-side threshold 22.5 mV over VM at ff_hot and 13.3 mV
        at ff_hot_lv. Chain at ff_hot_lv, 500 mV, slow range: no error (make crossings case).
    * - H3
      - The gap-side threshold must stay between VM and SIN's peak at a gap's end, and it rests on minimum-size
@@ -226,7 +226,7 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - silicon hazard to the decode rows
      - Not fixed, as G1. Listed in signoff/pending (schmitt_mismatch) with the figures.
      - 30-sample mismatch run of the Schmitt bench on the extracted cell, 8 ms ramp, fast range: gap-side
-       threshold over VM, mean and sigma, 32.7 and 20.1 mV at tt, 20.2 and 19.4 mV at ss_cold, 26.9 and 19.7 mV
+       threshold over VM, mean and sigma, 27.6 and 19.6 mV at tt, 9.5 and 18.3 mV at ss_cold, 24.2 and 19.7 mV
        at ff_hot.
    * - H4
      - The plan says the extra current comes out of the clamp's, yet its own ff_hot figure rose by 11 nA.
@@ -240,7 +240,7 @@ mismatch or, where a sample is named, from the 30-sample runs of the same CI run
      - Narrowed; the failing crossing is listed in signoff/pending.
      - Chain, ff_hot_lv, slow, 500 mV: 011001 read 000000. VTH settles after 1.5 ms at ss_cold (bias_startup).
    * - K1
-     - Static hysteresis 26 mV at ss_cold; gap side under VM at ff, 1.15 V, 70 C.
+     - Static hysteresis 26 mV at ss_cold; gap side under VM at ff_hot_lv.
      - blocks hysteresis row
-     - XLX 0.42/2, XK 1.5/0.45. Mismatch spread left open (schmitt_mismatch).
-     - Schmitt bench, 8 ms ramp: 34.0 mV least. Chain at ff_hot_lv, slow: no error.
+     - XLC W 1.3, XLX 0.42/1.5, XK 1.5/0.45. Mismatch left open (schmitt_mismatch).
+     - Schmitt bench, 8 ms ramp: 37.6 mV least. Chain, ff_hot_lv, slow: no error.

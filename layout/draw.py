@@ -956,21 +956,21 @@ def schmitt():
     block.box("nsdm", 14.175, low - 0.125, 22.525, low + 1.125)
 
     # load cascode XLC beside XSW, gate below
-    cascode, gates = block.mos(10.6, low, 1.0, 0.15, kind="n", lvt=True, across=True)
+    cascode, gates = block.mos(10.6, low, 1.3, 0.15, kind="n", lvt=True, across=True)
     cascode_pad = (centre(gates[0]), low - 0.36)
     gate_pad(block, gates[0], *cascode_pad)
     contact(block, *cascode_pad)
 
     # gap-state load XLX and its switch XLS, left of XLC on one diffusion
-    # XLX shares XLC's drain and NS is diffusion only, which keeps wiring off both nodes. XLX's gate stands
-    # 0.43 um from XLC's because Magic wants 0.415 um between an lvt and a standard gate on one diffusion.
+    # XLX shares XLC's drain and NS is diffusion only, which keeps wiring off both nodes. Magic wants 0.415 um
+    # between an lvt and a standard gate on one diffusion, and XLX's gate stands 0.93 um from XLC's.
     block.box("diff", 7.49, low, 10.6, low + 0.42)
     block.box("nsdm", 7.365, low - 0.125, 10.6, low + 1.125)
-    block.box("poly", 8.48, low - 0.13, 10.48, low + 0.55)
+    block.box("poly", 8.48, low - 0.13, 9.98, low + 0.55)
 
     # VBNL: XLX's gate over to XLC's pad on poly
-    block.box("poly", 10.15, 0.975, 10.48, low)
-    block.box("poly", 10.15, 0.975, cascode_pad[0], 1.305)
+    block.box("poly", 9.65, 0.975, 9.98, low)
+    block.box("poly", 9.65, 0.975, cascode_pad[0], 1.305)
 
     # XLS, source down to the tap
     switch_gate = block.box("poly", 7.8, low - 0.13, 7.95, low + 0.55)

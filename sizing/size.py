@@ -109,6 +109,7 @@ KICK_L = 1
 INVERTER_L = 0.15
 SKEWED_W = 1.68
 CLAMP_W = 1.5
+CASCODE_W = 1.3
 CLAMP_L = 0.45
 OUTPUT_W = 0.84
 SCHMITT_CURRENT = 50e-9
@@ -781,28 +782,27 @@ def size_schmitt(lvt, nfet, pfet, plvt, hvt):
 
     # keep the load units' drains off FC
     unit = nfet.point(VBN_UNIT_L, "id_w", IU_FAST / VBN_UNIT_W)
-    cascode = lvt.point(CASCODE_L, "id_w", LOAD_UNITS * IU_FAST / 1)
+    cascode = lvt.point(CASCODE_L, "id_w", LOAD_UNITS * IU_FAST / CASCODE_W)
     drain = unit["vgs"] - cascode["vgs"]
     show("load cascode (nfet_01v8_lvt)", [
         "target: NT held above the units' saturation voltage while FC swings",
-        f"VBNL = VGS of a unit at Iu = {unit['vgs']:.3f} V; cascode at {LOAD_UNITS} Iu in W 1 um, L {CASCODE_L} um: "
+        f"VBNL = VGS of a unit at Iu = {unit['vgs']:.3f} V; cascode at {LOAD_UNITS} Iu in W {CASCODE_W} um, L {CASCODE_L} um: "
         f"VGS {cascode['vgs']:.3f} V, so NT = {drain * 1e3:.0f} mV at tt, VSB 0 "
-        f"({'ok' if drain >= 4 * UT else 'BELOW'} 4 UT; as the netlist comment says)",
-        "W set on the detector bench: four times wider let FC drag NT at a gap's start (tt, 400 mV, front end B "
+        f"({'ok' if drain >= 4 * UT else 'BELOW'} 4 UT)",
+        "W set on the chain and the Schmitt bench: at W 1 um the units kept 15 mV and half their current at ss_cold, "
+        "which made GAP end late there; four times wider let FC drag NT at a gap's start (tt, 400 mV, front end B "
         "record)",
-        place("schmitt", ["XLC"], "nfet_01v8_lvt", 1, CASCODE_L),
+        place("schmitt", ["XLC"], "nfet_01v8_lvt", CASCODE_W, CASCODE_L),
     ])
 
     # speed FC's fall at a gap's end
     show("gap-state load (nfet_01v8)", [
         "target: FC falls faster at a gap's end at ss_cold, while the gap-side threshold keeps the static band at "
         f"least {HYSTERESIS_MIN * 1e3:g} mV wide",
-        f"the cascode leaves the {LOAD_UNITS} units about 15 mV of VDS at ss_cold, so they carry about half their "
-        "current; a device of about a fifth of a unit's W/L with no cascode joins while GAP is high, switched at "
-        "its source",
-        "at W/L 1/2 it carried as much as the starved load, and the Schmitt bench's static band was 26 mV at "
-        "ss_cold (attempt record)",
-        place("schmitt", ["XLX"], "nfet_01v8", W_MIN, 2),
+        "a device of about one unit's W/L with no cascode joins while GAP is high, switched at its source",
+        "at W/L 1/2, with the cascode at W 1 um, it carried as much as the starved load, and the Schmitt bench's "
+        "static band was 26 mV at ss_cold (attempt record)",
+        place("schmitt", ["XLX"], "nfet_01v8", W_MIN, 1.5),
         place("schmitt", ["XLS"], "nfet_01v8", W_MIN, SWITCH_L),
     ])
 

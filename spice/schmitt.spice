@@ -55,13 +55,13 @@ XL1 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2
 XL2 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
 XL3 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
 XL4 NT VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NMOS unit
-XLC FC VBNL NT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode from VBNL, keeps FC off the units' drains at the cost of their VDS (NT about 50 mV at tt by the sizing table)
+XLC FC VBNL NT VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 as=0.38 ad=0.38 ps=3.18 pd=3.18 $ cascode from VBNL, keeps FC off the units' drains; w 1.3 lifts NT at ss_cold, where w 1 left the units 15 mV and half their current
 
 * gap-state load
 * With the drawn wiring FC falls too slowly at ss_cold when a gap ends, so one more load joins FC while GAP is
 * high. It has no cascode, and its switch sits at its source so that no node of its own shares charge with FC
 * when GAP rises.
-XLX FC VBNL NS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ about a fifth of a unit's W/L, small beside the starved load at ss_cold so the gap side stays over VM
+XLX FC VBNL NS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ about a quarter of a unit's W/L beside the 4 Iu load, so the gap-side threshold stays over VM
 XLS NS OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ switch, minimum
 
 * skewed inverter

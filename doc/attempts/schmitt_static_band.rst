@@ -77,19 +77,49 @@ Variants on the extraction, with the devices edited
    side 15 mV over VM at ff_hot_lv. With XK at 1/0.4 that margin is 7.6 mV. On the ff_hot_lv detector bench in the
    slow range, XLX 1/4 alone still lost the data-1 gap's end, and XLX 1/4 with XK at L 0.4 held both gaps.
 
+First drawn, then widened cascode
+   The first drawn change was XLX at W 0.42, L 2 and XK at W 1.5, L 0.45 (commit 3839584). Its band was 34.0 mV at
+   its least, but the later gap end at ss_cold widened the data-0 GAPs there by 70 to 100 ns, and the chain's
+   data-0 peaks came within 9 mV of the trip (chain at ss_cold, 500 mV, fast range, in the CI run of commit
+   dec2c6c). The margin bench's ideal pulses do not see this. Widening the load cascode XLC lifts NT at the ss
+   corners, so the load carries more of its current there. That speeds the gap end and lowers the carrier-side
+   threshold at ss_cold, and widens the band, because the starved load is what the gap-state load was set against.
+   The figures below read the chain's waveforms by hand: the trip is VINT where DEC rises in the data-1 gaps of the
+   same run, the data-0 margin is the trip less the largest data-0 peak, and the data-1 margin the least data-1
+   peak less the trip (chain bench, 500 mV, fast range, nominal, mV).
+
+   ======================================  ==================  ==================  =======================
+   Schmitt trigger                         ss_cold, data-0     ss, 1.25 V, 70 C,   ss, 1.25 V, 70 C,
+                                                               data-1              detector starts (ns)
+   ======================================  ==================  ==================  =======================
+   as built (3b0cc7e)                      61                  78                  184 / 107
+   XLX 0.42/2, XK 1.5/0.45                 9                   98                  178 / 106
+   the same with XLC at W 1.2              43                  99                  not run
+   the same with XLC at W 1.3              44                  79                  200 / 125
+   XLC at W 1.3 and XLX at 0.42/1.5        52                  77                  not run
+   ======================================  ==================  ==================  =======================
+
+   The rows after the first two ran on the first drawn cell's extraction with the devices edited. With XLC at W 1.3
+   the data-1 gap starts about 18 ns later at ss, 1.25 V, 70 C, but it also ends later, so the data-1 GAP is as wide
+   as the original design's and the chain's data-1 margin there is the same.
+
 Built
-   XLX at W 0.42, L 2 (the poly spacing to XLS's gate pad allows no more) and XK at W 1.5, L 0.45, on the same
-   nets. The drawn cell is clean in DRC and LVS (signoff/core.toml). A review of the plan found the carrier side
-   4.6 mV and the gap side 17 mV from VM at the worst corners, inside the threshold spread of the minimum-size
-   replica and fingers; the change moves neither, and both stay listed under schmitt_mismatch.
+   XLC at W 1.3, XLX at W 0.42, L 1.5 and XK at W 1.5, L 0.45, on the same nets. The drawn cell is clean in DRC and
+   LVS (signoff/core.toml). A review of the first plan found the carrier side 4.6 mV and the gap side 17 mV from VM
+   at the worst corners, inside the threshold spread of the minimum-size replica and fingers. The wider cascode
+   moves the carrier side to 16.9 mV under VM there, and both spreads stay listed under schmitt_mismatch.
 
-   Schmitt bench on the extracted cell, 8 ms ramp: the band is 34.0 mV at its least (ss_cold and ss_cap_low,
-   slow range) and the gap-side threshold is 15.9 mV over VM at its least among the specification's crossings
-   (ff_hot_lv, fast range). At fs the gap side stays 14.8 mV under VM. The chain at ff_hot_lv, 500 mV, slow range
-   decoded 011001 with no error (t_valid 109.1 ns, crossings/crossings.toml).
+   Schmitt bench on the extracted cell, 8 ms ramp: the band is 37.6 mV at its least (ss_cold and ss_cap_low, slow
+   range). The gap-side threshold sits over VM at every locked corner and at the crossings of supply and
+   temperature, by 6.5 mV at its least (ss_cold, fast range), and 21.1 mV under VM at fs. The chain decodes every
+   bit at ss_cold, 500 mV, fast range with a data-0 margin of 46 mV read as above (t_valid 285.5 ns), and at
+   ss, 1.25 V, 70 C with a data-1 margin of 77 mV (crossings/crossings.toml). In the slow range at ss_cold the
+   data-0 margin is 59 mV, and at ff, 1.15 V, 70 C, 500 mV, slow range the chain decodes 011001 with no error
+   (t_valid 108.5 ns).
 
-   The model bench's agreement at tt, 400 mV then came out at 45.7 mV against 14.25 mV before. Its front-end deck
-   lacked the integrator and comparator, whose tail kicks VBN as EN switches, so the first gaps after carrier
-   start came 80 ns early against the chain. With both added the delays agreed within 3 ns gap by gap, and the
-   error was 24 mV, because the ramp deck started from rest while the chain starts from carrier off, whose reset
-   of VINT leaves VBP about 1 mV low. The ramp deck now starts from carrier off too.
+   The model bench's agreement at tt, 400 mV came out at 45.7 mV on the first drawn cell, against 14.25 mV before.
+   Its front-end deck lacked the integrator and comparator, whose tail kicks VBN at carrier start, so the first
+   gaps after carrier start came 80 ns early against the chain. With both added the delays agreed within 3 ns gap
+   by gap, and the error was 24 mV, because the ramp deck started from rest while the chain starts from carrier
+   off, whose reset of VINT leaves VBP about 1 mV low. The ramp deck now starts from carrier off too, and the
+   agreement came out at 3.1 mV on the first drawn cell (signoff sim of the model bench at tt).

@@ -33,7 +33,7 @@ the inner node FC has slewed up to the skewed inverter's trip, GAP rises and STR
 ENV stops near that point (a trickle stays on). The comparator tail switches on and the always-on PMOS
 source ramps VINT, and a data-1 gap ramps VINT past the comparator's trip, so DEC rises. Inside the gap the
 Schmitt trigger returns SIN toward VM, and its hysteresis holds GAP, because the gap-side threshold sits over
-VM (by 15.9 mV at least at the locked corners and the crossings of supply and temperature, doc/crossings.rst). When the carrier returns, ENV climbs back by about the step it
+VM (by 6.5 mV at least at the locked corners and the crossings of supply and temperature, doc/crossings.rst). When the carrier returns, ENV climbs back by about the step it
 fell and SIN rises past the upper threshold. The Schmitt trigger's inner node then falls on its load, which a
 second load joins while GAP is high so that the fall stays quick at slow corners, GAP falls and STROBE rises,
 and the flop captures DEC as BIT. One inverter later the comparator is parked, and two later VINT is reset, so
@@ -142,60 +142,57 @@ and prints the margins and bit error rate at that amplitude.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `make test` on commit 70b507a: `signoff run
+Every figure below comes from the clean-clone CI run of `make test` on commit 4e71774: `signoff run
 signoff/demod.toml` (SIGNOFF OPEN, only the front end's own rows failed, all on signoff/pending) and `signoff run
-signoff/core.toml` (SIGNOFF PASS). In demod.toml every block is simulated from its extraction (capacitance only), the envelope
-detector's with XD1's well junction added (see Layout), the wiring between blocks comes from the drawn core, and
-the kit cells are the kit's netlists. core.toml simulates the whole core from
-its flat extraction. Margins are the mean less 3 sigma of 30 mismatch samples. signoff/pending lists every row
-not met.
+signoff/core.toml` (SIGNOFF PASS). In demod.toml every block is simulated from its extraction (capacitance only),
+the envelope detector's with XD1's well junction added (see Layout), the wiring between blocks comes from the drawn
+core, and the kit cells are the kit's netlists. core.toml simulates the whole core from its flat extraction.
+Margins are the mean less 3 sigma of 30 mismatch samples. signoff/pending lists every row not met.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | decode at 400 mV, typical, fast range | 0 bit errors | 0 | chain, tt, in demod.toml and on the extracted flat core (core.toml) |
 | decode at 500 mV, every corner, both ranges | 0 bit errors | 0 | chain, six runs at the three locked corners; the slow range at ff, 1.15 V, 70 C also decodes (make crossings) |
-| power at 1.2 V, 27 C, fast range | at most 250 nW | 233.4 nW | chain, tt, 400 mV, on the extracted flat core (core.toml); the per-block runs of demod.toml read lower, 206.2 nW at 500 mV and 203.9 nW at 400 mV |
-| bit valid after a fast-range gap | at most 500 ns | 249.5 ns | chain, ss_cold, 500 mV (97.5 ns at tt, 27.5 ns at ff_hot) |
+| power at 1.2 V, 27 C, fast range | at most 250 nW | 232.2 nW | chain, tt, 400 mV, on the extracted flat core (core.toml, row power_core); the per-block runs of demod.toml read lower, 206.6 nW at 500 mV and 204.3 nW at 400 mV |
+| bit valid after a fast-range gap | at most 500 ns | 329.3 ns | chain, ss_cold, 500 mV (136.5 ns at tt, 66.5 ns at ff_hot) |
 | margin, data-0 | at least 30 mV | 115.2 mV | margin, ss_cold, slow range |
 | margin, data-1 | at least 30 mV | 70.7 mV | margin, ss_cold, fast range |
-| Schmitt hysteresis | at least 30 mV | 88.2 mV | schmitt, ff_hot (127.8 mV at tt, 160.9 mV at ss_cold) |
-| decode at 300 mV (stretch) | 0 bit errors | 7 (unmet) | chain, ss_cold, slow range; 6 at every corner in the fast range, 2 at ff_hot slow, 0 at tt slow |
-| model against transistors, decision margin, tt, 400 mV, fast range | at most 15 mV | 14.25 mV | model bench, the worst of the chain's six gaps |
+| Schmitt hysteresis | at least 30 mV | 37.1 mV | schmitt, static 8 ms ramp, ss_cold (57.4 mV at tt, 56.0 mV at ff_hot) |
+| decode at 300 mV (stretch) | 0 bit errors | 6 (unmet) | chain, every corner in the fast range and ss_cold in the slow range; 1 at ff_hot slow, 0 at tt slow |
+| model against transistors, decision margin, tt, 400 mV, fast range | at most 15 mV | 3.1 mV | model bench, the worst of the chain's six gaps |
 | model bit error rate at 300 mV (stretch) | below 1e-6 | 0.5 (unmet) | model bench, every corner, fast range: the front end marks no gap at 300 mV |
 | decoder bench failures | 0 | 0 | decoder_tb, Icarus |
 | decoder outputs unknown after reset | 0 | 0 | decoder_tb, Icarus |
-| decoder routing violations | 0 | 0 | decoder_flow, OpenROAD flow (96 s of wall time, 94 cells after synthesis) |
-| decoder setup slack, slow and fast, 5 % derate | at least 0 ns | 0.33 ns | decoder_flow, slow Liberty, on BIT's path |
+| decoder routing violations | 0 | 0 | decoder_flow, OpenROAD flow (FLOW_WALL s of wall time) |
+| decoder setup slack, slow and fast, 5 % derate | at least 0 ns | 0.27 ns | decoder_flow, slow Liberty, on BIT's path |
 | decoder hold slack, slow and fast, 5 % derate | at least 0 ns | 0.30 ns | decoder_flow, fast Liberty |
 
 The project's own rows:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
+| Schmitt hysteresis on slow-range bias | at least 30 mV | 34.0 mV | schmitt, static 8 ms ramp, ss_cold (51.0 mV at tt, 45.5 mV at ff_hot) |
 | data-0 margin, ff, low MIM, 1.15 V | at least 30 mV | 95.3 mV | margin, ff_hot at 1.15 V, slow range |
 | data-1 margin, ff, low MIM, 1.15 V | at least 30 mV | 111.1 mV | margin, ff_hot at 1.15 V, fast range |
-| decision settled before the capture, fast | at least 100 ns | 143.7 ns | chain, ff_hot, 500 mV |
-| decision settled before the capture, slow | at least 400 ns | 866.5 ns | chain, tt, 500 mV |
+| decision settled before the capture, fast | at least 100 ns | 184.0 ns | chain, ff_hot, 500 mV |
+| decision settled before the capture, slow | at least 400 ns | 986.7 ns | chain, tt, 500 mV |
 | VBP's move on a gap or EN edge | at most 3 mV | 0.77 mV | chain, ff_hot, 500 mV, slow range |
 | decoder's first flop setup on transistors | at most 1 ns | 0.72 ns | flop_setup, ss_cold (0.19 ns at tt, 0.09 ns at ff_hot) |
-| GAP rise after a gap starts | at most 100 ns | 301 ns (unmet) | detector, tt, 500 mV, data-0 gap; no gap at ss_cold and 400 mV (ENV 51 mV) |
-| GAP fall after a gap ends | at most 80 ns | 235 ns (unmet) | detector, ss_cold, 500 mV |
-| GAP width error | within 30 ns of zero | -242 to +87 ns (unmet) | detector, ff_hot at 400 mV and ss_cold at 500 mV |
-| front end current | at most 50 nA | 140.5 nA (unmet) | detector, ff_hot, 500 mV (40.4 nA at tt, 36.5 nA at ss_cold) |
+| GAP rise after a gap starts | at most 100 ns | 295 ns (unmet) | detector, ff_hot, 400 mV, data-0 gap (285 ns at tt, 500 mV); no gap at ss_cold and 400 mV (ENV 58 mV) |
+| GAP fall after a gap ends | at most 80 ns | 308 ns (unmet) | detector, ss_cold, 500 mV (136 ns at tt, 400 mV; 68 ns at ff_hot) |
+| GAP width error | within 30 ns of zero | -230 to +160 ns (unmet) | detector, ff_hot at 400 mV and ss_cold at 500 mV |
+| front end current | at most 50 nA | 98.0 nA (unmet) | detector, ff_hot, 400 mV (40.7 nA at tt, 36.5 nA at ss_cold) |
 
 The drawn core passes DRC in Magic and KLayout and matches in LVS for every cell and for the top (signoff/core.toml).
 The core measures 59.05 x 59.99 um, within its goal of 60 x 60 um (signoff/core.toml, goals).
 
-The chain bench also prints record figures. At tt, 400 mV, fast range, GAP rises 359 ns after the gap start and
-falls 99 ns after its end, DEC settles 96 ns before the capture, ENV sits at 505 mV, and VBN moves 16.0 mV when
+The chain bench also prints record figures. At tt, 400 mV, fast range, GAP rises 340 ns after the gap start and
+falls 143 ns after its end, DEC settles 146 ns before the capture, ENV sits at 508 mV, and VBN moves 13.1 mV when
 the comparator tail switches on. The IREF pin sits at 139 mV at ss_cold and 252 mV at tt (iref_mv). A fast-range
-chain run takes 186 to 197 s of CPU on one thread and a slow-range run 767 to 811 s (sim_cpu_s). `make test`
-took 1489 s on 8 cores in the clean-clone run of .ci/run on 70b507a, and the whole run 24 min 53 s. That run's last
-step, `make datasheet`, stopped because the model marks no gap at ss_cold and 400 mV and the datasheet script
-expected a margin there; the script now names such a corner, and a second clean-clone run was started on the
-fix. All three planted faults were caught in the first run (schmitt_switch_polarity by hysteresis,
-range_switch_gate by margin_data1_ff_low_supply, decoder_odd_parity by decoder_bench). The model bench took 528 s
-of CPU at tt, with its chain run, and the decoder flow 96 s of wall time. The crossings and the chain's limit cases are in doc/crossings.rst.
+chain run takes 204 to 219 s of CPU on one thread and a slow-range run 863 to 967 s (sim_cpu_s). `make test`
+took MAKE_TEST s on 8 cores in the clean-clone run of .ci/run on 4e71774, and the whole run WHOLE_RUN. FAULTS The
+model bench took MODEL_CPU s of CPU at tt, with its chain run. The crossings and the chain's limit cases are in
+doc/crossings.rst.
 
 ## Departures from the specification
 
@@ -306,11 +303,11 @@ signal nodes below, each the sum of every Cw on the net.
 
 | net | wiring (fF) | net | wiring (fF) |
 |---|---|---|---|
-| FC | 2.3 | RY | 1.3 |
+| FC | 2.4 | RY | 1.3 |
 | IN | 6.2 | PD | 2.0 |
-| OUTB | 2.6 | NT | 4.5 |
+| OUTB | 2.6 | NT | 4.6 |
 | RW | 1.6 | OUT | 4.3 |
-| RX | 1.7 | NS | 0.05 |
+| RX | 1.7 | NS | 0.03 |
 
 The top labels its inner nets (SIN, GAP, EN, DIS, DEC, VINT, VBP, VBN, VBL and VCAS, and xdetector_env on a met4 patch
 over the detector's ENV strap), and the chain bench probes these nets by name. signoff/core.toml runs the 400 mV typical decode
@@ -347,11 +344,11 @@ and current rows stay missed after three recorded attempts (doc/attempts), with 
 starts are slow because SIN carries 8.9 fF of drawn wiring against a 20 fF coupling capacitor, its gap ends are
 slow at ss_cold because the load cascode starves the load, and at ff_hot ENV's droop drives its input fingers
 hard. Four items of behaviour stay open with their figures. The Schmitt trigger's thresholds rest on
-minimum-size fingers and replica (review findings G1 and H3). With mismatch at ss_cold the carrier-side
-threshold can sit above VM, so GAP can rise with the carrier steady and a data-0 can be read as 1; a chain run
-with mismatch failed so. The gap-side threshold sits over VM at every locked corner and crossing of supply and
-temperature, so the slow-range chain at ff, 1.15 V, 70 C decodes, but under mismatch it can fall under VM, and at
-fs it sits 14.8 mV under (H2). VTH takes 1.5 ms to settle after power-up at 0 C. make crossings has run its
+minimum-size fingers and replica (review findings G1 and H3). With mismatch the carrier-side threshold can sit
+above VM, so GAP can rise with the carrier steady and a data-0 can be read as 1; a chain run with mismatch at
+ss_cold failed so on the design before the load cascode was widened. The gap-side threshold sits over VM at
+every locked corner and crossing of supply and temperature, so the slow-range chain at ff, 1.15 V, 70 C decodes,
+but under mismatch it can fall under VM, and at fs it sits 21.1 mV under (H2). VTH takes 1.5 ms to settle after power-up at 0 C. make crossings has run its
 Schmitt and detector benches and the slow-range case at ff, 1.15 V, 70 C on the present design. The margin bench
 and the other chain cases ran on earlier designs. doc/design_review.rst keeps the review findings with the runs that cover them, doc/design_notes.rst
 the design failures met so far, and doc/crossings.rst the crossings and limit cases.
@@ -368,8 +365,8 @@ These figures miss a budget of the plan but no row, so they are not in signoff/p
 | comparator tail headroom | at ss_cold the tail has 44 to 62 mV of VDS at the trip in the fast range (margin bench, 30 samples), under the 4 UT it needs for saturation, because VTH at VDD/3 leaves little room above the lvt pair's VGS; the margins are met there |
 | OTA node | 8.6 fF (AC check at tt) against 5 fF planned, plus 2.25 fF of drawn wiring, so the decision takes 100 to 130 ns after VINT crosses VTH against 100 ns planned |
 | VCAS branch | the mirror bank's VCAS branch (XMP9, XMN6) still draws 1 Iu, but no detector device uses VCAS any more |
-| Schmitt load cascode | XLC leaves NT about 50 mV at tt and 20 mV at ss_cold (sizing script, detector bench), under the 4 UT that the load units need; the gap-state load takes up FC's fall at a gap's end, but the carrier-side threshold still rests on the starved load |
-| skewed inverter | the hvt pfet XI1P passes about 18 nA with its input at the clamp level (sizing table at tt) |
+| Schmitt load cascode | at W 1.3 um XLC leaves NT 64 mV at tt by the sizing table, under the 4 UT that the load units need; the carrier-side threshold rests on the starved load |
+| skewed inverter | the hvt pfet XI1P passes about 6 nA with its input at the clamp level (sizing table at tt) |
 
 The 300 mV stretch row is limited by the ladder: at ss_cold each pfet_01v8_lvt diode takes most of the
 amplitude, so ENV stays at a few mV (4 mV, chain, fast range), and at tt in the fast range ENV reaches only
