@@ -43,7 +43,7 @@ The target exits non-zero when a row is missed or a run fails, and the log says 
 Every block is simulated from its extraction (capacitance only), the envelope detector with XD1's well junction
 added, and the kit cells are the kit's own netlists. The Schmitt and detector benches and the chain cases at
 ff_hot_lv in the slow range and at ss_hot_hv ran with ``signoff sim crossings/crossings.toml`` on the netlists of
-commit NEWHASH, which resized the Schmitt trigger's load cascode, gap-state load and clamp, the Schmitt bench with
+commit c84b568, which resized the Schmitt trigger's load cascode, gap-state load and clamp, the Schmitt bench with
 its 8 ms ramp. The margin bench and the other chain
 cases ran with ``make crossings`` on earlier designs (commit 61a95a2, the power-up case on commit f9ecc5d), with the
 envelope detector and the Schmitt trigger as schematics, before the gap-state load and the compact Schmitt layout.
@@ -173,7 +173,7 @@ power_up      power_up, tt, 500 mV, fast range,    01      01       1       83.5
               first gap 500 us after VDD rises
 ============  ===================================  ======  =======  ======  =======  =====  =====
 
-Times are in ns. chain_slow is make's case chain_slow_ff_low_supply. It ran on commit NEWHASH and the other cases on the earlier designs named above.
+Times are in ns. chain_slow is make's case chain_slow_ff_low_supply. It ran on commit c84b568 and the other cases on the earlier designs named above.
 The cases print these figures too:
 
 * chain_slow: this case failed before the Schmitt trigger's clamp and gap-state load were resized,
@@ -224,7 +224,7 @@ data-0 margin, so RST_N must be held for 1.5 ms after power-up at 0 C. The power
 Misses
 ------
 
-* Chain at ss_hot_hv, 500 mV, fast range (commit NEWHASH): every bit is read right with t_valid 178.5 ns, but
+* Chain at ss_hot_hv, 500 mV, fast range (commit c84b568): every bit is read right with t_valid 178.5 ns, but
   DCLK rises only 1.01 ns after BIT settles, under the 1.99 ns that the decoder flow's SDC takes as the least
   lead. The decoder's first flop needs 0.25 ns of setup there on transistors (flop_setup bench, against 0.35 ns
   at ss_cold_hv and 0.19 ns at tt), so the capture holds, but the flow's input delay is optimistic at this
