@@ -28,7 +28,7 @@ PWM symbol decoder in SystemVerilog turns BIT and DCLK into bytes. The datasheet
 While the carrier is on, the Dickson ladder holds ENV at its high level against an 8 Iu bleed, and SIN, which
 ENV drives through a 20 fF MIM capacitor, rests at VM, the centre of the Schmitt trigger's band. GAP is low,
 STROBE high and DIS holds the integrator capacitor at 0 V. When a gap starts, the bleed pulls ENV down and SIN
-follows it. Once SIN has fallen past the carrier-side threshold (28 mV under VM at tt, static, Schmitt bench) and
+follows it. Once SIN has fallen past the carrier-side threshold (33 mV under VM at tt, static, Schmitt bench) and
 the inner node FC has slewed up to the skewed inverter's trip, GAP rises and STROBE opens the bleed's switch, so
 ENV stops near that point (a trickle stays on). The comparator tail switches on and the always-on PMOS
 source ramps VINT, and a data-1 gap ramps VINT past the comparator's trip, so DEC rises. Inside the gap the
@@ -106,10 +106,10 @@ after every DCLK edge and again just before the next one, and counts every outpu
 flow/run.sh takes the decoder through the stock OpenROAD flow on sky130hd with the slow Liberty
 ss_n40C_1v28 (the lowest supply the PDK characterises, still above this design's 1.15 V) and the fast Liberty
 ff_n40C_1v95, a 5 % derate and 0.1 ns of hold margin. The SDC clocks DCLK at 400 kHz. BIT's input delay is
-referenced to the DCLK edge before it: BIT settles 1.99 ns ahead of the next edge in the worst chain run at the locked corners
-(dclk_lead_ns, ss_cold, 500 mV, slow range), so its maximum input delay is the period less 1.99 ns. The
+referenced to the DCLK edge before it: BIT settles at least 2.00 ns ahead of the next edge in the chain runs at the locked corners
+(dclk_lead_ns, ss_cold, 500 mV, fast range), and the SDC takes the period less 1.99 ns as its maximum input delay. The
 decoder's first flop (sky130_fd_sc_hd__dfrtp_1) needs 1.45 ns of setup in the slow Liberty, which leaves 0.54 ns
-of that lead. On transistors at 1.15 V and 0 C the same flop, fed by the chain's flop and clocked through the
+of the 1.99 ns. On transistors at 1.15 V and 0 C the same flop, fed by the chain's flop and clocked through the
 chain's last delay cell, needs 0.72 ns (flop_setup bench, row decoder_first_flop_setup).
 
 ## Behavioural model
@@ -142,7 +142,7 @@ and prints the margins and bit error rate at that amplitude.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `make test` on commit 4e71774: `signoff run
+Every figure below comes from the clean-clone CI run of `make test` on commit ffdb4ab: `signoff run
 signoff/demod.toml` (SIGNOFF OPEN, only the front end's own rows failed, all on signoff/pending) and `signoff run
 signoff/core.toml` (SIGNOFF PASS). In demod.toml every block is simulated from its extraction (capacitance only),
 the envelope detector's with XD1's well junction added (see Layout), the wiring between blocks comes from the drawn
@@ -153,17 +153,17 @@ Margins are the mean less 3 sigma of 30 mismatch samples. signoff/pending lists 
 |---|---|---|---|
 | decode at 400 mV, typical, fast range | 0 bit errors | 0 | chain, tt, in demod.toml and on the extracted flat core (core.toml) |
 | decode at 500 mV, every corner, both ranges | 0 bit errors | 0 | chain, six runs at the three locked corners; the slow range at ff, 1.15 V, 70 C also decodes (make crossings) |
-| power at 1.2 V, 27 C, fast range | at most 250 nW | 232.2 nW | chain, tt, 400 mV, on the extracted flat core (core.toml, row power_core); the per-block runs of demod.toml read lower, 206.6 nW at 500 mV and 204.3 nW at 400 mV |
-| bit valid after a fast-range gap | at most 500 ns | 329.3 ns | chain, ss_cold, 500 mV (136.5 ns at tt, 66.5 ns at ff_hot) |
+| power at 1.2 V, 27 C, fast range | at most 250 nW | 230.9 nW | chain, tt, 400 mV, on the extracted flat core (core.toml, row power_core); the per-block runs of demod.toml read lower, 209.0 nW at 500 mV and 205.5 nW at 400 mV |
+| bit valid after a fast-range gap | at most 500 ns | 285.5 ns | chain, ss_cold, 500 mV (133.5 ns at tt, 64.5 ns at ff_hot) |
 | margin, data-0 | at least 30 mV | 115.2 mV | margin, ss_cold, slow range |
 | margin, data-1 | at least 30 mV | 70.7 mV | margin, ss_cold, fast range |
-| Schmitt hysteresis | at least 30 mV | 37.1 mV | schmitt, static 8 ms ramp, ss_cold (57.4 mV at tt, 56.0 mV at ff_hot) |
-| decode at 300 mV (stretch) | 0 bit errors | 6 (unmet) | chain, every corner in the fast range and ss_cold in the slow range; 1 at ff_hot slow, 0 at tt slow |
-| model against transistors, decision margin, tt, 400 mV, fast range | at most 15 mV | 3.1 mV | model bench, the worst of the chain's six gaps |
+| Schmitt hysteresis | at least 30 mV | 40.6 mV | schmitt, static 8 ms ramp, ss_cold (57.6 mV at tt, 54.4 mV at ff_hot) |
+| decode at 300 mV (stretch) | 0 bit errors | 7 (unmet) | chain, ss_cold, slow range; 6 at every corner in the fast range, 2 at ff_hot slow, 0 at tt slow |
+| model against transistors, decision margin, tt, 400 mV, fast range | at most 15 mV | 14.27 mV | model bench, the worst of the chain's six gaps (a data-1 gap, model 14.2 mV over the chain) |
 | model bit error rate at 300 mV (stretch) | below 1e-6 | 0.5 (unmet) | model bench, every corner, fast range: the front end marks no gap at 300 mV |
 | decoder bench failures | 0 | 0 | decoder_tb, Icarus |
 | decoder outputs unknown after reset | 0 | 0 | decoder_tb, Icarus |
-| decoder routing violations | 0 | 0 | decoder_flow, OpenROAD flow (FLOW_WALL s of wall time) |
+| decoder routing violations | 0 | 0 | decoder_flow, OpenROAD flow |
 | decoder setup slack, slow and fast, 5 % derate | at least 0 ns | 0.27 ns | decoder_flow, slow Liberty, on BIT's path |
 | decoder hold slack, slow and fast, 5 % derate | at least 0 ns | 0.30 ns | decoder_flow, fast Liberty |
 
@@ -171,27 +171,31 @@ The project's own rows:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| Schmitt hysteresis on slow-range bias | at least 30 mV | 34.0 mV | schmitt, static 8 ms ramp, ss_cold (51.0 mV at tt, 45.5 mV at ff_hot) |
+| Schmitt hysteresis on slow-range bias | at least 30 mV | 37.6 mV | schmitt, static 8 ms ramp, ss_cold (51.3 mV at tt, 44.3 mV at ff_hot) |
 | data-0 margin, ff, low MIM, 1.15 V | at least 30 mV | 95.3 mV | margin, ff_hot at 1.15 V, slow range |
 | data-1 margin, ff, low MIM, 1.15 V | at least 30 mV | 111.1 mV | margin, ff_hot at 1.15 V, fast range |
-| decision settled before the capture, fast | at least 100 ns | 184.0 ns | chain, ff_hot, 500 mV |
-| decision settled before the capture, slow | at least 400 ns | 986.7 ns | chain, tt, 500 mV |
-| VBP's move on a gap or EN edge | at most 3 mV | 0.77 mV | chain, ff_hot, 500 mV, slow range |
+| decision settled before the capture, fast | at least 100 ns | 143.6 ns | chain, ff_hot, 500 mV |
+| decision settled before the capture, slow | at least 400 ns | 934.5 ns | chain, tt, 500 mV |
+| VBP's move on a gap or EN edge | at most 3 mV | 0.76 mV | chain, ff_hot, 500 mV, slow range |
 | decoder's first flop setup on transistors | at most 1 ns | 0.72 ns | flop_setup, ss_cold (0.19 ns at tt, 0.09 ns at ff_hot) |
-| GAP rise after a gap starts | at most 100 ns | 295 ns (unmet) | detector, ff_hot, 400 mV, data-0 gap (285 ns at tt, 500 mV); no gap at ss_cold and 400 mV (ENV 58 mV) |
-| GAP fall after a gap ends | at most 80 ns | 308 ns (unmet) | detector, ss_cold, 500 mV (136 ns at tt, 400 mV; 68 ns at ff_hot) |
-| GAP width error | within 30 ns of zero | -230 to +160 ns (unmet) | detector, ff_hot at 400 mV and ss_cold at 500 mV |
-| front end current | at most 50 nA | 98.0 nA (unmet) | detector, ff_hot, 400 mV (40.7 nA at tt, 36.5 nA at ss_cold) |
+| GAP rise after a gap starts | at most 100 ns | 370 ns (unmet) | detector, tt, 400 mV, data-0 gap (307 ns at ff_hot, 400 mV); no gap at ss_cold and 400 mV (ENV 53 mV) |
+| GAP fall after a gap ends | at most 80 ns | 270 ns (unmet) | detector, ss_cold, 500 mV (125 ns at tt, 400 mV; 68 ns at ff_hot) |
+| GAP width error | within 30 ns of zero | -247 to +102 ns (unmet) | detector, tt at 400 mV and ss_cold at 500 mV |
+| front end current | at most 50 nA | 98.0 nA (unmet) | detector, ff_hot, 400 mV (39.8 nA at tt, 37.7 nA at ss_cold) |
 
 The drawn core passes DRC in Magic and KLayout and matches in LVS for every cell and for the top (signoff/core.toml).
 The core measures 59.05 x 59.99 um, within its goal of 60 x 60 um (signoff/core.toml, goals).
 
-The chain bench also prints record figures. At tt, 400 mV, fast range, GAP rises 340 ns after the gap start and
-falls 143 ns after its end, DEC settles 146 ns before the capture, ENV sits at 508 mV, and VBN moves 13.1 mV when
+The chain bench also prints record figures. At tt, 400 mV, fast range, GAP rises 361 ns after the gap start and
+falls 140 ns after its end, DEC settles 175 ns before the capture, ENV sits at 512 mV, and VBN moves 13.8 mV when
 the comparator tail switches on. The IREF pin sits at 139 mV at ss_cold and 252 mV at tt (iref_mv). A fast-range
-chain run takes 204 to 219 s of CPU on one thread and a slow-range run 863 to 967 s (sim_cpu_s). `make test`
-took MAKE_TEST s on 8 cores in the clean-clone run of .ci/run on 4e71774, and the whole run WHOLE_RUN. FAULTS The
-model bench took MODEL_CPU s of CPU at tt, with its chain run. The crossings and the chain's limit cases are in
+chain run takes 201 to 217 s of CPU on one thread and a slow-range run 832 to 942 s (sim_cpu_s). `make test`
+took 2586 s on 8 cores in the clean-clone run of .ci/run on ffdb4ab, and the whole run 43 min 10 s, over the
+30 minutes that CI aims at. Of that, the planted faults took 871 s, nearly all of it the hysteresis switch's fault at
+ss_cold: its crossed thresholds make the trigger oscillate along the Schmitt bench's slow ramp. Every planted fault
+was caught (schmitt_switch_polarity by hysteresis, range_switch_gate by margin_data1_ff_low_supply,
+decoder_odd_parity by decoder_bench, and missing_via by the top's LVS in core.toml). The model bench took 871 s of
+CPU at tt, with its chain run. The crossings and the chain's limit cases are in
 doc/crossings.rst.
 
 ## Departures from the specification
@@ -353,9 +357,13 @@ Schmitt and detector benches and the slow-range case at ff, 1.15 V, 70 C on the 
 and the other chain cases ran on earlier designs. doc/design_review.rst keeps the review findings with the runs that cover them, doc/design_notes.rst
 the design failures met so far, and doc/crossings.rst the crossings and limit cases.
 
-The model predicts a data-1 margin of only 2.7 mV at ff_hot and 400 mV in the fast range (bit error rate 0.37,
-model bench of the CI run), because the front end marks the data-1 gaps late there. No row binds at that point,
-and no chain was run there to confirm it. At ss_cold and 400 mV the front end marks no gap at all.
+At ff_hot and 400 mV the model bench's front-end deck, which starts from carrier off, marks only the last two of
+the chain pattern's six gaps, so the model counts 400 mV as missed there (bit error rate 0.5, model bench of the CI
+run). The detector bench, with one symbol of carrier before its gaps, marks both of its gaps there. No row binds
+at that point, and no chain was run there. At ss_cold and 400 mV the front end marks no gap at all. The model's
+agreement at tt, 400 mV is 14.27 mV against its 15 mV limit: its gap delays agree with the chain's within 5 ns
+gap by gap, and the rest of the error lies in the data-1 peaks, which the model puts 10 to 14 mV high; that has
+not been run down.
 
 These figures miss a budget of the plan but no row, so they are not in signoff/pending:
 
