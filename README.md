@@ -347,15 +347,17 @@ signoff/pending lists every row not met and every item still open, and CI prints
 and current rows stay missed after three recorded attempts (doc/attempts), with their best figures: its gap
 starts are slow because SIN carries 8.9 fF of drawn wiring against a 20 fF coupling capacitor, its gap ends are
 slow at ss_cold because the load cascode starves the load, and at ff_hot ENV's droop drives its input fingers
-hard. Four items of behaviour stay open with their figures. The Schmitt trigger's thresholds rest on
+hard. The open items of behaviour carry their figures there. The Schmitt trigger's thresholds rest on
 minimum-size fingers and replica (review findings G1 and H3). With mismatch the carrier-side threshold can sit
 above VM, so GAP can rise with the carrier steady and a data-0 can be read as 1; a chain run with mismatch at
 ss_cold failed so on the design before the load cascode was widened. The gap-side threshold sits over VM at
 every locked corner and crossing of supply and temperature, so the slow-range chain at ff, 1.15 V, 70 C decodes,
-but under mismatch it can fall under VM, and at fs it sits 21.1 mV under (H2). VTH takes 1.5 ms to settle after power-up at 0 C. make crossings has run its
-Schmitt and detector benches and the slow-range case at ff, 1.15 V, 70 C on the present design. The margin bench
-and the other chain cases ran on earlier designs. doc/design_review.rst keeps the review findings with the runs that cover them, doc/design_notes.rst
-the design failures met so far, and doc/crossings.rst the crossings and limit cases.
+but under mismatch it can fall under VM, and at fs it sits 21.1 mV under (H2). VTH takes 1.5 ms to settle after
+power-up at 0 C. At ss, 1.25 V, 70 C DCLK rises only 1.01 ns after BIT, under the 1.99 ns that the decoder flow
+takes, though the first flop needs only 0.25 ns there. make crossings has run its Schmitt and detector benches and
+the chain at ff, 1.15 V, 70 C (slow range) and ss, 1.25 V, 70 C on the present design; the margin bench and the
+other chain cases ran on earlier designs. doc/design_review.rst keeps the review findings with the runs that cover
+them, doc/design_notes.rst the design failures met so far, and doc/crossings.rst the crossings and limit cases.
 
 At ff_hot and 400 mV the model bench's front-end deck, which starts from carrier off, marks only the last two of
 the chain pattern's six gaps, so the model counts 400 mV as missed there (bit error rate 0.5, model bench of the CI
