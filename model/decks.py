@@ -26,6 +26,11 @@ RAMP_MAX_STEP = 5e-9
 GAP_EDGE = 20e-9
 GAP_SOURCE_OHM = "10k"
 
+# Wiring between the drawn blocks in fF, as the top level carries it
+TOP_WIRING = {"sin": 0.7, "gap": 0.6, "strobe": 10.1, "en": 3.0, "dis": 5.0, "vint": 0.9, "dec": 1.6,
+              "vbp": 13.3, "vbn": 10.4, "vbl": 5.9, "vcas": 5.9}
+RAMP_WIRED = ("strobe", "en", "dis", "vint", "dec", "vbp", "vbn")
+
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
 
 
@@ -48,6 +53,11 @@ def mismatch_header(header_text, seed):
     if not seeded:
         lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"
+
+
+def wire_loads(nets, suffix=""):
+    """Capacitor lines for the top level's wiring on each net, with an instance suffix on the names."""
+    return [f"Cw_{net}{suffix} {net}{suffix} 0 {TOP_WIRING[net]:.1f}f" for net in nets]
 
 
 def ramp_deck(header, netlist, vdd, range_pin, instances, data_file):
@@ -83,13 +93,7 @@ def ramp_deck(header, netlist, vdd, range_pin, instances, data_file):
             f"Xcmp{k} vint{k} en{k} vbn{k} dec{k} vdd 0 comparator",
             f"Cvbl{k} vbl{k} 0 20f",
             f"Cvcas{k} vcas{k} 0 20f",
-            f"Cw_strobe{k} strobe{k} 0 10.1f",
-            f"Cw_en{k} en{k} 0 3.0f",
-            f"Cw_dis{k} dis{k} 0 5.0f",
-            f"Cw_vint{k} vint{k} 0 0.9f",
-            f"Cw_dec{k} dec{k} 0 1.6f",
-            f"Cw_vbp{k} vbp{k} 0 13.3f",
-            f"Cw_vbn{k} vbn{k} 0 10.4f",
+            *wire_loads(RAMP_WIRED, k),
         ]
     k_range = range(1, instances + 1)
     vectors = "v(gap1) " + " ".join(f"v(strobe{k}) v(vint{k}) v(dec{k}) v(xcmp{k}.vth) i(vsupply{k})"
@@ -139,17 +143,7 @@ Xint dis vbp vint vdd 0 integrator
 Xcmp vint en vbn dec vdd 0 comparator
 
 * wiring between the drawn blocks, as in the top level
-Cw_sin sin 0 0.7f
-Cw_gap gap 0 0.6f
-Cw_strobe strobe 0 10.1f
-Cw_en en 0 3.0f
-Cw_dis dis 0 5.0f
-Cw_vint vint 0 0.9f
-Cw_dec dec 0 1.6f
-Cw_vbp vbp 0 13.3f
-Cw_vbn vbn 0 10.4f
-Cw_vbl vbl 0 5.9f
-Cw_vcas vcas 0 5.9f
+{chr(10).join(wire_loads(TOP_WIRING))}
 """
 
 
