@@ -18,8 +18,8 @@ set_load 0.01 [all_outputs]
 
 set outside [at_mean_arrival DCLK]
 
-# BIT is launched by STROBE just before the DCLK edge that takes it, and settles 1.99 ns ahead of that edge at
-# ss_cold in the slow range (the least lead on transistors), so it is timed from the edge before. It next moves
+# BIT is launched by STROBE just before the DCLK edge that takes it, and settles at least 1.99 ns ahead of that edge
+# at the locked corners (least at ss_cold, on transistors), so it is timed from the edge before. It next moves
 # at least one symbol interval later (2.0 us, fast range), so a min of 1000 ns leaves room for any spread of
 # the gap-end delay and keeps hold repair off BIT, where a buffer would eat the lead.
 set_input_delay {*}$outside -max [expr {$period - 1.99}] [get_ports BIT]
